@@ -1,0 +1,40 @@
+# dhavala-iq
+CONFIG := signoff/dhavala_iq.toml
+CORNER ?= tt
+
+.PHONY: setup test ac bench signoff cases
+
+setup:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+# measurement code tests
+test: setup
+	python3 -m pytest -q tests
+
+# the whole filter's ac bench at one corner: fc, bandwidth and image rejection
+ac: setup
+	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
+
+# any one bench: make bench BENCH=thd CORNER=ss_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff:
+	signoff run $(CONFIG)
+
+cases:
+	python3 -m tests.cases.make_cases
+
+# runs outside CI, recorded in doc/design_notes.md
+CROSSINGS := ss_cold_low ff_hot_low_supply ff_cold_low ss_hot_high
+
+.PHONY: crossings common_mode
+crossings:
+	for corner in $(CROSSINGS); do for bench in ac thd wake; do \
+	  signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
+	done; done
+
+common_mode:
+	for level in 0.8 1.0; do for bench in ac thd; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --at input_cm=$$level --out build/common_mode/$$bench.$$level || exit 1; \
+	done; done

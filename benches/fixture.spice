@@ -1,0 +1,45 @@
+* fixture shared by the filter benches: supplies, mixer, pins and loads around dhavala_iq
+
+.include cells/dhavala_iq.spice
+.param input_cm = {vdd/2}
+
+* supply, flat unless a bench alters its ramp
+vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+
+* the bench's own 10 uA reference, with 0.1 V of compliance so that an open pin is legal
+vref_supply ref_supply 0 1.8
+bref ref_supply ref_meter i = 10u * min(1, max(0, (v(ref_supply) - v(ref_meter)) / 0.1))
+vref_meter ref_meter iref 0
+
+* power-down through a 1 kohm driver with 1 ns edges; low unless a bench alters the pulse
+vpd pd_source 0 dc 0 pulse(0 0 1u 1n 1n 1 2)
+rpd pd_source pd 1k
+
+* static trim code, set by the search
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+
+* mixer through 1 kohm: ac 1 V differential per channel, Q lags I for a positive tone
+vcm cm 0 {input_cm}
+vsource_ip source_ip cm dc 0 ac 0.5 0 sin(0 0 2e6 0 0 0)
+vsource_in source_in cm dc 0 ac 0.5 180 sin(0 0 2e6 0 0 180)
+vsource_qp source_qp cm dc 0 ac 0.5 -90 sin(0 0 2e6 0 0 -90)
+vsource_qn source_qn cm dc 0 ac 0.5 90 sin(0 0 2e6 0 0 90)
+rsource_ip source_ip inp_i 1k
+rsource_in source_in inn_i 1k
+rsource_qp source_qp inp_q 1k
+rsource_qn source_qn inn_q 1k
+
+xdut vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q pd trim0 trim1 trim2 trim3 iref dhavala_iq
+
+* pin loads, 1 pF and 100 kohm each
+cload_pi outp_i 0 1p
+rload_pi outp_i 0 100k
+cload_ni outn_i 0 1p
+rload_ni outn_i 0 100k
+cload_pq outp_q 0 1p
+rload_pq outp_q 0 100k
+cload_nq outn_q 0 1p
+rload_nq outn_q 0 100k

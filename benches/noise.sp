@@ -1,0 +1,19 @@
+* noise: dynamic range at the half-quiescent tone, an estimate from .noise
+
+.include benches/fixture.spice
+.include benches/trim_search.spice
+.include benches/tone_level.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+let tone_rms = $tone_output / sqrt(2)
+echo "tone_output_rms_v = $&tone_rms"
+noise v(outp_i, outn_i) vsource_ip lin 101 1.5e6 2.5e6
+setplot previous
+let tone_rms = $tone_output / sqrt(2)
+wrdata tone.txt tone_rms
+wrdata noise_spectrum.txt onoise_spectrum
+.endc
+
+.end

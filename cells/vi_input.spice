@@ -1,0 +1,104 @@
+* dhavala-iq input V/I converter
+
+* One input pin: resistor into an FVF current sensor, with an image copy for the
+* PMOS mirror and a cascoded output copy. g_follower and g are one net in
+* vi_input. They are separate pins so that the loop testbench can put its probe
+* between the follower drain and the shunt gate.
+.subckt vi_sensor vdd vss in g_follower g vbp vcasc pd image out
+
+* input resistor, 100 kohm
+* Four segments spread the substrate capacitance along the line as in the serpentine.
+xres_1 in r_1 vss sky130_fd_pr__res_high_po w=0.69 l=52 $ 25 kohm each, narrow so the distributed RC lag stays near 0.2 deg
+xres_2 r_1 r_2 vss sky130_fd_pr__res_high_po w=0.69 l=52
+xres_3 r_2 r_3 vss sky130_fd_pr__res_high_po w=0.69 l=52
+xres_4 r_3 x vss sky130_fd_pr__res_high_po w=0.69 l=52
+
+* FVF sensor
+xsource g_follower vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit, I0
+xfollower g_follower vcasc x vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ follower unit, x near 0.23 V
+xshunt_1 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 units for I0 plus 6.6 uA, smallest allowed area for a high gm/C
+xshunt_2 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xshunt_3 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xshunt_4 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xshunt_5 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* image copy
+ximage image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/5 of the shunt, so the 1:3 PMOS mirror gives r = 0.6
+ximage_cascode image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ follower unit
+
+* output copy, r = 0.6
+xcopy_1 out_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 of 5 shunt units
+xcopy_2 out_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_3 out_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_1 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 follower units at about I0 each, so out_source sits at x
+xcascode_2 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* phase lead
+* The sensor loop and the PMOS mirror lag about 4.5 degrees at 2 MHz. This
+* capacitor from the pin to g adds a zero at 1/(2 pi R C) near 26 MHz that
+* cancels the lag at tt, and on g it also damps the FVF loop.
+xlead in g sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 62 fF
+
+* power-down
+* x is left to float up to the mixer's common mode, so the pin carries leakage only.
+xoff g pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, L=0.5 for low leakage in operation
+
+* wire estimates
+cwire_x x vss 10f
+cwire_g g vss 10f
+
+.ends vi_sensor
+
+
+.subckt vi_input vdd vss inp_i inn_i inp_q inn_q g1_ip g1_in g1_qp g1_qn vbp vcasc pd pdb
+
+* sensors, NMOS copies into the opposite half
+xsensor_ip vdd vss inp_i g_ip g_ip vbp vcasc pd image_ip g1_in vi_sensor
+xsensor_in vdd vss inn_i g_in g_in vbp vcasc pd image_in g1_ip vi_sensor
+xsensor_qp vdd vss inp_q g_qp g_qp vbp vcasc pd image_qp g1_qn vi_sensor
+xsensor_qn vdd vss inn_q g_qn g_qn vbp vcasc pd image_qn g1_qp vi_sensor
+
+* PMOS mirrors, 1:3
+* W=3 L=2 is the smallest allowed mirror device. The mirror pole is the slowest
+* in the converter, so the gate area is kept to the minimum.
+xdiode_ip image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_ip_1 g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_ip_2 g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_ip_3 g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoff_ip image_ip pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, L=0.5 for low leakage in operation
+
+xdiode_in image_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_in_1 g1_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_in_2 g1_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_in_3 g1_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoff_in image_in pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xdiode_qp image_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_qp_1 g1_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_qp_2 g1_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_qp_3 g1_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoff_qp image_qp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xdiode_qn image_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_qn_1 g1_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_qn_2 g1_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_qn_3 g1_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoff_qn image_qn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+cwire_inp_i inp_i vss 20f
+cwire_inn_i inn_i vss 20f
+cwire_inp_q inp_q vss 20f
+cwire_inn_q inn_q vss 20f
+cwire_g1_ip g1_ip vss 30f
+cwire_g1_in g1_in vss 30f
+cwire_g1_qp g1_qp vss 30f
+cwire_g1_qn g1_qn vss 30f
+cwire_image_ip image_ip vss 5f
+cwire_image_in image_in vss 5f
+cwire_image_qp image_qp vss 5f
+cwire_image_qn image_qn vss 5f
+cwire_vbp vbp vss 30f
+cwire_vcasc vcasc vss 30f
+
+.ends vi_input

@@ -1,0 +1,179 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dhavala_iq import corners, model, noise, post, response, settle, spectrum, wrdata
+from dhavala_iq.response import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+
+
+def run_post(command, folder):
+    result = subprocess.run([sys.executable, "-m", "dhavala_iq.post", command, str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+# known state-space filter
+
+def test_known_filter_image_rejection_within_half_db():
+    code, figures, _ = run_post("ac", CASES / "trim_run")
+    assert code == 0
+    # code 6 is picked, whose w_u puts 2 MHz at 4 x 0.99 / 0.98 units
+    analytic = model.analytic_image_rejection_db(4.0, np.sqrt(0.5), np.sqrt(0.5), np.sqrt(0.5), 4.0 * 0.99 / 0.98)
+    assert abs(figures["image_rejection_db"] - analytic) < 0.5
+    assert figures["image_rejection_db"] > 30
+
+
+def test_trim_search_picks_nearest_code_and_reports_its_passband():
+    code, figures, _ = run_post("ac", CASES / "trim_run")
+    assert code == 0
+    # code 6 sits at 1.980 MHz and code 7 at 2.040 MHz
+    assert figures["trim_code"] == 6
+    assert figures["fc_mhz"] == pytest.approx(2.0 * 0.98 / 0.99, rel=2e-3)
+    assert figures["bandwidth_mhz"] == pytest.approx(0.98 / 0.99, rel=5e-3)
+    assert figures["fc_code0_mhz"] == pytest.approx(2.0 * 0.80 / 0.99, rel=2e-3)
+
+
+def test_flipped_shift_leaves_no_positive_passband():
+    code, figures, error = run_post("ac", CASES / "trim_run_flipped")
+    assert code != 0
+    assert "no trim code" in error
+    assert figures == {}
+
+
+def test_flipped_shift_in_the_model():
+    filt = model.architecture_filter()
+    for integ in (filt.first, filt.second):
+        integ.k = -integ.k
+    positive = response.output_power(*filt.outputs([2e6]))[0]
+    image = response.output_power(*filt.outputs([2e6], image=True))[0]
+    assert response.image_rejection_db(positive, image) == pytest.approx(-36.12, abs=0.05)
+
+
+def test_model_matches_closed_form():
+    filt = model.architecture_filter()
+    positive = response.output_power(*filt.outputs([2e6]))[0]
+    image = response.output_power(*filt.outputs([2e6], image=True))[0]
+    closed = model.analytic_image_rejection_db(4.0, np.sqrt(0.5), np.sqrt(0.5), np.sqrt(0.5), 4.0)
+    assert response.image_rejection_db(positive, image) == pytest.approx(closed, abs=1e-6)
+    freq = np.linspace(0.5e6, 3.5e6, 3001)
+    fc, bw, low, high = response.passband(freq, response.output_power(*filt.outputs(freq)))
+    assert fc == pytest.approx(2e6, rel=1e-4)
+    assert bw == pytest.approx(1e6, rel=1e-3)
+
+
+# passband edges
+
+def test_passband_edges_of_a_known_shape():
+    freq = np.linspace(0, 10, 1001)
+    power = 1 / (1 + ((freq - 6) / 1.5) ** 4)
+    fc, bw, low, high = response.passband(freq, power)
+    assert (fc, bw) == pytest.approx((6.0, 3.0), abs=2e-3)
+    assert low < high
+
+
+def test_passband_fails_without_an_edge():
+    freq = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError):
+        response.passband(freq, 1 / (1 + (freq / 20) ** 2))
+
+
+def test_image_rejection_sign():
+    assert response.image_rejection_db(100.0, 1.0) == pytest.approx(20.0)
+    assert response.image_rejection_db(1.0, 100.0) == pytest.approx(-20.0)
+
+
+# worst-case picker
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")])
+def test_worst_corner_in_both_orders(order):
+    values = {"tt": 33.0, "ss_cold": 27.5, "ff_hot": 30.1}
+    ordered = {name: values[name] for name in order}
+    assert corners.worst(ordered, "min") == ("ss_cold", 27.5)
+    assert corners.worst(ordered, "max") == ("tt", 33.0)
+
+
+def test_worst_corner_refuses_a_missing_value():
+    with pytest.raises(MeasureError):
+        corners.worst({"tt": 1.0, "ss_cold": None}, "min")
+
+
+def test_trim_pick_in_both_orders():
+    assert response.pick_trim({3: 1.93, 4: 2.04}, 2.0) == 4
+    assert response.pick_trim({4: 2.04, 3: 1.93}, 2.0) == 4
+    assert response.pick_trim({5: 2.08, 4: None, 6: 1.95}, 2.0) == 6
+    with pytest.raises(MeasureError):
+        response.pick_trim({1: None}, 2.0)
+
+
+# thd, envelope and noise
+
+def test_thd_of_a_known_tone():
+    table = wrdata.read(CASES / "tone_thd.txt")
+    thd = spectrum.thd_db(table["time"], table["vi"], 2e6, cycles=8)
+    assert thd == pytest.approx(10 * np.log10(1e-4 + 1e-5), abs=0.05)
+
+
+def test_wake_settling_of_a_known_envelope():
+    table = wrdata.read(CASES / "wake_envelope.txt")
+    time = settle.settling_time(table["time"], table["vi"], table["vq"], release=1e-6, period=0.5e-6)
+    assert time == pytest.approx(0.4e-6 * np.log(100), rel=0.03)
+
+
+def test_wake_fails_when_still_moving():
+    time = np.arange(0, 4e-6, 5e-9)
+    ramp = time / 4e-6
+    with pytest.raises(MeasureError):
+        settle.settling_time(time, ramp * np.cos(4e6 * np.pi * time), ramp * np.sin(4e6 * np.pi * time),
+                             release=0.5e-6, period=0.5e-6)
+
+
+def test_integrated_noise_of_a_flat_density():
+    table = wrdata.read(CASES / "flat_noise.txt")
+    rms = noise.integrated_rms(table["frequency"], table["onoise_spectrum"], 1.5e6, 2.5e6)
+    assert rms == pytest.approx(1e-3, rel=1e-6)
+    assert noise.dynamic_range_db(1.0, rms) == pytest.approx(60.0)
+
+
+def test_noise_band_outside_the_sweep_fails():
+    table = wrdata.read(CASES / "flat_noise.txt")
+    with pytest.raises(MeasureError):
+        noise.integrated_rms(table["frequency"], table["onoise_spectrum"], 0.5e6, 2.5e6)
+
+
+# broken inputs
+
+@pytest.mark.parametrize("name", ["truncated", "not_a_number", "no_header", "nan", "empty"])
+def test_garbled_tables_fail(name):
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.read(CASES / "garbled" / f"{name}.txt")
+
+
+def test_missing_table_fails():
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.read(CASES / "garbled" / "absent.txt")
+
+
+def test_post_fails_on_a_missing_run_folder(tmp_path):
+    code, figures, error = run_post("ac", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "positive_0.txt" in error
+
+
+def test_post_fails_on_a_garbled_table(tmp_path):
+    for source in (CASES / "trim_run").iterdir():
+        (tmp_path / source.name).write_text(source.read_text())
+    (tmp_path / "image_6.txt").write_text((CASES / "garbled" / "truncated.txt").read_text())
+    code, figures, _ = run_post("ac", tmp_path)
+    assert code != 0
+    assert "image_rejection_db" not in figures

@@ -1,0 +1,87 @@
+# Design notes
+
+Each entry is a failure met on the way, with its cause and the fix. Figures are from
+schematic simulations (ngspice 45, SKY130 models, junction areas and estimated wire
+loads in the cells) unless an entry says otherwise.
+
+## Integrator
+
+### PMOS images in the differential path are too slow
+The first coupling scheme fed each G node a PMOS-mirrored copy of one source half
+against an NMOS copy of the other, which halves the k current. Counted on paper
+before any deck was run, the PMOS image node carries about six times its diode's gate
+area and sits near 10 MHz with L = 2 um devices. Half of that lag lands on the k term,
+and k = 4 turns a 1.3 degree lag into a loss error of about 0.1. The independent
+review found 5 to 7 degrees in a simulated branch and a bandwidth of 0.88 MHz.
+Fix: the PMOS copy carries the source pair's common mode only, and the NMOS copy of
+one half carries the whole differential signal. The PMOS lag then acts on common mode
+alone. It costs the same supply as a plain NMOS copy against a fixed PMOS source.
+
+### The kit's bins follow total width
+The first integrator netlist used nf fingers of one width for every ratio. In ngspice
+the kit's bins are chosen from the total W, so a pfet of W = 5 with nf = 5 stops with
+"Vsat is not positive", and an nfet finger of W = 1 L = 6 carries 0.445 uA alone,
+0.317 uA as one of seven and 0.540 uA as one of eight. The first operating point had
+each shunt at 2.94 uA instead of 2.49 uA, because the PMOS images (W = 5, 14 and 28)
+sat in different bins from their diode.
+Fix: every ratio that must be exact (k, the common-mode copies, the k images) is a
+repeated instance of one geometry. The fractional ratios (leapfrog 5/7, loss cancel)
+have widths fitted at tt and were checked at ss_cold and ff_hot, where they move by
+2 % or less. After the fix the shunts sit at 2.496 uA against a 2.49 uA reference.
+
+### Channel charge of long copies cuts the loss
+With shunts and copies at L = 6 um, a fit of one integrator's response to
+1/(s/w_u + d - j k) gave k = 3.976 but a loss that fell with frequency, from 0.95 at
+0.5 MHz to 0.71 at 3.5 MHz without loss cancel. A k copy run alone lagged its ideal
+sink by 2.34 degrees at 2 MHz: 1.3 degrees from the channel's charge partition at
+L = 6 um, 0.8 from the cascode node and 0.3 from Cgd. The whole filter peaked at
+2.24 MHz with a 0.91 MHz bandwidth.
+A capacitor from the opposite Q half to each I half was tried as a phase lead. It did
+nothing to the loss, because a capacitor is reciprocal and feeds Q from I by as much
+as it feeds I from Q, while the k coupling is a gyrator.
+Fix: shunts and copies at L = 3 um (W = 3.5 um, W x L of 10.5 um2). The slope of the
+loss fell to 0.027 per MHz, and loss cancel was refitted from 2/7 to 0.226 so that
+d = 0.714 at 2 MHz. With ideal bias the pair then gave fc 2.015 MHz, bandwidth
+1.012 MHz and 35.8 dB of image rejection at the nominal current.
+
+## Benches
+
+### wrdata names built from a loop variable
+`wrdata positive_$code.txt` stops with "code.txt: no such variable", because ngspice
+reads the dot as part of the name. Fix: `positive_{$code}.txt`.
+
+### A transient starts from the dc value, not the pulse's first value
+The first wake run started awake: ngspice took the operating point at the pd
+source's dc value (0 V) and only then stepped to the pulse's 1.8 V, so the G nodes
+discharged during the first microsecond instead of starting at 0 V. Fix: the wake and
+start-up decks alter the dc value to the power-down level after the trim search. The
+supply ramp likewise alters the supply's dc value to 0 V, so the ramp starts from an
+operating point with every node at 0 V.
+
+## Blocks
+
+### vi_input
+The sensor loops (follower at I0, shunt at I0 plus the resistor's 6.6 uA) lag about
+4.5 degrees at 2 MHz with the PMOS mirror. A 62 fF MIM from each pin to its sensor's
+G node adds a zero near 26 MHz that cancels the lag at tt and damps the loop (phase
+margin 72 degrees in the block deck). The lead scales with R C, which moves +25 % at
+ss_cold and -22 % at ff_hot, so the block deck's flatness is 1.03 and 1.09 degrees
+there against its own 1 degree target. Not fixed: it costs nothing measurable in the
+filter's rows so far.
+
+### output_stage
+A regular pfet diode drops about 1.25 V at ss_cold, which left the copy's cascode in
+triode. The output mirror is pfet_01v8_lvt. The copies were first drawn from a W = 3
+shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
+
+### bias
+- An nfet series switch on iref ran out of gate drive at ss_cold and passed only
+  7.2 uA. It is a pfet with its well on the pin.
+- The wake latch dropped its set at ss_cold when released straight from the
+  comparator. The release goes through a buffered done signal.
+- A drain-switched boost DAC kicked the reference node by 22 mV and vbp by 16 mV when
+  the boost ended. The boost DAC is switched at its gates.
+- With pd low during a supply ramp the latch powers up set, so no boost runs and the
+  G nodes charge at I0 alone (1.8 us after the ramp at ss_cold in the block deck).
+  Nothing sticks, but a system that wants a boosted first wake holds pd high while
+  the supply comes up.
