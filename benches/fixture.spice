@@ -15,11 +15,15 @@ vref_meter ref_meter iref 0
 vpd pd_source 0 dc 0 pulse(0 0 1u 1n 1n 1 2)
 rpd pd_source pd 1k
 
-* static trim code, set by the search
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
+* static trim code, set by the search, through 1 kohm drivers
+vtrim0 trim_source0 0 0
+vtrim1 trim_source1 0 0
+vtrim2 trim_source2 0 0
+vtrim3 trim_source3 0 0
+rtrim0 trim_source0 trim0 1k
+rtrim1 trim_source1 trim1 1k
+rtrim2 trim_source2 trim2 1k
+rtrim3 trim_source3 trim3 1k
 
 * mixer through 1 kohm: ac 1 V differential per channel, Q lags I for a positive tone
 vcm cm 0 {input_cm}

@@ -23,8 +23,11 @@ xshunt_4 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=
 xshunt_5 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * image copy
-ximage image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/5 of the shunt, so the 1:3 PMOS mirror gives r = 0.6
-ximage_cascode image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ follower unit
+ximage_1 image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 of 5 shunt units into a 1:1 PMOS mirror, r = 0.6
+ximage_2 image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+ximage_3 image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+ximage_cascode_1 image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 follower units, as for the output copy
+ximage_cascode_2 image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output copy, r = 0.6
 xcopy_1 out_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 of 5 shunt units
@@ -58,28 +61,37 @@ xsensor_in vdd vss inn_i g_in g_in vbp vcasc pd image_in g1_ip vi_sensor
 xsensor_qp vdd vss inp_q g_qp g_qp vbp vcasc pd image_qp g1_qn vi_sensor
 xsensor_qn vdd vss inn_q g_qn g_qn vbp vcasc pd image_qn g1_qp vi_sensor
 
-* PMOS mirrors, 1:3
-* W=3 L=2 is the smallest allowed mirror device. The mirror pole is the slowest
-* in the converter, so the gate area is kept to the minimum.
-xdiode_ip image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PMOS mirrors, 1:1
+* A 1:3 mirror from a one-unit image copy multiplied the image branch's noise by 9,
+* nearly a fifth of the filter's output noise. Three units a side cost 15 uA more and
+* keep the mirror pole (W=3 L=2 is the smallest allowed device) where it was.
+xdiode_ip_1 image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_ip_2 image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_ip_3 image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_ip_1 g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_ip_2 g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_ip_3 g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoff_ip image_ip pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, L=0.5 for low leakage in operation
 
-xdiode_in image_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_in_1 image_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_in_2 image_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_in_3 image_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_in_1 g1_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_in_2 g1_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_in_3 g1_in image_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoff_in image_in pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdiode_qp image_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_qp_1 image_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_qp_2 image_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_qp_3 image_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_qp_1 g1_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_qp_2 g1_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_qp_3 g1_qp image_qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoff_qp image_qp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdiode_qn image_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_qn_1 image_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_qn_2 image_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode_qn_3 image_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_qn_1 g1_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_qn_2 g1_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror_qn_3 g1_qn image_qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

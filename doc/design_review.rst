@@ -33,7 +33,7 @@ First review of the plan
      - THD in moderate inversion at gm/Id of 13: a half-quiescent swing moves the shunt
        gm by far more than the square-law estimate.
      - serious
-     - Measured first at typical: -56.6 dB with a stand-in bias. No fallback needed yet.
+     - Measured first at typical: -57.6 dB at tt and -56.5 dB at ff_hot. No fallback needed.
      - ``thd`` bench at every corner
    * - 3
      - Trim range short at a crossing (0.60 to 1.35 times I0 reaches only 1.27 times gm).
@@ -76,7 +76,7 @@ First review of the plan
      - Supply recount: 56.4 I0 in the integrators and about 290 uA in all.
      - serious
      - Recounted for the chosen scheme: about 56 I0 in both integrators (140 uA at
-       code 7) and about 230 uA in all.
+       code 7); the supply bench reads 244.9 uA in all at tt.
      - ``supply`` bench at the code its own search picks
    * - 10
      - Output pole at 3.2 MHz with a 100 kohm load against the pin's 100 kohm.
@@ -134,8 +134,9 @@ Second review, with the first cut's choices
      - Dynamic range about 48 to 49 dB with the kit's measured noise densities (2.36 x
        4kT gm for the NMOS unit); the input copies carry the resistors' DC current.
      - serious
-     - Measured first: 50.4 dB at tt, so the row holds with little margin. A quiet
-       fixed sink for the resistor current and lower-gm PMOS images are the next steps.
+     - Measured: 50.4 dB at tt and 49.4 dB at ff_hot at first. vi_input's image path
+       was made 1:1 and the output copy doubled, which gives 51.3, 51.5 and 50.4 dB at
+       tt, ss_cold and ff_hot. The margin at ff_hot is thin.
      - ``noise`` bench at every corner
    * - 5
      - Headroom of NMOS cascodes into PMOS diodes at ss_cold (27 mV above Vdsat), and
@@ -162,10 +163,13 @@ Third set of cases
        capacitance: gm follows I0 to about the 0.65 power, so code 0 gives 0.756 of
        nominal gm, and a fast process adds 3 %.
      - serious
-     - Table I0 = 2.4 uA x (0.55 + 0.065 code), code 7 nominal.
-     - ``make crossings`` (ff, -40 C, res and cap low, among others)
+     - Table I0 = 2.4 uA x (0.55 + 0.065 code), code 7 nominal. At ff, -40 C,
+       1.98 V with res and cap low the search picks code 0 at 1.946 MHz. The top end
+       is now the short one: ss at 85 C with res and cap high needs code 15 and reaches
+       1.902 MHz, which is listed as open.
+     - ``make crossings`` (four crossings, recorded in the design notes)
    * - 2
      - The THD fallback (I0 = 3 uA, C = 8 pF) exceeds the 300 uA supply row.
      - moderate
-     - Not needed: THD is -56 dB at tt with I0 = 2.4 uA and C near 11 pF.
+     - Not needed: THD is -57.6 dB at tt and -56.5 dB at ff_hot with I0 near 2.4 uA and C near 11 pF.
      - ``thd`` and ``supply`` benches

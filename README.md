@@ -27,20 +27,20 @@ yet), at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| centre frequency (MHz) | 1.9 to 2.1 | 1.982 | 1.989 | 1.980 | met |
-| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 1.003 | 0.996 | 1.007 | met |
-| image rejection at -2 MHz (dB) | 25 or more | 35.9 | 35.6 | 36.2 | met |
-| image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 26.3 | | | met |
-| wake-up to 1 % of the tone's envelope (us) | 5 or less | 3.36 to 3.63 over the corners | | | met |
-| supply current at the trimmed code (uA) | 300 or less at tt | 221.9 | | | met |
-| power-down current, vdd and iref (uA) | 2 or less | 0.0006 to 0.029 over the corners | | | met |
-| THD at the half-quiescent tone (dB) | -40 or less | -56.2 | -58.1 | -54.7 | met |
-| dynamic range, an estimate from .noise (dB) | 50 or more | 50.4 | 50.6 | 49.4 | missed at ff_hot |
-| worst FVF loop phase margin (deg) | 60 or more | 78.4 to 80.1 over the corners | | | met |
-| bias start-up to 2 % (us) | 1 or less | 0.57 to 0.82 over the corners | | | met |
+| centre frequency (MHz) | 1.9 to 2.1 | 1.974 | 1.982 | 1.969 | met |
+| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.999 | 0.992 | 1.000 | met |
+| image rejection at -2 MHz (dB) | 25 or more | 36.0 | 35.7 | 36.3 | met |
+| image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 26.0 | | | met |
+| wake-up to 1 % of the tone's envelope (us) | 5 or less | 3.50 | 3.65 | 3.42 | met |
+| supply current at the trimmed code (uA) | 300 or less at tt | 244.9 | | | met |
+| power-down current, vdd and iref (uA) | 2 or less | 0.0009 | 0.0006 | 0.029 | met |
+| THD at the half-quiescent tone (dB) | -40 or less | -57.6 | -58.6 | -56.5 | met |
+| dynamic range, an estimate from .noise (dB) | 50 or more | 51.3 | 51.5 | 50.4 | met |
+| worst FVF loop phase margin (deg) | 60 or more | 80.9 | 80.8 | 83.1 | met |
+| bias start-up to 2 % (us) | 1 or less | 0.73 | 0.82 | 0.57 | met |
 | model centre frequency against the transistors (%) | 3 or less | | | | not built |
 
-The stretch rows read 50.4 dB of dynamic range (56 wanted) and 35.9 dB of image
+The stretch rows read 51.3 dB of dynamic range (56 wanted) and 36.0 dB of image
 rejection (33 wanted) at tt. What is still open is listed in `signoff/pending`, which
 CI prints.
 

@@ -44,6 +44,21 @@ loss fell to 0.027 per MHz, and loss cancel was refitted from 2/7 to 0.226 so th
 d = 0.714 at 2 MHz. With ideal bias the pair then gave fc 2.015 MHz, bandwidth
 1.012 MHz and 35.8 dB of image rejection at the nominal current.
 
+### Dynamic range below 50 dB at ff_hot
+The first full sign-off run gave 50.4 dB at tt, 50.6 at ss_cold and 49.4 at ff_hot
+(schematic, `noise` bench). A per-device .noise breakdown at 2 MHz put 46 % of the
+output noise power in vi_input at tt (image copy 18 %, sensor shunt 14 %, output copy
+6 %, PMOS diode 5 %), 17 % in the output stage, 19 % in the k copies and 6 % in their
+common-mode images. Two attempts were run.
+1. vi_input's image path went from a one-unit copy into a 1:3 PMOS mirror to three
+   units into a 1:1 mirror, with the same r = 0.6. Dynamic range 50.98 dB at tt and
+   50.10 dB at ff_hot; supply 235 uA at tt.
+2. The output stage's copy went from one shunt unit into a 2:3 mirror to two units
+   into a 4:3 mirror, the same overall 1.5. Dynamic range 51.28 dB at tt, 51.49 dB at
+   ss_cold and 50.40 dB at ff_hot; supply 245 uA at tt; THD at ff_hot -56.5 dB.
+Both are kept. The margin at ff_hot is thin, and the next lever is the k copies'
+gm/Id (a smaller capacitor at the same current), which moves every block.
+
 ## Benches
 
 ### wrdata names built from a loop variable
@@ -85,3 +100,28 @@ shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
   G nodes charge at I0 alone (1.8 us after the ramp at ss_cold in the block deck).
   Nothing sticks, but a system that wants a boosted first wake holds pd high while
   the supply comes up.
+
+## Runs outside CI
+
+These were run once with `make crossings` and `make common_mode` on the schematic,
+each bench finding its own trim code. They are recorded here because CI does not
+run them.
+
+| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake (us) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap low | 1 | 1.968 | 0.975 | 36.0 | -55.7 | 4.25 |
+| ff, 1.62 V, 85 C, res and cap high | 15 | 1.939 | 0.995 | 36.2 | -56.5 | 3.26 |
+| ff, 1.98 V, -40 C, res and cap low | 0 | 1.946 | 0.978 | 36.3 | -53.2 | 4.53 |
+| ss, 1.62 V, 85 C, res and cap high | 15 | 1.902 | 0.966 | 36.2 | -57.0 | 3.34 |
+| tt, input common mode 0.8 V | 7 | 1.974 | 0.999 | 36.0 | -57.6 | |
+| tt, input common mode 1.0 V | 7 | 1.974 | 0.998 | 36.0 | -57.6 | |
+
+Every case meets the specification's rows, but the trim table is used to its top
+end when hot with high capacitance: ss at 85 C with res and cap high takes code 15
+and reaches only 1.902 MHz, 2 kHz above the limit, and ff at 85 C and 1.62 V takes
+code 15 at 1.939 MHz. The cold, low-capacitance end that the wider table was made
+for now sits at code 0 with 1.946 MHz, below 2 MHz because code 1 overshoots. The
+table needs more range at the top without a coarser step at the bottom (a geometric
+law, or a fifth bit); this is listed in `signoff/pending`. The wake-up at ff and
+-40 C (4.53 us) is the closest of all to its 5 us limit. The input common mode moves
+nothing measurable, because pair 1 only sees the difference of the two sensors.
