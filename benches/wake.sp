@@ -19,8 +19,8 @@ tran 2n 8u 0 4n
 let vi = v(outp_i) - v(outn_i)
 let vq = v(outp_q) - v(outn_q)
 wrdata wake.txt vi vq
-meas tran shunt_g1_ip find v(xdut.g1_ip) at=5u
-meas tran shunt_g1_qn find v(xdut.g1_qn) at=5u
+meas tran g1_ip_at_5us_v find v(xdut.g1_ip) at=5u
+meas tran g1_qn_at_5us_v find v(xdut.g1_qn) at=5u
 .endc
 
 .end

@@ -139,7 +139,7 @@ alter @isignal_qn[sin] = [ 0 $amplitude 2e6 125e-9 0 180 ]
 save v(outp_i) v(outn_i) i(v.xhalf_ip.vsense) i(v.xhalf_in.vsense)
 foreach half ip in qp qn
   foreach device xcopy xcascode
-    save @m.xstage.{$device}_{$half}.msky130_fd_pr__nfet_01v8[vds] @m.xstage.{$device}_{$half}.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xstage.{$device}_{$half}_1.msky130_fd_pr__nfet_01v8[vds] @m.xstage.{$device}_{$half}_1.msky130_fd_pr__nfet_01v8[vdsat]
   end
   foreach device xdiode xsource
     save @m.xstage.{$device}_{$half}_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xstage.{$device}_{$half}_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -152,7 +152,7 @@ let least_margin = 10
 set least_device = none
 foreach half ip in qp qn
   foreach device xcopy xcascode
-    let margin = vecmin(@m.xstage.{$device}_{$half}.msky130_fd_pr__nfet_01v8[vds] - @m.xstage.{$device}_{$half}.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin = vecmin(@m.xstage.{$device}_{$half}_1.msky130_fd_pr__nfet_01v8[vds] - @m.xstage.{$device}_{$half}_1.msky130_fd_pr__nfet_01v8[vdsat])
     if margin lt least_margin
       let least_margin = margin
       set least_device = {$device}_{$half}

@@ -73,7 +73,7 @@ shunt current, then latches the boost off.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp_i, inn_i, inp_q, inn_q | in | mixer outputs through 1 kohm, common mode vdd/2; each pin takes about 6.6 uA into a 100 kohm res_high_po |
-| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 60 mV DC, differential gain set by an 18 kohm load |
+| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 70 mV DC at tt, differential gain set by 18 kohm loads |
 | pd | in | power-down, active high |
 | trim0 to trim3 | in | static trim code, trim3 the MSB |
 | iref | in | 10 uA from the bench's reference; the pin floats to that reference in power-down |

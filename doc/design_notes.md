@@ -56,7 +56,9 @@ common-mode images. Two attempts were run.
 2. The output stage's copy went from one shunt unit into a 2:3 mirror to two units
    into a 4:3 mirror, the same overall 1.5. Dynamic range 51.28 dB at tt, 51.49 dB at
    ss_cold and 50.40 dB at ff_hot; supply 245 uA at tt; THD at ff_hot -56.5 dB.
-Both are kept. The margin at ff_hot is thin, and the next lever is the k copies'
+Both are kept. In the block decks at tt, vi_input now draws 53.6 uA and the output
+stage 43.2 uA, over the 40 and 30 uA shares first planned, and the whole filter's
+245 uA stays under the 300 uA row. The margin at ff_hot is thin, and the next lever is the k copies'
 gm/Id (a smaller capacitor at the same current), which moves every block.
 
 ## Benches
