@@ -5,8 +5,9 @@
 * mode, and the common mode of every integrator decays at its natural loss.
 * Ratios that must be exact (k, the common-mode copies) are repeated instances of
 * one geometry, because the kit's ngspice bins follow total width and even nf
-* fingers of one width do not scale. The fractional ratios (leapfrog, loss cancel)
-* have widths fitted at tt and stay within 2 % at ss_cold and ff_hot.
+* fingers of one width do not scale. The fractional ratios have widths fitted at
+* tt. The leapfrog ratio stays within 1 % at ss_cold and ff_hot; the loss-cancel
+* copy moves about 10 %, which moves d by about 0.02.
 
 .subckt iq_integrator vdd vss g_ip g_in g_qp g_qn lf_ip lf_in lf_qp lf_qn vbp vbst vcasc pd pdb
 
@@ -71,8 +72,8 @@ cwire_g_qn g_qn vss 30f
 cwire_x_qn x_qn vss 5f
 
 * common-mode image of I: both halves copied at 1 into a PMOS diode, 2 (I0 + x_cm)
-* Twice the state keeps this pole near 10 MHz with the k images on the line,
-* well above the common-mode loop's k/tau.
+* Twice the state puts this pole near 14 MHz (hand count) with the k images on the
+* line. It only has to stay well above k/tau for the common mode to decay.
 xcmcopy_ip ncm_ip g_ip vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xcmcasc_ip cm_i vcasc ncm_ip vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcmcopy_in ncm_in g_in vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
