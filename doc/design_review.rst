@@ -60,7 +60,8 @@ First review of the plan
      - serious
      - Every coupling is an NMOS copy of one half against a PMOS copy of the source
        pair's common mode, so it carries no common mode at all.
-     - ``wake`` bench, which prints G levels at 5 us
+     - ``wake`` bench at every corner, which prints two G levels at 5 us; no k-branch
+       imbalance is seeded there, and only the ``ac`` bench runs the 20 mismatch seeds
    * - 7
      - Follower cut-off at the THD tone when couplings land on X.
      - serious
