@@ -231,9 +231,9 @@ xrep_boost3 g_rep vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xrep_boost4 g_rep vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrep_boost5 g_rep vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrep_boost6 g_rep vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep_cap g_rep vss sky130_fd_pr__cap_mim_m3_1 w=71.96 l=71.96 $ 10.4 pF, the 10.6 pF of a half less the own gates
+xrep_cap g_rep vss sky130_fd_pr__cap_mim_m3_1 w=71.96 l=71.96 $ 10.4 pF, a half's 10.7 pF less the replica's own gates
 xrep_follower g_rep vcasc x_rep vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrep_shunt x_rep g_rep vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrep_shunt x_rep g_rep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ the integrator's shunt
 xrep_g_clamp g_rep boost_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_x_clamp x_rep pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cg_rep g_rep vss 30f $ wire estimate
@@ -242,7 +242,7 @@ cx_rep x_rep vss 20f $ wire estimate
 * replica comparator
 * The copy is 1.4 times the shunt, so it trips statically at 71 % of I0. The
 * comparator and latch delay then end the boost at 90 to 99 % of I0.
-xcmp_copy cmp g_rep vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcmp_copy cmp g_rep vss vss sky130_fd_pr__nfet_01v8 w=4.9 l=3 ad=1.421 as=1.421 pd=10.38 ps=10.38
 xcmp_reference cmp vbp_rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmp_pullup cmp boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

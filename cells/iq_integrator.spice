@@ -21,7 +21,8 @@ xfollower_ip g_ip vcasc x_ip vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87
 * shunt: gm near 34 uS at 2.5 uA; L=3 keeps the copies' channel-charge lag near 0.3
 * degrees at 2 MHz (L=6 gave 1.3, which the k = 4 gain turns into a loss error)
 xshunt_ip x_ip g_ip vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 10.2 pF of MIM plus about 0.7 pF of gates and drains gives tau near 0.32 us
+* 10.2 pF of MIM plus about 0.5 pF of gates, drains and wiring (10.7 pF in a fit
+* of one integrator's response) gives tau near 0.32 us
 xcap_ip_0 g_ip vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_ip_1 g_ip vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_ip_2 g_ip vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5

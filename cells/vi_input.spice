@@ -37,10 +37,11 @@ xcascode_1 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0
 xcascode_2 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * phase lead
-* The sensor loop and the PMOS mirror lag about 4.5 degrees at 2 MHz. This
-* capacitor from the pin to g adds a zero at 1/(2 pi R C) near 26 MHz that
-* cancels the lag at tt, and on g it also damps the FVF loop.
-xlead in g sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 62 fF
+* The sensor loop and the PMOS mirror lag about 4 degrees at 2 MHz. This
+* capacitor from the pin to g adds a zero at 1/(2 pi R C) near 30 MHz that
+* cancels the lag at tt (0.09 degrees left in the block deck), and on g it also
+* damps the FVF loop.
+xlead in g sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * power-down
 * x is left to float up to the mixer's common mode, so the pin carries leakage only.
@@ -63,8 +64,8 @@ xsensor_qn vdd vss inn_q g_qn g_qn vbp vcasc pd image_qn g1_qp vi_sensor
 
 * PMOS mirrors, 1:1
 * A 1:3 mirror from a one-unit image copy multiplied the image branch's noise by 9,
-* nearly a fifth of the filter's output noise. Three units a side cost 15 uA more and
-* keep the mirror pole (W=3 L=2 is the smallest allowed device) where it was.
+* nearly a fifth of the filter's output noise. Three units a side cost 15 uA more;
+* W=3 L=2 is the smallest allowed device, and the mirror pole moves up, not down.
 xdiode_ip_1 image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdiode_ip_2 image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdiode_ip_3 image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -27,16 +27,16 @@ yet), at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| centre frequency (MHz) | 1.9 to 2.1 | 1.974 | 1.982 | 1.969 | met |
+| centre frequency (MHz) | 1.9 to 2.1 | 1.974 | 1.982 | 1.968 | met |
 | bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.999 | 0.992 | 1.000 | met |
 | image rejection at -2 MHz (dB) | 25 or more | 36.0 | 35.7 | 36.3 | met |
 | image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 26.0 | | | met |
-| wake-up to 1 % of the tone's envelope (us) | 5 or less | 3.50 | 3.65 | 3.42 | met |
+| wake-up to 1 % of the tone's envelope (us) | 5 or less | 3.54 | 3.71 | 3.49 | met |
 | supply current at the trimmed code (uA) | 300 or less at tt | 244.9 | | | met |
 | power-down current, vdd and iref (uA) | 2 or less | 0.0009 | 0.0006 | 0.029 | met |
 | THD at the half-quiescent tone (dB) | -40 or less | -57.6 | -58.6 | -56.5 | met |
 | dynamic range, an estimate from .noise (dB) | 50 or more | 51.3 | 51.5 | 50.4 | met |
-| worst FVF loop phase margin (deg) | 60 or more | 80.9 | 80.8 | 83.1 | met |
+| worst FVF loop phase margin (deg) | 60 or more | 79.8 | 79.4 | 82.1 | met |
 | bias start-up to 2 % (us) | 1 or less | 0.73 | 0.82 | 0.57 | met |
 | model centre frequency against the transistors (%) | 3 or less | | | | not built |
 
@@ -54,9 +54,13 @@ source pair's common mode. It carries r (x_cm - x_half), which holds no DC and n
 common mode, so the common mode of every integrator decays at its natural loss and
 the slow PMOS mirrors never sit in the differential path.
 
+The coefficients below come from a fit of one integrator's AC response to
+1/(s/w_u + d - j k) in a scratch deck with ideal bias sources at tt (schematic), which
+is not kept in the repository.
+
 | coefficient | value | made by |
 |---|---|---|
-| w_u | about 2 pi x 0.5 MHz at the chosen code | shunt gm (about 34 uS at 2.5 uA) over 10.2 pF of MIM plus about 0.7 pF of gates |
+| w_u | about 2 pi x 0.5 MHz at the chosen code | shunt gm (about 34 uS at 2.5 uA) over 10.2 pF of MIM plus about 0.5 pF of gates and wiring |
 | k | 4 | four shunt-sized copies (L = 3 um, short enough that their channel lag stays near 0.3 degrees) |
 | d | 0.714 at 2 MHz | natural loss of 1 less a loss-cancel copy of 0.226 from the opposite half |
 | g12, g21 | 0.714 each | leapfrog copies; the top wires pair 1 to pair 2 crossed (+g) and pair 2 back straight (-g), so one integrator cell serves both |
@@ -64,16 +68,17 @@ the slow PMOS mirrors never sit in the differential path.
 The unit current is I0(code) = 2.4 uA x (0.55 + 0.065 code), with trim3 the MSB and
 code 7 near nominal. In power-down every current source is off, the G nodes are
 pulled to vss and the iref path is opened. After pd falls, bias runs six extra PMOS
-units into every G node until a full-size replica half reaches 90 % of its quiescent
-shunt current, then latches the boost off.
+units into every G node until a full-size replica half's shunt current, copied 1.4
+times, overtakes one PMOS unit (71 % of I0 statically, 90 to 99 % once the comparator
+and latch delays are counted, in the bias block deck), then latches the boost off.
 
 ## Ports
 
 | pin | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
-| inp_i, inn_i, inp_q, inn_q | in | mixer outputs through 1 kohm, common mode vdd/2; each pin takes about 6.6 uA into a 100 kohm res_high_po |
-| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 70 mV DC at tt, differential gain set by 18 kohm loads |
+| inp_i, inn_i, inp_q, inn_q | in | mixer outputs through 1 kohm, common mode vdd/2; each pin takes about 6.6 uA into a 100 kohm res_high_po (vi_input block deck) |
+| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 73 mV DC at tt (output_stage block deck), differential gain set by 18 kohm loads |
 | pd | in | power-down, active high |
 | trim0 to trim3 | in | static trim code, trim3 the MSB |
 | iref | in | 10 uA from the bench's reference; the pin floats to that reference in power-down |

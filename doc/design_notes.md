@@ -2,7 +2,9 @@
 
 Each entry is a failure met on the way, with its cause and the fix. Figures are from
 schematic simulations (ngspice 45, SKY130 models, junction areas and estimated wire
-loads in the cells) unless an entry says otherwise.
+loads in the cells). Entries that name the sign-off run or a bench come from
+`signoff run` or `signoff sim` on the committed decks; the integrator entries come
+from scratch decks with ideal bias sources at tt, which are not kept.
 
 ## Integrator
 
@@ -63,6 +65,13 @@ gm/Id (a smaller capacitor at the same current), which moves every block.
 
 ## Benches
 
+### A planted fault that leaves no figure is no catch
+The first circuit fault gated the k copies into one I half from the wrong Q half.
+It cancels the I integrator's cross coupling, and no trim code then has both -3 dB
+edges in the sweep, so the ac bench's post stops with an error instead of printing a
+missed figure. The fault was replaced by a leapfrog sign slip (pair 2 wired back
+crossed), which leaves a measurable 3.7 kHz passband and fails bandwidth_typical.
+
 ### wrdata names built from a loop variable
 `wrdata positive_$code.txt` stops with "code.txt: no such variable", because ngspice
 reads the dot as part of the name. Fix: `positive_{$code}.txt`.
@@ -78,13 +87,16 @@ operating point with every node at 0 V.
 ## Blocks
 
 ### vi_input
-The sensor loops (follower at I0, shunt at I0 plus the resistor's 6.6 uA) lag about
-4.5 degrees at 2 MHz with the PMOS mirror. A 62 fF MIM from each pin to its sensor's
-G node adds a zero near 26 MHz that cancels the lag at tt and damps the loop (phase
-margin 72 degrees in the block deck). The lead scales with R C, which moves +25 % at
-ss_cold and -22 % at ff_hot, so the block deck's flatness is 1.03 and 1.09 degrees
-there against its own 1 degree target. Not fixed: it costs nothing measurable in the
-filter's rows so far.
+The sensor loops (follower at I0, shunt at I0 plus the resistor's 6.6 uA) lag a few
+degrees at 2 MHz together with the PMOS mirror. A MIM lead capacitor from each pin to
+its sensor's G node adds a zero that cancels the lag and damps the loop. It was sized
+at 62 fF for the first 1:3 mirror. After the image path became 1:1 (see the dynamic
+range entry) the mirror got faster and the same capacitor over-compensated: the block
+deck read 0.78 degrees of lead at 2 MHz and 0.81 degrees of flatness from 1 to 3 MHz
+at tt. It is now 53 fF (zero near 30 MHz), which leaves 0.09 degrees at 2 MHz and
+0.13 degrees of flatness, with 74 degrees of phase margin (block deck, tt). The lead
+scales with R C, which moves +25 % at ss_cold and -22 % at ff_hot, so the flatness
+there is near 1 degree (first cut's block deck, before the 1:1 mirror; not rerun).
 
 ### output_stage
 A regular pfet diode drops about 1.25 V at ss_cold, which left the copy's cascode in
@@ -92,6 +104,11 @@ triode. The output mirror is pfet_01v8_lvt. The copies were first drawn from a W
 shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
 
 ### bias
+- The wake replica was first built on the old W = 3 shunt unit, while the integrator
+  half uses W = 3.5. Its quiescent G sat about 20 mV higher than a half's, so the boost
+  ran slightly long. The replica shunt and its 1.4 times comparator copy now use the
+  integrator's W = 3.5, L = 3. Wake-up in the sign-off run moved from 3.50, 3.65 and
+  3.42 us to 3.54, 3.71 and 3.49 us at tt, ss_cold and ff_hot.
 - An nfet series switch on iref ran out of gate drive at ss_cold and passed only
   7.2 uA. It is a pfet with its well on the pin.
 - The wake latch dropped its set at ss_cold when released straight from the
@@ -111,19 +128,20 @@ run them.
 
 | case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake (us) |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 1 | 1.968 | 0.975 | 36.0 | -55.7 | 4.25 |
-| ff, 1.62 V, 85 C, res and cap high | 15 | 1.939 | 0.995 | 36.2 | -56.5 | 3.26 |
-| ff, 1.98 V, -40 C, res and cap low | 0 | 1.946 | 0.978 | 36.3 | -53.2 | 4.53 |
-| ss, 1.62 V, 85 C, res and cap high | 15 | 1.902 | 0.966 | 36.2 | -57.0 | 3.34 |
+| ss, 1.62 V, -40 C, res and cap low | 1 | 1.968 | 0.975 | 36.0 | -55.7 | 4.30 |
+| ff, 1.62 V, 85 C, res and cap high | 15 | 1.939 | 0.995 | 36.2 | -56.5 | 3.31 |
+| ff, 1.98 V, -40 C, res and cap low | 0 | 1.946 | 0.978 | 36.3 | -53.2 | 4.57 |
+| ss, 1.62 V, 85 C, res and cap high | 15 | 1.902 | 0.966 | 36.2 | -57.0 | 3.44 |
 | tt, input common mode 0.8 V | 7 | 1.974 | 0.999 | 36.0 | -57.6 | |
 | tt, input common mode 1.0 V | 7 | 1.974 | 0.998 | 36.0 | -57.6 | |
 
-Every case meets the specification's rows, but the trim table is used to its top
-end when hot with high capacitance: ss at 85 C with res and cap high takes code 15
+They were rerun after the last change to vi_input's lead capacitor and the bias
+replica. Every case meets the specification's rows, but the trim table is used to its
+top end when hot with high capacitance: ss at 85 C with res and cap high takes code 15
 and reaches only 1.902 MHz, 2 kHz above the limit, and ff at 85 C and 1.62 V takes
 code 15 at 1.939 MHz. The cold, low-capacitance end that the wider table was made
 for now sits at code 0 with 1.946 MHz, below 2 MHz because code 1 overshoots. The
 table needs more range at the top without a coarser step at the bottom (a geometric
-law, or a fifth bit); this is listed in `signoff/pending`. The wake-up at ff and
--40 C (4.53 us) is the closest of all to its 5 us limit. The input common mode moves
+law, or a fifth bit). It is a thin margin, not a miss, so it is not in
+`signoff/pending`. The wake-up at ff and -40 C (4.57 us) is the closest of all to its 5 us limit. The input common mode moves
 nothing measurable, because pair 1 only sees the difference of the two sensors.
