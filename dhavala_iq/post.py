@@ -17,6 +17,18 @@ from .response import MeasureError
 
 CENTRE_TARGET_HZ = 2.0e6
 CODES = range(16)
+PD_RELEASE_S = 1e-6
+SUPPLY_ON_V = 1.62
+STARTUP_TAIL_S = 0.5e-6
+STEP_S = 0.5e-6
+CM_TOLERANCE = 0.01
+REPLICA_BIAS_TOLERANCE = 0.05
+SENSOR_HALVES = ("ip", "in", "qp", "qn")
+G_NODES = ("g1_ip", "g1_in", "g1_qp", "g1_qn", "g2_ip", "g2_in", "g2_qp", "g2_qn")
+COMMON_MODE_PAIRS = {
+    "int1": {"int1_i": ("g1_ip", "g1_in"), "int1_q": ("g1_qp", "g1_qn")},
+    "int2": {"int2_i": ("g2_ip", "g2_in"), "int2_q": ("g2_qp", "g2_qn")},
+}
 
 
 def _print(name, value):
@@ -76,33 +88,94 @@ def thd(folder):
 
 
 def wake(folder):
-    table = wrdata.read(folder / "wake.txt")
-    seconds = settle.settling_time(table["time"], table["vi"], table["vq"],
-                                   release=1e-6, period=1 / CENTRE_TARGET_HZ)
-    _print("wake_us", seconds * 1e6)
+    period = 1 / CENTRE_TARGET_HZ
+    worst = 0.0
+    for level in ("small", "half"):
+        table = wrdata.read(folder / f"wake_{level}.txt")
+        seconds = settle.settling_time(table["time"], table["vi"], table["vq"],
+                                       release=PD_RELEASE_S, period=period)
+        _print(f"wake_{level}_us", seconds * 1e6)
+        worst = max(worst, seconds)
+    _print("wake_us", worst * 1e6)
+
+    table = wrdata.read(folder / "wake_ramp.txt")
+    start = settle.supply_reached(table["time"], table["supply_level"], SUPPLY_ON_V)
+    try:
+        seconds = settle.settling_time(table["time"], table["vi"], table["vq"],
+                                       release=start, period=period)
+    except MeasureError as error:
+        raise MeasureError(f"wake after the supply ramp: {error}") from None
+    _print("wake_ramp_us", seconds * 1e6)
 
 
 def startup(folder):
     worst = 0.0
-    for case, start in (("ramp", 1e-6), ("pd", 1e-6)):
+    for case in ("ramp", "pd"):
         table = wrdata.read(folder / f"startup_{case}.txt")
-        for line in ("vsg", "vcasc"):
-            seconds = settle.line_settling_time(table["time"], table[line], start)
+        time = table["time"]
+        if case == "ramp":
+            start = settle.supply_reached(time, table["supply_level"], SUPPLY_ON_V)
+        else:
+            start = settle.crossing_time(time, table["pd_level"], table["pd_level"].max() / 2, rising=False)
+        unit = table["vbp_current"][time >= time[-1] - STARTUP_TAIL_S].mean()
+        for line in ("vbp", "vcasc"):
+            seconds = settle.line_settling_time(time, table[f"{line}_current"], start,
+                                                tail=STARTUP_TAIL_S, scale=unit)
             _print(f"startup_{case}_{line}_us", seconds * 1e6)
             worst = max(worst, seconds)
     _print("startup_us", worst * 1e6)
 
 
+def _margin(name, freq, gain, margins):
+    margin, crossing = loop.phase_margin_deg(freq, gain)
+    _print(f"phase_margin_{name}_deg", margin)
+    _print(f"unity_{name}_mhz", crossing / 1e6)
+    margins[name] = margin
+
+
+def _scalar(table, name):
+    values = np.ravel(table[name])
+    if len(values) != 1:
+        raise MeasureError(f"{name} should be one value, not {len(values)}")
+    return float(values[0])
+
+
 def loops(folder):
     margins = {}
-    for name in ("sensor_ip", "sensor_in", "sensor_qp", "sensor_qn", "first_ip", "second_qn"):
-        table = wrdata.read(folder / f"loop_{name}.txt")
-        gain = loop.return_ratio(table["frequency"], table["z"])
-        margin, crossing = loop.phase_margin_deg(table["frequency"], gain)
-        _print(f"phase_margin_{name}_deg", margin)
-        _print(f"unity_{name}_mhz", crossing / 1e6)
-        margins[name] = margin
+    for half in SENSOR_HALVES:
+        driven_g = wrdata.read(folder / f"loop_sensor_{half}.txt")
+        driven_x = wrdata.read(folder / f"loop_sensor_x_{half}.txt")
+        gm = _scalar(wrdata.read(folder / f"sensor_gm_{half}.txt"), "gm")
+        freq = driven_g["frequency"]
+        if len(freq) != len(driven_x["frequency"]) or np.any(freq != driven_x["frequency"]):
+            raise MeasureError(f"sensor {half}: the two injections have different sweeps")
+        gain = loop.shunt_return_ratio(freq, (driven_g["z"], driven_g["zx"]),
+                                       (driven_x["zg"], driven_x["zx"]), gm)
+        _margin(f"sensor_{half}", freq, gain, margins)
+
+    for node in G_NODES:
+        table = wrdata.read(folder / f"loop_{node}.txt")
+        _margin(node, table["frequency"], loop.return_ratio(table["frequency"], table["z"]), margins)
+
+    bias = wrdata.read(folder / "replica_bias.txt")
+    unit, shunt = _scalar(bias, "unit_current"), _scalar(bias, "shunt_current")
+    if _scalar(bias, "boost_level") < _scalar(bias, "supply_level") / 2:
+        raise MeasureError("the replica's boost was off when its loop was measured")
+    if abs(shunt / unit - 1) > REPLICA_BIAS_TOLERANCE:
+        raise MeasureError(f"the replica's shunt carried {shunt / unit:.3f} I0, not I0")
+    table = wrdata.read(folder / "loop_replica.txt")
+    _margin("replica", table["frequency"], loop.return_ratio(table["frequency"], table["z"]), margins)
     _print("phase_margin_deg", min(margins.values()))
+
+    for integrator, pairs in COMMON_MODE_PAIRS.items():
+        worst = 0.0
+        for pair, (positive, negative) in pairs.items():
+            table = wrdata.read(folder / f"cm_{pair}.txt")
+            common = (table[positive] + table[negative]) / 2
+            seconds = settle.step_settling_time(table["time"], common, STEP_S, tolerance=CM_TOLERANCE)
+            _print(f"cm_decay_{pair}_us", seconds * 1e6)
+            worst = max(worst, seconds)
+        _print(f"cm_decay_{integrator}_us", worst * 1e6)
 
 
 COMMANDS = {"ac": ac, "noise": noise_range, "thd": thd, "wake": wake, "startup": startup,

@@ -46,10 +46,11 @@ def settling_time(time, vi, vq, release, period, tolerance=0.01):
     return grid[last + 1] - release
 
 
-def line_settling_time(time, value, start, tolerance=0.02, tail=0.5e-6):
+def line_settling_time(time, value, start, tolerance=0.02, tail=0.5e-6, scale=None):
     """Time from start until value stays within tolerance of its final level.
 
-    The final level is the mean over the last tail seconds of the record.
+    The final level is the mean over the last tail seconds of the record. The band is
+    tolerance times scale, or times the final level when no scale is given.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -58,12 +59,51 @@ def line_settling_time(time, value, start, tolerance=0.02, tail=0.5e-6):
     if time[-1] - start < 2 * tail:
         raise MeasureError("record too short after the start")
     final = value[time >= time[-1] - tail].mean()
-    if final == 0:
-        raise MeasureError("final level is zero")
-    outside = np.nonzero((np.abs(value / final - 1) > tolerance) & (time >= start))[0]
+    reference = abs(final) if scale is None else abs(scale)
+    if reference == 0:
+        raise MeasureError("settling band is zero")
+    outside = np.nonzero((np.abs(value - final) > tolerance * reference) & (time >= start))[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if time[last] >= time[-1] - tail:
         raise MeasureError("still moving at the end of the record")
     return time[last + 1] - start
+
+
+def step_settling_time(time, value, start, tolerance=0.01, tail=0.5e-6):
+    """Time from a step at start until value stays within tolerance of the step it made."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 10:
+        raise MeasureError("settling needs matching time and value vectors")
+    before = time < start
+    if not np.any(before):
+        raise MeasureError("no record before the step")
+    initial = np.interp(start, time, value)
+    final = value[time >= time[-1] - tail].mean()
+    if final == initial:
+        raise MeasureError("the step moved nothing")
+    return line_settling_time(time, value, start, tolerance, tail, scale=final - initial)
+
+
+def crossing_time(time, value, level, rising=True):
+    """First time value crosses level in the given direction, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    sign = 1 if rising else -1
+    above = sign * (value - level) >= 0
+    if above[0]:
+        raise MeasureError(f"already past {level:g} at the start of the record")
+    hits = np.nonzero(above)[0]
+    if len(hits) == 0:
+        raise MeasureError(f"never crosses {level:g}")
+    index = hits[0]
+    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def supply_reached(time, supply, level, slack=1e-3):
+    """Time the supply first reaches level, or its own top less slack if that is lower."""
+    supply = np.asarray(supply, dtype=float)
+    return crossing_time(time, supply, min(level, supply.max() - slack))
