@@ -4,8 +4,9 @@
 * the other seven G nodes are held at AC ground by 1 F, so that only its own FVF loop
 * closes through G.
 * A sensor's G node is never capacitive to 1 %: its lead capacitor reaches the 1 kohm
-* source through the pin and leaves 2 to 5 % of loss from 1 to 100 GHz. There we also
-* inject into X, and the post takes the shunt's gm out of the two-port between G and X.
+* source through the pin and leaves 2 to 6 % of loss from 1 to 30 GHz, and more above.
+* There we also inject into X, and the post takes the shunt's gm out of the two-port
+* between G and X.
 
 .include benches/fixture.spice
 .include benches/trim_search.spice
@@ -44,8 +45,9 @@ chold_g2_qn xdut.g2_qn 0 1e-30
 * circuit has the boost on: the comparator trips once the shunt passes 0.71 I0. We
 * freeze the boost at its end instead. A kit NMOS holds the latch's done node low,
 * so boost_on stays high whatever the comparator says, and a kit NMOS mirror takes
-* out of g_rep the current that would charge its capacitor, so that the shunt sits
-* at I0. Both are off (gate at 0 V) for the other loops and the trim search.
+* out of g_rep the current that would charge its capacitor, so that the shunt carries
+* what the replica's own PMOS unit gives. Both are off (gate at 0 V) for the other
+* loops and the trim search.
 vboost_hold boost_hold_source 0 0
 rboost_hold boost_hold_source boost_hold 1k
 xboost_hold xdut.xbias.done boost_hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,8 +58,8 @@ xsink_mirror xdut.xbias.g_rep sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1
 
 * common-mode steps
 * One small PMOS source on vbp into each G node of a pair, switched in at 0.5 us by a
-* PMOS in series driven from a 1 kohm bench driver. W = 1, L = 4 gives about an eighth
-* of I0, small enough that the common mode stays linear. The sixteen bench devices add
+* PMOS in series driven from a 1 kohm bench driver. W = 1, L = 4 gives near a fifth of
+* I0 (a 13 mV step of G at tt), small enough that the common mode stays linear. The sixteen bench devices add
 * about 2 fF to each G node's 10.7 pF and four unit gates to vbp.
 vstep_int1_i step_source_int1_i 0 dc 1.8 pulse(1.8 1.8 0.5u 1n 1n 1 2)
 vstep_int1_q step_source_int1_q 0 dc 1.8 pulse(1.8 1.8 0.5u 1n 1n 1 2)
@@ -139,9 +141,6 @@ foreach other g1_ip g1_in g1_qp g1_qn g2_ip g2_in g2_qp g2_qn
 end
 
 * common-mode steps, one pair at a time
-op
-let unit = abs(@m.xdut.xint1.xsource_ip.msky130_fd_pr__pfet_01v8[id])
-set unit = "$&unit"
 foreach pair int1_i int1_q int2_i int2_q
   alter @vstep_{$pair}[pulse] = [ $&supply 0 0.5u 1n 1n 1 2 ]
   tran 2n 5u 0 2n
@@ -159,19 +158,19 @@ end
 
 * replica, frozen at the end of its boost with the shunt at I0
 alter vboost_hold dc = $&supply
-let sink = 6 * $unit
-set sink = "$&sink"
+set sink = 15u
 * the sources hardly move with g_rep, so a few corrections settle the sink
 repeat 4
   alter isink_set dc = $sink
   op
+  let unit = abs(@m.xdut.xbias.xrep_source.msky130_fd_pr__pfet_01v8[id])
   let shunt = @m.xdut.xbias.xrep_shunt.msky130_fd_pr__nfet_01v8[id]
-  let sink = $sink + shunt - $unit
+  let sink = $sink + shunt - unit
   set sink = "$&sink"
 end
 alter isink_set dc = $sink
 op
-let unit_current = $unit
+let unit_current = abs(@m.xdut.xbias.xrep_source.msky130_fd_pr__pfet_01v8[id])
 let shunt_current = @m.xdut.xbias.xrep_shunt.msky130_fd_pr__nfet_01v8[id]
 let boost_level = v(xdut.xbias.boost_on)
 let supply_level = v(vdd)
