@@ -30,7 +30,7 @@ CROSSINGS := ss_cold_low ff_hot_low_supply ff_cold_low ss_hot_high
 
 .PHONY: crossings common_mode
 crossings:
-	for corner in $(CROSSINGS); do for bench in ac thd wake; do \
+	for corner in $(CROSSINGS); do for bench in ac noise thd wake; do \
 	  signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
 	done; done
 

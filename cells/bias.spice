@@ -32,6 +32,57 @@ xref_diode15 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.4
 xref_diode16 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cnref nref vss 30f $ wire estimate
 
+* temperature share
+* The trim reference is a fixed current less Vbe/R. The shunt's gm/Id falls with
+* temperature and the MIM rises with the res corner, so both want an I0 that rises
+* hot and with the res corner, and a subtracted Vbe/R does both.
+xshare_sink pnp_bias nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one unit, 0.625 uA into the PNP
+xshare_diode pnp_bias pnp_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshare_pullup pnp_bias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xshare_source vbe_level pnp_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshare_level vbe_level vbe_level emitter vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so that the PMOS above keeps 0.2 V at ss_cold
+xshare_pnp1 vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xshare_pnp2 vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xshare_pnp3 vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xshare_pnp4 vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xshare_clamp vbe_level pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* three followers at the level device's density, so that the resistor sees Vbe
+xshare_follower1 share_gate vbe_level share_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshare_follower2 share_gate vbe_level share_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshare_follower3 share_gate vbe_level share_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshare_resistor1 share_source share_r1 vss sky130_fd_pr__res_high_po w=0.69 l=165 $ four segments, about 290 kohm in all
+xshare_resistor2 share_r1 share_r2 vss sky130_fd_pr__res_high_po w=0.69 l=165
+xshare_resistor3 share_r2 share_r3 vss sky130_fd_pr__res_high_po w=0.69 l=165
+xshare_resistor4 share_r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=165
+* The follower drains into an lvt diode, wide for a low Vsg, to keep 0.13 V across the
+* followers at ss_cold with 0.8 V on the resistor.
+xshare_mirror share_gate share_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshare_copy ptrim share_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshare_gate_pullup share_gate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cshare_source share_source vss 10f $ wire estimate
+
+* trim reference
+* ptrim carries 7 nref units less the Vbe/R share (2.2 uA at tt, 1.2 to 2.9 uA over
+* the corners and crossings), copied 1:1 into 6 DAC units.
+xtrim_sink1 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_sink2 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_sink3 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_sink4 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_sink5 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_sink6 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_sink7 ptrim nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrim_diode ptrim ptrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_pullup ptrim pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_copy ntrim ptrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntrim_diode1 ntrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntrim_diode2 ntrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntrim_diode3 ntrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntrim_diode4 ntrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntrim_diode5 ntrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntrim_diode6 ntrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntrim_clamp ntrim pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cntrim ntrim vss 30f $ wire estimate
+
 * trim inverters
 xtrim0_inv_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim0_inv_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,32 +96,45 @@ xtrim3_inv_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=
 * bit gate lines
 * The DAC is switched at its gates, so that its drains stay on vbp and every
 * branch sees the same Vds.
-xbit0_pass nref trim0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbit0_pass ntrim trim0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbit0_clamp bit0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cbit0 bit0 vss 10f $ wire estimate
-xbit1_pass nref trim1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbit1_pass ntrim trim1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbit1_clamp bit1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cbit1 bit1 vss 10f $ wire estimate
-xbit2_pass nref trim2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbit2_pass ntrim trim2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbit2_clamp bit2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cbit2 bit2 vss 10f $ wire estimate
-xbit3_pass nref trim3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbit3_pass ntrim trim3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbit3_clamp bit3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cbit3 bit3 vss 10f $ wire estimate
 
 * vbp DAC
-* A unit is iref/16, four LSBs of the trim table (10 uA/64 each), so the DAC
-* sinks 4 I0. The base, 4 x 0.55 x 2.4 uA, is 8.45 units: eight units and one
-* at L = 10 um, which carries 0.46 of a unit.
-xvbp_base1 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base3 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base4 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base5 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base6 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base7 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base8 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base_fraction vbp nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The DAC sinks 4 I0 from the vbp diode in units of ntrim/6: a base of 23 units and
+* binary bits of 1 to 8 units, so I0 = ntrim x (23 + code) / 24.
+xvbp_base1 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base2 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base3 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base4 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base5 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base6 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base7 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base8 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base9 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base10 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base11 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base12 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base13 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base14 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base15 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base16 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base17 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base18 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base19 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base20 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base21 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base22 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base23 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_bit0_1 vbp bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_bit1_1 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_bit1_2 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -117,7 +181,19 @@ xcasc_resistor casc_source vss vss sky130_fd_pr__res_high_po w=1 l=168 $ 55 kohm
 xvcasc_clamp vcasc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvcasc vcasc vss 50f $ wire estimate
 
-* boost latch, set by the replica comparator and cleared by pd
+* power-on hold
+* While vdd is too low for the PMOS bias, the comparator node has no pull-up and
+* reads as a trip, which set the latch during a supply ramp with pd low. The latch
+* is held clear until a PMOS unit on vbp outruns one nref unit, which is after the
+* comparator's own reference has pulled cmp high.
+xalive_source alive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xalive_sink alive nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xalive_clamp alive pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xalive_delay alive vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 20 ns behind cmp
+xdead_n dead alive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdead_p dead alive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost latch, set by the replica comparator and cleared by pd or dead
 xtrip_n trip cmp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrip_p trip cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdone_b_na done_b trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -126,8 +202,12 @@ xdone_b_pa xdone_b_stack trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 xdone_b_pb done_b done xdone_b_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdone_na done pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdone_nb done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdone_nc done dead vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdone_pa xdone_stack pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdone_pb done done_b xdone_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdone_pc xdone_stack2 dead xdone_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdone_pb done done_b xdone_stack2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdone_hold done vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdone_b_lift done_b vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * The boost is released from a buffered done, so that the comparator is reset only
 * after the latch has settled. Without the buffer the latch drops the set at ss_cold.
 xdone_inv_n done_inv done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -142,25 +222,13 @@ xboost_inv_n boost_off boost_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 xboost_inv_p boost_off boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbst driver
-* A second copy of the DAC at 8 I0 into eight PMOS units, so that the 3 pF line
-* comes down as fast as vbp. The copy is switched at its gates as well, because
-* a drain switch kicks nref (and vbp) by about 20 mV at the end of the boost.
+* 32 nref units (20 uA) into eight PMOS units, so that every boost unit carries
+* 2.5 uA whatever the code. A boost that followed I0 was slowest cold with low
+* capacitance, where the trim picks the lowest I0. It is switched at its gates,
+* because a drain switch kicks nref (and vbp) by about 20 mV at the end of the boost.
 xvbst_base_pass nref boost_on vbst_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xvbst_base_clamp vbst_base boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cvbst_base vbst_base vss 10f $ wire estimate
-xvbst_bit0_pass bit0 boost_on vbst_bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbst_bit0_clamp vbst_bit0 boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cvbst_bit0 vbst_bit0 vss 10f $ wire estimate
-xvbst_bit1_pass bit1 boost_on vbst_bit1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbst_bit1_clamp vbst_bit1 boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cvbst_bit1 vbst_bit1 vss 10f $ wire estimate
-xvbst_bit2_pass bit2 boost_on vbst_bit2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbst_bit2_clamp vbst_bit2 boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cvbst_bit2 vbst_bit2 vss 10f $ wire estimate
-xvbst_bit3_pass bit3 boost_on vbst_bit3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbst_bit3_clamp vbst_bit3 boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cvbst_bit3 vbst_bit3 vss 10f $ wire estimate
-* base of 17 units, close enough to 2 x 8.45 for a boost current
 xvbst_base1 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbst_base2 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbst_base3 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -178,36 +246,21 @@ xvbst_base14 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 a
 xvbst_base15 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbst_base16 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbst_base17 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit0_1 vbst vbst_bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit0_2 vbst vbst_bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit1_1 vbst vbst_bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit1_2 vbst vbst_bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit1_3 vbst vbst_bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit1_4 vbst vbst_bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_1 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_2 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_3 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_4 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_5 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_6 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_7 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit2_8 vbst vbst_bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_1 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_2 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_3 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_4 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_5 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_6 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_7 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_8 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_9 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_10 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_11 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_12 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_13 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_14 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_15 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbst_bit3_16 vbst vbst_bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base18 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base19 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base20 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base21 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base22 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base23 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base24 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base25 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base26 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base27 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base28 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base29 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base30 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base31 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbst_base32 vbst vbst_base vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbst_diode1 vbst vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvbst_diode2 vbst vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvbst_diode3 vbst vbst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

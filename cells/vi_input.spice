@@ -22,6 +22,15 @@ xshunt_3 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=
 xshunt_4 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xshunt_5 x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* resistor sink
+* About 3.5 uA of the input resistor's DC current leaves x through a resistor, so
+* that the shunt and its copies carry I0 plus 3 uA instead of I0 plus 6.6 uA. Their
+* noise set the dynamic range at the cold, low-capacitance crossings, where the trim
+* picks the lowest I0. A larger sink would starve the shunt at ss with the input
+* common mode 0.1 V low.
+xsink_1 x sink_mid vss sky130_fd_pr__res_high_po w=0.69 l=68 $ 66 kohm in two segments
+xsink_2 sink_mid vss vss sky130_fd_pr__res_high_po w=0.69 l=68
+
 * image copy
 ximage_1 image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 of 5 shunt units into a 1:1 PMOS mirror, r = 0.6
 ximage_2 image_source g vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -98,6 +98,17 @@ at tt. It is now 53 fF (zero near 30 MHz), which leaves 0.09 degrees at 2 MHz an
 scales with R C, which moves +25 % at ss_cold and -22 % at ff_hot, so the flatness
 there is near 1 degree (first cut's block deck, before the 1:1 mirror; not rerun).
 
+Dynamic range at the cold, low-capacitance crossings was 48.8 dB (ff, -40 C, 1.98 V)
+and 49.1 dB (ss, -40 C, 1.62 V) in the first run of the noise bench there. The trim
+picks the lowest I0 there, so the half-quiescent tone is small, while the sensor
+shunt and its copies carry I0 plus the input resistor's 6.6 uA and keep their noise.
+A per-device .noise split at ff, -40 C put 48 % of the output noise power in those
+vi_input devices. A 66 kohm res_high_po from x to vss now takes about 3.5 uA of the
+resistor current, which gave 49.4 and 49.8 dB there and 52.1 dB at tt, and lowered
+the supply at tt from 244.9 to 241.5 uA (signoff sim, schematic). A larger sink would
+starve the shunt at ss with the input common mode 0.1 V low (a hand count: 4.8 uA of
+resistor current against the sink), so the rest has to come from the devices' gm/Id.
+
 ### output_stage
 A regular pfet diode drops about 1.25 V at ss_cold, which left the copy's cascode in
 triode. The output mirror is pfet_01v8_lvt. The copies were first drawn from a W = 3
@@ -115,33 +126,79 @@ shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
   comparator. The release goes through a buffered done signal.
 - A drain-switched boost DAC kicked the reference node by 22 mV and vbp by 16 mV when
   the boost ended. The boost DAC is switched at its gates.
-- With pd low during a supply ramp the latch powers up set, so no boost runs and the
-  G nodes charge at I0 alone (1.8 us after the ramp at ss_cold in the block deck).
-  Nothing sticks, but a system that wants a boosted first wake holds pd high while
-  the supply comes up.
+- With pd low during a supply ramp the latch powered up set, so no boost ran and the
+  G nodes charged at I0 alone (1.8 us after the ramp at ss_cold in the block deck).
+  Below a PMOS threshold the comparator node has no pull-up and reads as a trip. The
+  latch is now held clear by a dead signal until a PMOS unit on vbp outruns one nref
+  unit, and 53 fF on done and on done_b favour the clear state on fast ramps. In a
+  scratch block deck (bias and one integrator half, pd low) the boost now runs at all
+  seven corners and crossings with 1 us and 10 us ramps. In scratch copies of the wake
+  deck with the whole filter, the tone's envelope is within 1 % 0.97 to 3.63 us after
+  vdd reaches 1.62 V (1 us and 10 us ramps at tt, ss_cold, ff_hot, ff_cold_low and
+  ss_hot_high, schematic).
+- The old table, I0 = 2.4 uA x (0.55 + 0.065 code), ran out at both ends: ss at 85 C
+  with res and cap high took code 15 and reached 1.902 MHz, and ff at -40 C with res
+  and cap low took code 0. Over the locked corners and the crossings the I0 that
+  gives 2 MHz spans about 3 to 1, and a 4-bit table cannot cover that in steps fine
+  enough for 3 %. The trim reference (ptrim) is now seven nref units less
+  Vbe/R, a PNP's Vbe across a res_high_po resistor. The subtracted share falls hot and
+  with a high res corner, so the reference rises where gm/Id falls and where the MIM
+  is large. A plain PTAT share over the same kind of resistor was counted first and
+  dropped, because its res corner cancels its temperature slope at the two extremes.
+  The needed ratio of I0 to ptrim then spans 1.46 (2 % more G capacitance included),
+  and the table I0 = ptrim (23 + code) / 24 covers it in steps of 2 to 4 % of I0.
+- The boost used to follow I0, so it was weakest cold with low capacitance, where
+  the trim picks the lowest I0, and ff at -40 C woke in 4.54 us with the new table
+  (4.72 us at the half-quiescent tone). vbst now comes from 32 nref units, 2.5 uA a
+  boost unit at every code, which brought that crossing to 3.90 and 4.08 us.
 
 ## Runs outside CI
 
-These were run once with `make crossings` and `make common_mode` on the schematic,
-each bench finding its own trim code. They are recorded here because CI does not
-run them.
+The crossings below were run with `make crossings` (`signoff sim runs/crossings.toml`
+with the ac, noise, thd and wake benches) on the schematic after the trim reference,
+the flat boost and the vi_input sink went in. Each bench finds its own trim code. The
+locked corners come from `signoff sim` on the sign-off configuration in the same state.
 
-| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake (us) |
-|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 1 | 1.968 | 0.975 | 36.0 | -55.7 | 4.30 |
-| ff, 1.62 V, 85 C, res and cap high | 15 | 1.939 | 0.995 | 36.2 | -56.5 | 3.31 |
-| ff, 1.98 V, -40 C, res and cap low | 0 | 1.946 | 0.978 | 36.3 | -53.2 | 4.57 |
-| ss, 1.62 V, 85 C, res and cap high | 15 | 1.902 | 0.966 | 36.2 | -57.0 | 3.44 |
-| tt, input common mode 0.8 V | 7 | 1.974 | 0.999 | 36.0 | -57.6 | |
-| tt, input common mode 1.0 V | 7 | 1.974 | 0.998 | 36.0 | -57.6 | |
+| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake (us) | dynamic range (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 2.009 | 1.017 | 35.8 | -57.3 | 3.32 | 52.1 |
+| ss_cold | 6 | 1.998 | 1.001 | 35.6 | -58.3 | 3.53 | 52.3 |
+| ff_hot | 1 | 1.994 | 1.013 | 36.2 | -56.1 | 3.31 | 50.9 |
+| ss, 1.62 V, -40 C, res and cap low | 7 | 2.002 | 0.993 | 35.8 | -55.5 | 3.74 | 49.8 |
+| ff, 1.62 V, 85 C, res and cap high | 10 | 1.992 | 1.023 | 35.9 | -55.7 | 3.15 | 53.8 |
+| ff, 1.98 V, -40 C, res and cap low | 1 | 1.988 | 0.999 | 36.0 | -53.2 | 3.90 | 49.4 |
+| ss, 1.62 V, 85 C, res and cap high | 12 | 1.997 | 1.015 | 35.7 | -54.0 | 3.09 | 54.2 |
 
-They were rerun after the last change to vi_input's lead capacitor and the bias
-replica. Every case meets the specification's rows, but the trim table is used to its
-top end when hot with high capacitance: ss at 85 C with res and cap high takes code 15
-and reaches only 1.902 MHz, 2 kHz above the limit, and ff at 85 C and 1.62 V takes
-code 15 at 1.939 MHz. The cold, low-capacitance end that the wider table was made
-for now sits at code 0 with 1.946 MHz, below 2 MHz because code 1 overshoots. The
-table needs more range at the top without a coarser step at the bottom (a geometric
-law, or a fifth bit). It is a thin margin, not a miss, so it is not in
-`signoff/pending`. The wake-up at ff and -40 C (4.57 us) is the closest of all to its 5 us limit. The input common mode moves
-nothing measurable, because pair 1 only sees the difference of the two sensors.
+Every case uses codes 1 to 12 and lands within 0.7 % of 2 MHz. With 200 fF more on
+every G node (a scratch copy of the integrator, ac bench at tt, ff_hot and the three
+extreme crossings) the codes move to 2 to 13 and fc stays within 1.987 to 2.010 MHz.
+A scratch copy of the wake deck at the half-quiescent tone reads 3.28 to 4.08 us over
+the same seven cases, the longest at ff and -40 C.
+
+The noise budget below is the share of output noise power at 2 MHz by block, from a
+per-device .noise split in a scratch copy of the noise deck (schematic, final state).
+
+| block | tt, code 4 | ff, 1.98 V, -40 C, low, code 1 |
+|---|---|---|
+| vi_input (shunt 10.9 and 15.4, copies 9.2 and 13.0, PMOS mirror 2.8 and 4.0) | 29.7 % | 41.4 % |
+| integrator 1 (k copies 13.8 and 11.2) | 26.5 % | 22.0 % |
+| integrator 2 (k copies 14.2 and 11.3) | 27.2 % | 22.1 % |
+| output_stage (copy 7.2 and 5.7, loads 4.2 and 4.7) | 15.7 % | 13.7 % |
+| fixture sources and loads | 0.8 % | 0.7 % |
+
+The two cold, low-capacitance crossings miss the specification's 50 dB of dynamic
+range (49.4 and 49.8 dB). The levers left outside the integrator are the vi_input
+devices' gm/Id (a longer shunt unit with its copies, which needs the lead capacitor
+and the loop margin redone) and the output copy ratio.
+
+The input common-mode cases were not rerun after these changes. Before them they
+read, at tt with code 7:
+
+| case | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) |
+|---|---|---|---|---|
+| input common mode 0.8 V | 1.974 | 0.999 | 36.0 | -57.6 |
+| input common mode 1.0 V | 1.974 | 0.998 | 36.0 | -57.6 |
+
+The input common mode moved nothing measurable then, because pair 1 only sees the
+difference of the two sensors. The vi_input sink makes the shunt current depend on
+the common mode (about 1 uA for 0.1 V), so these cases are due again.
