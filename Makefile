@@ -2,7 +2,7 @@
 CONFIG := signoff/dhavala_iq.toml
 CORNER ?= tt
 
-.PHONY: setup test ac bench signoff cases
+.PHONY: setup test ac bench signoff cases layout render
 
 setup:
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -24,6 +24,20 @@ signoff:
 
 cases:
 	python3 -m tests.cases.make_cases
+
+# the drawn integrator pair: build/layout/iq_integrator.mag and .gds
+# Magic reads an existing .mag on load, so every old cell goes first.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/iq_integrator.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/iq_integrator.tcl > magic.log 2>&1
+	grep "^iq_integrator:" build/layout/magic.log
+	test -s build/layout/iq_integrator.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# picture of the drawn cell for the docs, from the GDS
+render: layout
+	$(PYTHON_EXE) layout/render.py build/layout/iq_integrator.gds doc/iq_integrator_layout.png
 
 # runs outside CI, recorded in doc/design_notes.md
 CROSSINGS := ss_cold_low ff_hot_low_supply ff_cold_low ss_hot_high

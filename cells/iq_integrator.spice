@@ -29,9 +29,6 @@ xcap_ip_2 g_ip vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_ip_3 g_ip vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 * G to vss in power-down
 xclamp_ip g_ip pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wire estimates
-cwire_g_ip g_ip vss 30f
-cwire_x_ip x_ip vss 5f
 
 * half in
 xsource_in g_in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,8 +40,6 @@ xcap_in_1 g_in vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_in_2 g_in vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_in_3 g_in vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xclamp_in g_in pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_g_in g_in vss 30f
-cwire_x_in x_in vss 5f
 
 * half qp
 xsource_qp g_qp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -56,8 +51,6 @@ xcap_qp_1 g_qp vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_qp_2 g_qp vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_qp_3 g_qp vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xclamp_qp g_qp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_g_qp g_qp vss 30f
-cwire_x_qp x_qp vss 5f
 
 * half qn
 xsource_qn g_qn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,8 +62,6 @@ xcap_qn_1 g_qn vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_qn_2 g_qn vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xcap_qn_3 g_qn vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 xclamp_qn g_qn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_g_qn g_qn vss 30f
-cwire_x_qn x_qn vss 5f
 
 * common-mode image of I: both halves copied at 1 into a PMOS diode, 2 (I0 + x_cm)
 * Twice the state puts this pole near 14 MHz (hand count) with the k images on the
@@ -81,7 +72,6 @@ xcmcopy_in ncm_in g_in vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.0
 xcmcasc_in cm_i vcasc ncm_in vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcmdiode_i cm_i cm_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcmoff_i cm_i pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_cm_i cm_i vss 20f
 
 * common-mode image of Q
 xcmcopy_qp ncm_qp g_qp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -90,7 +80,6 @@ xcmcopy_qn ncm_qn g_qn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.0
 xcmcasc_qn cm_q vcasc ncm_qn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcmdiode_q cm_q cm_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcmoff_q cm_q pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_cm_q cm_q vss 20f
 
 * cross couplings, k = 4: I gets -k x_Q, Q gets +k x_I
 * four shunt copies against two diode copies, cascode sized as 4 followers so its
@@ -154,9 +143,5 @@ xfimage_qp lf_qp cm_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=2 ad=0.623 as=0.6
 xfcopy_qn nf_qn g_qn vss vss sky130_fd_pr__nfet_01v8 w=2.63 l=3 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xfcasc_qn lf_qn vcasc nf_qn vss sky130_fd_pr__nfet_01v8 w=2.15 l=1 ad=0.62 as=0.62 pd=4.88 ps=4.88
 xfimage_qn lf_qn cm_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=2 ad=0.623 as=0.623 pd=4.88 ps=4.88
-cwire_lf_ip lf_ip vss 20f
-cwire_lf_in lf_in vss 20f
-cwire_lf_qp lf_qp vss 20f
-cwire_lf_qn lf_qn vss 20f
 
 .ends iq_integrator
