@@ -22,7 +22,8 @@ set mim_side 35.5
 # grid
 set ring_gap 0.6
 set track_pitch 0.6
-set trunk_pitch 1.0
+set trunk_pitch 0.8
+set g_trunk_pitch 2.0
 set mim_gap 4.0
 
 # G rows: dummy, k, k, f, shunt, cm, l, k, k, dummy; the n half is the mirror image
@@ -285,7 +286,7 @@ rect nwell [expr {$well_left - 0.3}] [expr {$well_low - 0.3}] [expr {$well_right
 set unit_pitch [expr {$mim_side + $mim_gap}]
 set array_side [expr {4 * $mim_side + 3 * $mim_gap}]
 set transition_low [expr {$block_top + 1.0}]
-set level_pitch 1.2
+set level_pitch 2.0
 set drop_y [expr {$transition_low + 4 * $level_pitch + 0.5}]
 set sheet_low [expr {$drop_y + 1.75}]
 set capm_low [expr {$sheet_low + 0.2}]
@@ -294,18 +295,23 @@ set sheet_left [expr {$capm_left - 0.2}]
 set sheet_right [expr {-$sheet_left}]
 set sheet_high [expr {$capm_low + $array_side + 0.2}]
 
-# trunk positions, outside the sheet's keep-out
-set slot 0
-foreach net $trunks(left) {
-    set trunk_x($net) [expr {$sheet_left - 1.8 - $slot * $trunk_pitch}]
-    incr slot
-}
-set slot 0
-foreach net $trunks(right) {
-    set trunk_x($net) [expr {$sheet_right + 1.8 + $slot * $trunk_pitch}]
-    incr slot
+# trunks beside the rows, G trunks first and kept apart to hold their coupling down
+set block_half 0.0
+foreach width $row_widths { set block_half [expr {max($block_half, $width / 2.0)}] }
+foreach direction {-1 1} names [list $trunks(left) $trunks(right)] {
+    set x [expr {$block_half + 1.2}]
+    foreach net $names {
+        set trunk_x($net) [expr {$direction * $x}]
+        set x [expr {$x + ([string match g_* $net] ? $g_trunk_pitch : $trunk_pitch)}]
+    }
 }
 set trunk_x(vss) 0.0
+
+# G lines along the array's sides, outside the sheet's keep-out
+set side_x(g_qp) [expr {$sheet_left - 1.8}]
+set side_x(g_qn) [expr {$sheet_left - 1.8 - $g_trunk_pitch}]
+set side_x(g_ip) [expr {$sheet_right + 1.8}]
+set side_x(g_in) [expr {$sheet_right + 1.8 + $g_trunk_pitch}]
 
 # tracks: every terminal onto its track, every track onto its trunk
 foreach channel [lsort -integer [array names terminals]] {
@@ -371,7 +377,6 @@ rect m3 $sheet_left $sheet_low $sheet_right $sheet_high
 
 # top plates to the G trunks
 set plate [expr {$mim_side / 2.0 - 0.195}]
-set side(ip) right; set side(in) right; set side(qp) left; set side(qn) left
 proc tab {x1 y1 x2 y2} { rect m4 $x1 $y1 $x2 $y2 }
 
 # top row: up to its line over the array, nested so that no line crosses a trunk
@@ -379,12 +384,12 @@ array set top_level {ip 0 qp 1 in 2 qn 3}
 for {set column 0} {$column < 4} {incr column} {
     set half [lindex $mim_rows 0 $column]
     set x $unit_x(0,$column)
-    set ly [expr {$sheet_high + 1.8 + $top_level($half) * 1.0}]
+    set ly [expr {$sheet_high + 1.8 + $top_level($half) * $level_pitch}]
     tab [expr {$x - 0.5}] [expr {$unit_y(0,$column) + $plate - 1.0}] [expr {$x + 0.5}] [expr {$ly + 0.25}]
     via3 $x $ly
-    set tx $trunk_x(g_$half)
+    set tx $side_x(g_$half)
     rect m3 [expr {min($x, $tx) - 0.2}] [expr {$ly - 0.2}] [expr {max($x, $tx) + 0.2}] [expr {$ly + 0.2}]
-    lappend trunk_ys(g_$half) $ly
+    lappend side_ys(g_$half) $ly
 }
 
 # side units straight out, inner units through the gaps between rows
@@ -393,17 +398,17 @@ foreach row {1 2} {
         set half [lindex $mim_rows $row $column]
         set x $unit_x($row,$column)
         set y $unit_y($row,$column)
-        set tx $trunk_x(g_$half)
+        set tx $side_x(g_$half)
         set edge [expr {$column == 0 ? $x - $plate + 1.0 : $x + $plate - 1.0}]
         tab $edge [expr {$y - 0.5}] $tx [expr {$y + 0.5}]
         via3 $tx $y
-        lappend trunk_ys(g_$half) $y
+        lappend side_ys(g_$half) $y
     }
     foreach column {1 2} {
         set half [lindex $mim_rows $row $column]
         set x $unit_x($row,$column)
         set y $unit_y($row,$column)
-        set tx $trunk_x(g_$half)
+        set tx $side_x(g_$half)
         if {$row == 1} {
             set gy [expr {$y + $mim_side / 2.0 + $mim_gap / 2.0}]
             tab [expr {$x - 0.5}] [expr {$y + $plate - 1.0}] [expr {$x + 0.5}] [expr {$gy + 0.3}]
@@ -413,32 +418,31 @@ foreach row {1 2} {
         }
         tab $x [expr {$gy - 0.3}] $tx [expr {$gy + 0.3}]
         via3 $tx $gy
-        lappend trunk_ys(g_$half) $gy
+        lappend side_ys(g_$half) $gy
     }
 }
 
-# bottom row: down past the sheet's keep-out, then metal4 lines in the transition
+# bottom row: down past the sheet's keep-out to one metal4 line a G node, which
+# joins the side line, the bottom unit and the trunk beside the rows
 array set bottom_level {in 0 ip 1 qn 2 qp 3}
-for {set column 0} {$column < 4} {incr column} {
-    set half [lindex $mim_rows 3 $column]
-    set x $unit_x(3,$column)
-    set ly [expr {$transition_low + $bottom_level($half) * $level_pitch}]
-    tab [expr {$x - 0.5}] [expr {$unit_y(3,$column) - $plate + 1.0}] [expr {$x + 0.5}] [expr {$drop_y - 0.25}]
-    via3 $x $drop_y
-    rect m3 [expr {$x - 0.2}] $drop_y [expr {$x + 0.2}] $ly
-    via3 $x $ly
-    set tx $trunk_x(g_$half)
-    tab $x [expr {$ly - 0.25}] $tx [expr {$ly + 0.25}]
-    via3 $tx $ly
-    lappend trunk_ys(g_$half) $ly
-}
-
-# G trunks up the array's sides
 foreach half {ip in qp qn} {
-    set net g_$half
-    set x $trunk_x($net)
-    set high [tcl::mathfunc::max {*}$trunk_ys($net)]
-    rect m3 [expr {$x - 0.2}] [expr {$trunk_low($net) - 0.19}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    set ly [expr {$transition_low + $bottom_level($half) * $level_pitch}]
+    set xs [list $side_x(g_$half) $trunk_x(g_$half)]
+    for {set column 0} {$column < 4} {incr column} {
+        if {[lindex $mim_rows 3 $column] ne $half} continue
+        set x $unit_x(3,$column)
+        tab [expr {$x - 0.5}] [expr {$unit_y(3,$column) - $plate + 1.0}] [expr {$x + 0.5}] [expr {$drop_y - 0.25}]
+        via3 $x $drop_y
+        rect m3 [expr {$x - 0.2}] $drop_y [expr {$x + 0.2}] $ly
+        lappend xs $x
+    }
+    foreach x $xs { via3 $x $ly }
+    tab [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ly - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ly + 0.25}]
+
+    set x $side_x(g_$half)
+    rect m3 [expr {$x - 0.2}] [expr {$ly - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$side_ys(g_$half)] + 0.2}]
+    set x $trunk_x(g_$half)
+    rect m3 [expr {$x - 0.2}] [expr {$trunk_low(g_$half) - 0.19}] [expr {$x + 0.2}] [expr {$ly + 0.2}]
 }
 
 # checks
