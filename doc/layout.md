@@ -3,43 +3,49 @@
 One iq_integrator is drawn and used in both instances of the filter. The cell is
 a block of transistor rows under a 4 x 4 array of MIM units. Every device comes
 from the kit's generators, placed by `layout/iq_integrator.tcl`, and all wiring
-is painted on a grid, so the drawing can be rebuilt after any size change.
+is painted on a grid, so the drawing can be rebuilt after any size change. The
+sizes sit in one table at the top of the script. `make layout` writes
+`build/layout/iq_integrator.mag` and `.gds`, and `make render` draws
+`doc/iq_integrator_layout.png` from the GDS.
+
+![iq_integrator](iq_integrator_layout.png)
 
 ## Floorplan
 
 ```
-        +---------------------------------------------+
-        |  top band: m3 lines for the top row's tabs  |
-        |   +-------+-------+-------+-------+         |
-  g_qn  |   | ip    | in    | qp    | qn    |         |  g_in
-  g_qp  |   +-------+-------+-------+-------+         |  g_ip
-  (m3)  |   | qp    | qn    | ip    | in    |  MIM    |  (m3)
-        |   +-------+-------+-------+-------+  array  |
-        |   | qn    | qp    | in    | ip    |         |
-        |   +-------+-------+-------+-------+         |
-        |   | in    | ip    | qn    | qp    |         |
-        |   +-------+---+---+-------+-------+         |
-        |  transition: m4 lines from the bottom tabs  |
-        +--+------------+ vss +-------------------+---+
-        |  |  pdb row (cmoff)                     |   |
-        |  |  cm_q row: images of Q, diode        |   |
-   left |  |  cm_i row: images of I, diode        |   | right
- trunks |  |  vbst row: boost x 4                 |   | trunks
-  (m3)  |  |  vbp row: sources x 4                |   | (m3)
-        |  |  vcasc row 2: k, leapfrog, loss casc |   |
-        |  |  vcasc row 1: followers, cm cascodes |   |
-        |  |  g_in row                            |   |
-        |  |  g_qn row                            |   |
-        |  |  g_qp row                            |   |
-        |  |  g_ip row                            |   |
-        |  |  pd row (clamps)                    |   |
-        +--+--------------------------------------+---+
+   +--------------------------------------------------------+
+   |     top band: metal3 lines for the top row's tabs      |
+   |  +----------+----------+----------+----------+         |
+ g |  | ip       | in       | qp       | qn       |         | g
+ _ |  +----------+----------+----------+----------+         | _
+ q |  | qp       | qn       | ip       | in       |  MIM    | i
+ n |  +----------+----------+----------+----------+  array  | n
+   |  | qn       | qp       | in       | ip       |         |
+ g |  +----------+----------+----------+----------+         | g
+ _ |  | in       | ip       | qn       | qp       |         | _
+ q |  +----------+----------+----------+----------+         | i
+ p |   transition: one metal4 line a G node                 | p
+   +--------+-------------------+vss+------------------+-----+
+            |  pdb row (cm switches off)               |
+            |  cm_q row: I images, Q diode             |
+     trunks |  cm_i row: Q images, I diode             | trunks
+   of the Q |  vbst row: boost x 4                     | of the I
+     halves |  vbp row: sources x 4                    | halves
+            |  vcasc row 2: k, leapfrog, loss casc     |
+            |  vcasc row 1: followers, cm cascodes     |
+            |  g_in row                                |
+            |  g_qn row                                |
+            |  g_qp row                                |
+            |  g_ip row                                |
+            |  pd row (clamps)                         |
+            +------------------------------------------+
+              ports on metal2 at the trunks' lower ends
 ```
 
 The transistors sit in horizontal rows. Every row has one gate net, so its
 devices only differ in their drain and source nets. Devices are bottom-aligned,
-each in its own guard ring, with 0.6 um between rings. Rows of p-channel devices
-share one painted n-well.
+each in its own guard ring, with 0.6 um between rings. The p-channel rows share
+one painted n-well.
 
 ## Matching
 
@@ -47,7 +53,7 @@ share one painted n-well.
 |---|---|
 | G row of g_ip (g_qp alike) | dummy, k, k, f, shunt, cm, l, k, k, dummy |
 | G row of g_in (g_qn alike) | mirror of the g_ip row |
-| rows top to bottom | g_in, g_qn, g_qp, g_ip |
+| rows, bottom to top | g_ip, g_qp, g_qn, g_in |
 | vbp sources | dummy, ip, qp, qn, in, dummy |
 | vbst boosts | ip, qp, qn, in |
 | cm_i images | dummy, f_ip, l_ip, k_qp, k_qn, diode_i, k_qn, k_qp, l_in, f_in, dummy |
@@ -62,13 +68,18 @@ two shunts of one pair are a common-centroid pair about the block's axis. The
 four G rows are stacked g_ip, g_qp, g_qn, g_in from the bottom, so the I rows and
 the Q rows share one centroid in height as well. The L = 3 um devices of a G row
 all have the same footprint width, so the row is on an even pitch whatever the
-copy's width. Dummies are drawn like the k copies with gate, source and drain on
-the row's supply, so LVS drops them.
+copy's width.
+
+Dummies are drawn like their neighbours, with gate, source, drain and body on
+the row's supply. LVS drops them as shorted devices, and it matched 100 devices
+(84 transistors and 16 MIM units) with 16 dummies drawn.
 
 The MIM array is a Latin square: every half has one unit in every row and every
 column, and each half's four units have their centroid at the array's centre.
 Every half also has one corner unit, two edge units and one inner unit, so edge
-effects act alike on all four G nodes.
+effects act alike on all four G nodes. The two right columns are mirrored, so
+that the bottom-plate contact strips face the array's centre and no strip blocks
+a tab on the right edge.
 
 ## Wiring
 
@@ -76,15 +87,60 @@ effects act alike on all four G nodes.
 |---|---|
 | metal1 | inside the devices, stubs from drains, sources and guard rings down into the channel below the row, gate risers up into the channel above |
 | metal2 | horizontal tracks in the channels between rows, one per net and channel |
-| metal3 | vertical trunks at the block's sides, one per net, the G lines around the array and the central vss trunk |
-| metal4 | MIM top plates, their tabs and the lines from the array to the G trunks |
+| metal3 | vertical trunks beside the rows, one per net, the G lines around the array and the vss trunk down the block's centre |
+| metal4 | MIM top plates, their tabs and the G lines from the array's bottom row to the trunks |
 
-A channel holds, from the bottom, the gate tracks of the row below and then the
+A channel holds, from the bottom, the gate track of the row below and then the
 drain and source tracks of the row above, so gate risers and drain stubs never
 meet. Each track runs to its net's trunk, and a via2 joins them. The nets of the
-Q halves have their trunks on the left and those of the I halves on the right,
-so the G lines leave the array on the side of their own trunks. Metal3 keeps
-1.34 um from every MIM and 1.2 um from the bottom plates. The bottom plates form
-one metal3 sheet, which continues down the block's centre as the vss trunk.
+Q halves have their trunks on the left and those of the I halves on the right.
 
-Every port is labelled on metal2 at the lower end of its trunk.
+Around the array, metal3 keeps 1.34 um from every MIM and 1.2 um from the bottom
+plates. The top row's tabs land on four nested metal3 lines above the array,
+which join the G lines along the array's sides. The side units' tabs run straight
+out, and each inner unit reaches its side line through the gap between two rows
+of units. The bottom row's tabs drop on metal3 to one metal4 line a G node, which
+also picks up that node's side line and its trunk beside the rows. The bottom
+plates form one metal3 sheet, which continues down the block's centre as the vss
+trunk.
+
+The G trunks are 2 um apart and the metal4 lines and top-band lines 2 um apart,
+because the coupling between the two G nodes of one pair counts twice on the
+differential signal. The other trunks are on a 0.8 um pitch. Every port is
+labelled on metal2 at the lower end of its trunk.
+
+## Results
+
+Unless a row says otherwise, every figure comes from
+`signoff run signoff/iq_integrator.toml -j 2` with the layout that the script in
+this commit draws, on Magic's capacitance-only extraction of the cell in both
+instances and the other blocks as schematic.
+
+| item | value |
+|---|---|
+| cell size | 162.5 um x 318.1 um, 51,686 um2 |
+| DRC, KLayout and Magic (full) | no violation |
+| LVS | 100 devices and 15 ports match |
+| extracted wiring capacitance, whole cell | 3359 fF |
+| extracted capacitance on g_ip, g_in, g_qp, g_qn (`signoff extract`) | 628, 595, 608, 621 fF |
+| image rejection at tt, ss_cold, ff_hot | 35.96, 35.58, 36.09 dB |
+| centre frequency at tt, ss_cold, ff_hot | 1.988, 2.013, 2.022 MHz |
+| bandwidth at tt, ss_cold, ff_hot | 1.003, 1.006, 1.023 MHz |
+| trim code at tt, ss_cold, ff_hot | 9, 8, 10 |
+
+The whole filter's ac bench at tt
+(`signoff sim signoff/dhavala_iq.toml ac --corner tt --samples 0`) gives the same
+figures as the tt column above. On the schematic it gave fc 1.974 MHz, bandwidth
+0.999 MHz and 36.0 dB at code 7. At code 7 the extracted pair reads 1.864 MHz,
+5.6 % lower, so the trim picks code 9. The supply bench at tt reads 267.6 uA at
+code 9 against 244.9 uA on the schematic at code 7 (limit 300 uA).
+
+Note that about 440 fF of each G node's extracted capacitance is Magic's metal4
+to metal3 overlap under the four MIM top plates (about 110 fF a unit, or
+0.084 fF/um2 over 35.5 um x 35.5 um). The kit's MIM model already holds the
+capacitance between the plates, and the capacitor's own top metal shields the
+metal4 from the bottom plate, so this part is counted twice. The real wiring on
+a G node is 155 to 190 fF, and the extracted netlist reads about 4 % more G-node
+capacitance than the silicon should have. With fc moving about 3 % a code near
+code 9, this part alone costs about one trim code (an estimate from the code
+sweep above, not a separate run). The trim absorbs it.
