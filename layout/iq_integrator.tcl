@@ -52,8 +52,9 @@ proc grow {half kcopies lcopy} {
     return [list g_$half $row]
 }
 
-# rows from the bottom: gate net, then devices as name, size, left net, right net
-set rows [list \
+# rows from the bottom, in two stacks side by side: gate net, then devices as
+# name, size, left net, right net
+set rows(n) [list \
     [list pd [list \
         {xclamp_ip clamp vss g_ip} {xclamp_qp clamp vss g_qp} \
         {xclamp_qn clamp g_qn vss} {xclamp_in clamp g_in vss}]] \
@@ -72,7 +73,8 @@ set rows [list \
         {xkcasc_ip kcasc nk_ip g_ip} {xfcasc_ip fcasc nf_ip lf_ip} {xlcasc_ip lcasc nl_ip g_ip} \
         {xkcasc_qp kcasc nk_qp g_qp} {xfcasc_qp fcasc nf_qp lf_qp} {xlcasc_qp lcasc nl_qp g_qp} \
         {xlcasc_qn lcasc g_qn nl_qn} {xfcasc_qn fcasc lf_qn nf_qn} {xkcasc_qn kcasc g_qn nk_qn} \
-        {xlcasc_in lcasc g_in nl_in} {xfcasc_in fcasc lf_in nf_in} {xkcasc_in kcasc g_in nk_in}]] \
+        {xlcasc_in lcasc g_in nl_in} {xfcasc_in fcasc lf_in nf_in} {xkcasc_in kcasc g_in nk_in}]]]
+set rows(p) [list \
     [list vbp [list \
         {dummy source vdd vdd} \
         {xsource_ip source vdd g_ip} {xsource_qp source vdd g_qp} \
@@ -107,9 +109,13 @@ set mim_rows {
     {in ip qn qp}
 }
 
-# trunks, inner first; vss runs down the centre from the MIM bottom plates
-set trunks(left) {g_qp g_qn x_qp x_qn ncm_qp ncm_qn nk_qp nk_qn nl_qp nl_qn nf_qp nf_qn lf_qp lf_qn cm_q vcasc vbp pd}
-set trunks(right) {g_ip g_in x_ip x_in ncm_ip ncm_in nk_ip nk_in nl_ip nl_in nf_ip nf_in lf_ip lf_in cm_i vdd vbst pdb}
+# trunks beside each stack, inner first; the nets that both stacks use have a trunk on
+# each side of the gap between them, joined above the rows
+set trunks(n,left) {x_qp x_qn x_ip x_in ncm_qp ncm_qn ncm_ip ncm_in nk_qp nk_qn nk_ip nk_in nl_qp nl_qn nl_ip nl_in nf_qp nf_qn nf_ip nf_in vcasc pd}
+set trunks(n,right) {vss g_qp g_qn g_ip g_in cm_i cm_q lf_qp lf_qn lf_ip lf_in}
+set trunks(p,left) {g_in g_ip g_qn g_qp cm_q cm_i lf_in lf_ip lf_qn lf_qp}
+set trunks(p,right) {vdd vbp vbst pdb}
+set shared {cm_i cm_q lf_qp lf_qn lf_ip lf_in}
 set ports {vdd vss g_ip g_in g_qp g_qn lf_ip lf_in lf_qp lf_qn vbp vbst vcasc pd pdb}
 
 # painting
@@ -125,6 +131,7 @@ proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half
 
 proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
 proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.19; square via2 $x $y 0.14 }
+proc tab {x1 y1 x2 y2} { rect m4 $x1 $y1 $x2 $y2 }
 proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
 
 # device footprint from the generator's own geometry, gate contact on top only
@@ -159,115 +166,164 @@ proc place {name size x y} {
     if {$name ne "dummy"} { identify $name }
 }
 
-# terminals waiting for their tracks: channel -> list of {net x y0 direction}
+# terminals waiting for their tracks: stack,channel -> list of {net x y0 direction}
 array set terminals {}
-proc terminal {channel net x y0 direction} {
+proc terminal {stack channel net x y0 direction} {
     global terminals
-    lappend terminals($channel) [list $net $x $y0 $direction]
+    lappend terminals($stack,$channel) [list $net $x $y0 $direction]
 }
 
 # rows
 set supply(nfet) vss
 set supply(pfet) vdd
-set row_heights {}
-set row_widths {}
-foreach row $rows {
-    lassign $row gate devices
-    set height 0
-    set width 0
-    foreach device $devices {
-        set f [footprint [lindex $device 1]]
-        set height [expr {max($height, 2 * [dict get $f half_height])}]
-        set width [expr {$width + 2 * [dict get $f half_width] + $ring_gap}]
+foreach stack {n p} {
+    set row_heights($stack) {}
+    set row_widths($stack) {}
+    foreach row $rows($stack) {
+        lassign $row gate devices
+        set height 0
+        set width 0
+        foreach device $devices {
+            set f [footprint [lindex $device 1]]
+            set height [expr {max($height, 2 * [dict get $f half_height])}]
+            set width [expr {$width + 2 * [dict get $f half_width] + $ring_gap}]
+        }
+        lappend row_heights($stack) $height
+        lappend row_widths($stack) [expr {$width - $ring_gap}]
     }
-    lappend row_heights $height
-    lappend row_widths [expr {$width - $ring_gap}]
+    set stack_width($stack) [tcl::mathfunc::max {*}$row_widths($stack)]
 }
 
 # tracks of each channel: the gate of the row below first, then the row above's drains and sources
-set row_count [llength $rows]
-for {set channel 0} {$channel <= $row_count} {incr channel} {
-    set nets {}
-    if {$channel > 0} { lappend nets gate:[lindex $rows [expr {$channel - 1}] 0] }
-    if {$channel < $row_count} {
-        set devices [lindex $rows $channel 1]
-        set type [dict get [footprint [lindex $devices 0 1]] type]
-        lappend nets $supply($type)
-        foreach device $devices {
-            foreach net [lrange $device 2 3] {
-                if {$net ni $nets} { lappend nets $net }
+foreach stack {n p} {
+    set row_count($stack) [llength $rows($stack)]
+    for {set channel 0} {$channel <= $row_count($stack)} {incr channel} {
+        set nets {}
+        if {$channel > 0} { lappend nets gate:[lindex $rows($stack) [expr {$channel - 1}] 0] }
+        if {$channel < $row_count($stack)} {
+            set devices [lindex $rows($stack) $channel 1]
+            set type [dict get [footprint [lindex $devices 0 1]] type]
+            lappend nets $supply($type)
+            foreach device $devices {
+                foreach net [lrange $device 2 3] {
+                    if {$net ni $nets} { lappend nets $net }
+                }
             }
         }
+        set tracks($stack,$channel) $nets
     }
-    set tracks($channel) $nets
 }
 
 load iq_integrator
 
+# across: left trunks, n stack, the gap's trunks, p stack, right trunks
+proc pitch_after {net} {
+    global trunk_pitch g_trunk_pitch
+    if {[string match g_* $net]} { return $g_trunk_pitch }
+    if {$net eq "vss"} { return 1.5 }
+    return $trunk_pitch
+}
+set x 0.0
+foreach net $trunks(n,left) { set x [expr {$x + [pitch_after $net]}] }
+set stack_left(n) [expr {$x + 0.4}]
+set x [expr {$stack_left(n) + $stack_width(n) + 1.2}]
+foreach net $trunks(n,right) {
+    set trunk_x(n:$net) $x
+    set x [expr {$x + [pitch_after $net]}]
+}
+foreach net [lreverse $trunks(p,left)] {
+    set trunk_x(p:$net) $x
+    set x [expr {$x + [pitch_after $net]}]
+}
+set stack_left(p) [expr {$x + 0.4}]
+set x [expr {$stack_left(p) + $stack_width(p) + 1.2}]
+foreach net $trunks(p,right) {
+    set trunk_x(p:$net) $x
+    set x [expr {$x + [pitch_after $net]}]
+}
+set block_width $x
+set x [expr {$stack_left(n) - 1.2}]
+foreach net $trunks(n,left) {
+    set trunk_x(n:$net) $x
+    set x [expr {$x - [pitch_after $net]}]
+}
+
+# centre the block under the array
+set shift [expr {-$block_width / 2.0}]
+foreach key [array names trunk_x] { set trunk_x($key) [expr {$trunk_x($key) + $shift}] }
+foreach stack {n p} { set stack_left($stack) [expr {$stack_left($stack) + $shift}] }
+
 # vertical stack
 set port_y 0.0
-set y [expr {$port_y + 1.0}]
-for {set channel 0} {$channel <= $row_count} {incr channel} {
-    set channel_low($channel) $y
-    set y [expr {$y + 0.5 + $track_pitch * [llength $tracks($channel)]}]
-    if {$channel < $row_count} {
-        set row_low($channel) $y
-        set y [expr {$y + [lindex $row_heights $channel] + 0.3}]
+set block_top 0.0
+foreach stack {n p} {
+    set y [expr {$port_y + 1.0}]
+    for {set channel 0} {$channel <= $row_count($stack)} {incr channel} {
+        set channel_low($stack,$channel) $y
+        set y [expr {$y + 0.5 + $track_pitch * [llength $tracks($stack,$channel)]}]
+        if {$channel < $row_count($stack)} {
+            set row_low($stack,$channel) $y
+            set y [expr {$y + [lindex $row_heights($stack) $channel] + 0.3}]
+        }
     }
+    set block_top [expr {max($block_top, $y)}]
 }
-set block_top $y
-proc track_y {channel net} {
+proc track_y {key net} {
     global tracks channel_low track_pitch
-    set index [lsearch -exact $tracks($channel) $net]
-    return [expr {$channel_low($channel) + 0.5 + $track_pitch * $index}]
+    set index [lsearch -exact $tracks($key) $net]
+    return [expr {$channel_low($key) + 0.5 + $track_pitch * $index}]
 }
 
 # devices, stubs and gate risers
-for {set index 0} {$index < $row_count} {incr index} {
-    lassign [lindex $rows $index] gate devices
-    set x [expr {-[lindex $row_widths $index] / 2.0}]
-    set y0 $row_low($index)
-    set well_left $x
-    foreach device $devices {
-        lassign $device name size left right
-        set f [footprint $size]
-        dict with f {}
-        set xc [expr {$x + $half_width}]
-        set yc [expr {$y0 + $half_height}]
-        place $name $size $xc $yc
+set well_rows {}
+foreach stack {n p} {
+    for {set index 0} {$index < $row_count($stack)} {incr index} {
+        lassign [lindex $rows($stack) $index] gate devices
+        set width [lindex $row_widths($stack) $index]
+        set x [expr {$stack_left($stack) + ($stack_width($stack) - $width) / 2.0}]
+        set y0 $row_low($stack,$index)
+        set well_left $x
+        foreach device $devices {
+            lassign $device name size left right
+            set f [footprint $size]
+            dict with f {}
+            set xc [expr {$x + $half_width}]
+            set yc [expr {$y0 + $half_height}]
+            place $name $size $xc $yc
 
-        # guard ring to its supply
-        set ring_x [expr {$xc - $half_width}]
-        rect m1 [expr {$ring_x - 0.16}] [expr {$y0 + 0.3}] [expr {$ring_x + 0.16}] [expr {$y0 - 0.1}]
-        terminal $index $supply($type) $ring_x [expr {$y0 - 0.1}] down
+            # guard ring to its supply
+            set ring_x [expr {$xc - $half_width}]
+            rect m1 [expr {$ring_x - 0.16}] [expr {$y0 + 0.3}] [expr {$ring_x + 0.16}] [expr {$y0 - 0.1}]
+            terminal $stack $index $supply($type) $ring_x [expr {$y0 - 0.1}] down
 
-        # drains and sources, alternating across fingers
-        for {set strip 0} {$strip <= $nf} {incr strip} {
-            set sx [expr {$xc - $nf * $pitch / 2.0 + $strip * $pitch}]
-            set net [expr {$strip % 2 == 0 ? $left : $right}]
-            set top [expr {$yc + $strip_low + 0.1}]
-            rect m1 [expr {$sx - 0.16}] $top [expr {$sx + 0.16}] [expr {$y0 - 0.1}]
-            terminal $index $net $sx [expr {$y0 - 0.1}] down
-        }
-
-        set pad_x [expr {$nf * $pitch / 2.0 - 0.165}]
-        if {$name eq "dummy"} {
-            # gate to the left strip, so the dummy is shorted on its supply
-            set sx [expr {$xc - $nf * $pitch / 2.0}]
-            rect m1 [expr {$sx - 0.115}] [expr {$yc + $pad_low - 0.4}] [expr {$xc - $pad_x + 0.3}] [expr {$yc + $pad_low + 0.23}]
-        } else {
-            if {$nf > 1} {
-                rect m1 [expr {$xc - $pad_x}] [expr {$yc + $pad_low}] [expr {$xc + $pad_x}] [expr {$yc + $pad_low + 0.23}]
+            # drains and sources, alternating across fingers
+            for {set strip 0} {$strip <= $nf} {incr strip} {
+                set sx [expr {$xc - $nf * $pitch / 2.0 + $strip * $pitch}]
+                set net [expr {$strip % 2 == 0 ? $left : $right}]
+                set top [expr {$yc + $strip_low + 0.1}]
+                rect m1 [expr {$sx - 0.16}] $top [expr {$sx + 0.16}] [expr {$y0 - 0.1}]
+                terminal $stack $index $net $sx [expr {$y0 - 0.1}] down
             }
-            set riser_x [expr {$nf % 2 == 0 ? $xc + $pitch / 2.0 : $xc}]
-            set pad_top [expr {$yc + $pad_low + 0.23}]
-            rect m1 [expr {$riser_x - 0.16}] [expr {$pad_top - 0.2}] [expr {$riser_x + 0.16}] [expr {$pad_top + 0.1}]
-            terminal [expr {$index + 1}] gate:$gate $riser_x $pad_top up
+
+            set pad_x [expr {$nf * $pitch / 2.0 - 0.165}]
+            if {$name eq "dummy"} {
+                # gate to the left strip, so the dummy is shorted on its supply
+                set sx [expr {$xc - $nf * $pitch / 2.0}]
+                rect m1 [expr {$sx - 0.115}] [expr {$yc + $pad_low - 0.4}] [expr {$xc - $pad_x + 0.3}] [expr {$yc + $pad_low + 0.23}]
+            } else {
+                if {$nf > 1} {
+                    rect m1 [expr {$xc - $pad_x}] [expr {$yc + $pad_low}] [expr {$xc + $pad_x}] [expr {$yc + $pad_low + 0.23}]
+                }
+                set riser_x [expr {$nf % 2 == 0 ? $xc + $pitch / 2.0 : $xc}]
+                set pad_top [expr {$yc + $pad_low + 0.23}]
+                rect m1 [expr {$riser_x - 0.16}] [expr {$pad_top - 0.2}] [expr {$riser_x + 0.16}] [expr {$pad_top + 0.1}]
+                terminal $stack [expr {$index + 1}] gate:$gate $riser_x $pad_top up
+            }
+            set x [expr {$x + 2 * $half_width + $ring_gap}]
         }
-        set x [expr {$x + 2 * $half_width + $ring_gap}]
-    }
-    if {$type eq "pfet"} {
-        lappend well_rows [list $well_left $y0 [expr {$x - $ring_gap}] [expr {$y0 + [lindex $row_heights $index]}]]
+        if {$type eq "pfet"} {
+            lappend well_rows [list $well_left $y0 [expr {$x - $ring_gap}] [expr {$y0 + [lindex $row_heights($stack) $index]}]]
+        }
     }
 }
 
@@ -285,8 +341,13 @@ rect nwell [expr {$well_left - 0.3}] [expr {$well_low - 0.3}] [expr {$well_right
 # MIM array above the block: bottom plates form one metal3 sheet
 set unit_pitch [expr {$mim_side + $mim_gap}]
 set array_side [expr {4 * $mim_side + 3 * $mim_gap}]
-set transition_low [expr {$block_top + 1.0}]
 set level_pitch 2.0
+set y [expr {$block_top + 1.0}]
+foreach net $shared {
+    set join_y($net) $y
+    set y [expr {$y + 1.0}]
+}
+set transition_low [expr {$y + 1.0}]
 set drop_y [expr {$transition_low + 4 * $level_pitch + 0.5}]
 set sheet_low [expr {$drop_y + 1.75}]
 set capm_low [expr {$sheet_low + 0.2}]
@@ -295,31 +356,20 @@ set sheet_left [expr {$capm_left - 0.2}]
 set sheet_right [expr {-$sheet_left}]
 set sheet_high [expr {$capm_low + $array_side + 0.2}]
 
-# trunks beside the rows, G trunks first and kept apart to hold their coupling down
-set block_half 0.0
-foreach width $row_widths { set block_half [expr {max($block_half, $width / 2.0)}] }
-foreach direction {-1 1} names [list $trunks(left) $trunks(right)] {
-    set x [expr {$block_half + 1.2}]
-    foreach net $names {
-        set trunk_x($net) [expr {$direction * $x}]
-        set x [expr {$x + ([string match g_* $net] ? $g_trunk_pitch : $trunk_pitch)}]
-    }
-}
-set trunk_x(vss) 0.0
-
 # G lines along the array's sides, outside the sheet's keep-out
 set side_x(g_qp) [expr {$sheet_left - 1.8}]
 set side_x(g_qn) [expr {$sheet_left - 1.8 - $g_trunk_pitch}]
 set side_x(g_ip) [expr {$sheet_right + 1.8}]
 set side_x(g_in) [expr {$sheet_right + 1.8 + $g_trunk_pitch}]
 
-# tracks: every terminal onto its track, every track onto its trunk
-foreach channel [lsort -integer [array names terminals]] {
-    foreach net $tracks($channel) {
-        set trunk_net [expr {[string match gate:* $net] ? [string range $net 5 end] : $net}]
-        set ty [track_y $channel $net]
+# tracks: every terminal onto its track, every track onto its own stack's trunk
+foreach key [lsort [array names terminals]] {
+    set stack [lindex [split $key ,] 0]
+    foreach net $tracks($key) {
+        set trunk_net $stack:[expr {[string match gate:* $net] ? [string range $net 5 end] : $net}]
+        set ty [track_y $key $net]
         set xs [list $trunk_x($trunk_net)]
-        foreach terminal $terminals($channel) {
+        foreach terminal $terminals($key) {
             lassign $terminal tnet tx ty0 direction
             if {$tnet ne $net} continue
             lappend xs $tx
@@ -333,22 +383,34 @@ foreach channel [lsort -integer [array names terminals]] {
     }
 }
 
-# trunks, ports at their lower ends
-foreach net [array names trunk_ys] {
-    set low [tcl::mathfunc::min {*}$trunk_ys($net)]
-    set high [tcl::mathfunc::max {*}$trunk_ys($net)]
-    if {$net in $ports} {
+# trunks, each port at the lower end of its first trunk
+foreach key [lsort [array names trunk_ys]] {
+    lassign [split $key :] stack net
+    set x $trunk_x($key)
+    set low [tcl::mathfunc::min {*}$trunk_ys($key)]
+    set high [tcl::mathfunc::max {*}$trunk_ys($key)]
+    if {$net in $ports && ![info exists labelled($net)]} {
+        set labelled($net) 1
         set low $port_y
-        via2 $trunk_x($net) $port_y
-        square m2 $trunk_x($net) $port_y 0.3
-        box values [grid [expr {$trunk_x($net) - 0.3}]]um [grid [expr {$port_y - 0.3}]]um \
-            [grid [expr {$trunk_x($net) + 0.3}]]um [grid [expr {$port_y + 0.3}]]um
+        via2 $x $port_y
+        square m2 $x $port_y 0.3
+        box values [grid [expr {$x - 0.3}]]um [grid [expr {$port_y - 0.3}]]um \
+            [grid [expr {$x + 0.3}]]um [grid [expr {$port_y + 0.3}]]um
         label $net c m2
     }
     if {$net eq "vss"} { set high $sheet_low }
+    if {$net in $shared} { set high $join_y($net) }
     set width [expr {$net eq "vss" ? 1.0 : 0.4}]
-    rect m3 [expr {$trunk_x($net) - $width / 2}] [expr {$low - 0.19}] [expr {$trunk_x($net) + $width / 2}] [expr {$high + 0.19}]
-    set trunk_low($net) $low
+    rect m3 [expr {$x - $width / 2}] [expr {$low - 0.19}] [expr {$x + $width / 2}] [expr {$high + 0.19}]
+    set trunk_low($key) $low
+}
+
+# shared nets joined across the gap between the stacks
+foreach net $shared {
+    set y $join_y($net)
+    via3 $trunk_x(n:$net) $y
+    via3 $trunk_x(p:$net) $y
+    tab [expr {$trunk_x(n:$net) - 0.25}] [expr {$y - 0.25}] [expr {$trunk_x(p:$net) + 0.25}] [expr {$y + 0.25}]
 }
 
 # MIM units; the right half is mirrored so that no bottom-plate strip faces the right edge
@@ -377,7 +439,6 @@ rect m3 $sheet_left $sheet_low $sheet_right $sheet_high
 
 # top plates to the G trunks
 set plate [expr {$mim_side / 2.0 - 0.195}]
-proc tab {x1 y1 x2 y2} { rect m4 $x1 $y1 $x2 $y2 }
 
 # top row: up to its line over the array, nested so that no line crosses a trunk
 array set top_level {ip 0 qp 1 in 2 qn 3}
@@ -427,7 +488,7 @@ foreach row {1 2} {
 array set bottom_level {in 0 ip 1 qn 2 qp 3}
 foreach half {ip in qp qn} {
     set ly [expr {$transition_low + $bottom_level($half) * $level_pitch}]
-    set xs [list $side_x(g_$half) $trunk_x(g_$half)]
+    set xs [list $side_x(g_$half) $trunk_x(n:g_$half) $trunk_x(p:g_$half)]
     for {set column 0} {$column < 4} {incr column} {
         if {[lindex $mim_rows 3 $column] ne $half} continue
         set x $unit_x(3,$column)
@@ -441,8 +502,10 @@ foreach half {ip in qp qn} {
 
     set x $side_x(g_$half)
     rect m3 [expr {$x - 0.2}] [expr {$ly - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$side_ys(g_$half)] + 0.2}]
-    set x $trunk_x(g_$half)
-    rect m3 [expr {$x - 0.2}] [expr {$trunk_low(g_$half) - 0.19}] [expr {$x + 0.2}] [expr {$ly + 0.2}]
+    foreach stack {n p} {
+        set x $trunk_x($stack:g_$half)
+        rect m3 [expr {$x - 0.2}] [expr {$trunk_low($stack:g_$half) - 0.19}] [expr {$x + 0.2}] [expr {$ly + 0.2}]
+    }
 }
 
 # checks

@@ -25,27 +25,26 @@ sizes sit in one table at the top of the script. `make layout` writes
  _ |  | in       | ip       | qn       | qp       |         | _
  q |  +----------+----------+----------+----------+         | i
  p |   transition: one metal4 line a G node                 | p
-   +--------+-------------------+vss+------------------+-----+
-            |  pdb row (cm switches off)               |
-            |  cm_q row: I images, Q diode             |
-     trunks |  cm_i row: Q images, I diode             | trunks
-   of the Q |  vbst row: boost x 4                     | of the I
-     halves |  vbp row: sources x 4                    | halves
-            |  vcasc row 2: k, leapfrog, loss casc     |
-            |  vcasc row 1: followers, cm cascodes     |
-            |  g_in row                                |
-            |  g_qn row                                |
-            |  g_qp row                                |
-            |  g_ip row                                |
-            |  pd row (clamps)                         |
-            +------------------------------------------+
-              ports on metal2 at the trunks' lower ends
+   |   joins of cm_i, cm_q and the lf nets                  |
+   +--------------------------------------------------------+
+   |    | vcasc row 2: k, leapfrog, loss casc |  |          |
+   |    | vcasc row 1: followers, cm cascodes |  |          |
+   |    | g_in row                            |  |          |
+   |    | g_qn row                            |  | pdb row  |
+   |    | g_qp row                            |vs| cm_q row |
+   |    | g_ip row                            |s | cm_i row |
+   |    | pd row (clamps)                     |  | vbst row |
+   |    |                                     |  | vbp row  |
+   +----+-------------------------------------+--+----------+
+  n-only          n-channel stack     shared   p-channel    p-only
+  trunks                              trunks   stack        trunks
 ```
 
-The transistors sit in horizontal rows. Every row has one gate net, so its
-devices only differ in their drain and source nets. Devices are bottom-aligned,
-each in its own guard ring, with 0.6 um between rings. The p-channel rows share
-one painted n-well.
+The transistors sit in horizontal rows, in two stacks side by side under the
+array: the n-channel rows on the left and the p-channel rows on the right. Every
+row has one gate net, so its devices only differ in their drain and source nets.
+Devices are bottom-aligned, each in its own guard ring, with 0.6 um between
+rings. The p-channel rows share one painted n-well.
 
 ## Matching
 
@@ -87,24 +86,28 @@ a tab on the right edge.
 |---|---|
 | metal1 | inside the devices, stubs from drains, sources and guard rings down into the channel below the row, gate risers up into the channel above |
 | metal2 | horizontal tracks in the channels between rows, one per net and channel |
-| metal3 | vertical trunks beside the rows, one per net, the G lines around the array and the vss trunk down the block's centre |
-| metal4 | MIM top plates, their tabs and the G lines from the array's bottom row to the trunks |
+| metal3 | vertical trunks beside the stacks, the G lines around the array and the vss trunk |
+| metal4 | MIM top plates, their tabs, the G lines from the array's bottom row to the trunks and the joins of the shared nets |
 
 A channel holds, from the bottom, the gate track of the row below and then the
 drain and source tracks of the row above, so gate risers and drain stubs never
-meet. Each track runs to its net's trunk, and a via2 joins them. The nets of the
-Q halves have their trunks on the left and those of the I halves on the right.
+meet. Each track runs to its net's trunk, and a via2 joins them. Nets that only
+the n-channel stack uses have their trunks on its left, and those that only the
+p-channel stack uses on the right of the block. The nets that both stacks use
+(the G nodes, cm_i, cm_q and the four lf outputs) have one trunk on each side of
+the gap between the stacks, and each stack's tracks only reach its own trunks,
+so tracks of the two stacks never meet in the gap. The two trunks of a shared
+net are joined by a metal4 line above the rows. The vss trunk sits in the gap.
 
 Around the array, metal3 keeps 1.34 um from every MIM and 1.2 um from the bottom
 plates. The top row's tabs land on four nested metal3 lines above the array,
 which join the G lines along the array's sides. The side units' tabs run straight
 out, and each inner unit reaches its side line through the gap between two rows
 of units. The bottom row's tabs drop on metal3 to one metal4 line a G node, which
-also picks up that node's side line and its trunk beside the rows. The bottom
-plates form one metal3 sheet, which continues down the block's centre as the vss
-trunk.
+also picks up that node's side line and its two trunks in the gap. The bottom
+plates form one metal3 sheet, which continues down into the gap as the vss trunk.
 
-The G trunks are 2 um apart and the metal4 lines and top-band lines 2 um apart,
+The G trunks are 2 um apart, and so are the G lines above and below the array,
 because the coupling between the two G nodes of one pair counts twice on the
 differential signal. The other trunks are on a 0.8 um pitch. Every port is
 labelled on metal2 at the lower end of its trunk.
@@ -118,21 +121,21 @@ instances and the other blocks as schematic.
 
 | item | value |
 |---|---|
-| cell size | 162.5 um x 318.1 um, 51,686 um2 |
+| cell size | 162.6 um x 269.6 um, 43,843 um2 |
 | DRC, KLayout and Magic (full) | no violation |
 | LVS | 100 devices and 15 ports match |
-| extracted wiring capacitance, whole cell | 3359 fF |
-| extracted capacitance on g_ip, g_in, g_qp, g_qn (`signoff extract`) | 628, 595, 608, 621 fF |
-| image rejection at tt, ss_cold, ff_hot | 35.96, 35.58, 36.09 dB |
-| centre frequency at tt, ss_cold, ff_hot | 1.988, 2.013, 2.022 MHz |
-| bandwidth at tt, ss_cold, ff_hot | 1.003, 1.006, 1.023 MHz |
+| extracted wiring capacitance, whole cell | 3297 fF |
+| extracted capacitance on g_ip, g_in, g_qp, g_qn (`signoff extract`) | 620, 615, 623, 625 fF |
+| image rejection at tt, ss_cold, ff_hot | 35.97, 35.59, 36.11 dB |
+| centre frequency at tt, ss_cold, ff_hot | 1.984, 2.009, 2.018 MHz |
+| bandwidth at tt, ss_cold, ff_hot | 1.000, 1.004, 1.020 MHz |
 | trim code at tt, ss_cold, ff_hot | 9, 8, 10 |
 
 The whole filter's ac bench at tt
 (`signoff sim signoff/dhavala_iq.toml ac --corner tt --samples 0`) gives the same
 figures as the tt column above. On the schematic it gave fc 1.974 MHz, bandwidth
-0.999 MHz and 36.0 dB at code 7. At code 7 the extracted pair reads 1.864 MHz,
-5.6 % lower, so the trim picks code 9. The supply bench at tt reads 267.6 uA at
+0.999 MHz and 36.0 dB at code 7. At code 7 the extracted pair reads 1.861 MHz,
+5.7 % lower, so the trim picks code 9. The supply bench at tt reads 267.6 uA at
 code 9 against 244.9 uA on the schematic at code 7 (limit 300 uA).
 
 Note that about 440 fF of each G node's extracted capacitance is Magic's metal4
@@ -140,7 +143,7 @@ to metal3 overlap under the four MIM top plates (about 110 fF a unit, or
 0.084 fF/um2 over 35.5 um x 35.5 um). The kit's MIM model already holds the
 capacitance between the plates, and the capacitor's own top metal shields the
 metal4 from the bottom plate, so this part is counted twice. The real wiring on
-a G node is 155 to 190 fF, and the extracted netlist reads about 4 % more G-node
+a G node is about 180 fF once that part is taken off, and the extracted netlist reads about 4 % more G-node
 capacitance than the silicon should have. With fc moving about 3 % a code near
 code 9, this part alone costs about one trim code (an estimate from the code
 sweep above, not a separate run). The trim absorbs it.
