@@ -1,6 +1,8 @@
 # iq_integrator layout from the kit's generators, run by `make layout` in build/layout
 
-# device sizes: type, w (per finger), l, fingers
+# device sizes: type, w, l, fingers
+# The generator takes w a finger, so the boost (w=24 nf=6 in the schematic) is six
+# fingers of 4 um.
 set sizes {
     copy     {nfet 3.5  3   1}
     lcopy    {nfet 0.96 3   1}
@@ -118,7 +120,7 @@ set trunks(p,right) {vdd vbp vbst pdb}
 set shared {cm_i cm_q lf_qp lf_qn lf_ip lf_in}
 set ports {vdd vss g_ip g_in g_qp g_qn lf_ip lf_in lf_qp lf_qn vbp vbst vcasc pd pdb}
 
-# painting
+# painting; not named snap, because the kit's generators call Magic's own snap
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -154,7 +156,6 @@ proc footprint {size} {
 }
 
 proc place {name size x y} {
-    global devices
     set f [footprint $size]
     set type sky130_fd_pr__[dict get $f type]_01v8
     set parameters [dict create w [dict get $f w] l [dict get $f l] nf [dict get $f nf] \
@@ -166,11 +167,12 @@ proc place {name size x y} {
     if {$name ne "dummy"} { identify $name }
 }
 
-# terminals waiting for their tracks: stack,channel -> list of {net x y0 direction}
+# terminals waiting for their tracks: stack,channel -> list of {net x y0}, y0 being
+# where the metal1 stub or riser leaves the device
 array set terminals {}
-proc terminal {stack channel net x y0 direction} {
+proc terminal {stack channel net x y0} {
     global terminals
-    lappend terminals($stack,$channel) [list $net $x $y0 $direction]
+    lappend terminals($stack,$channel) [list $net $x $y0]
 }
 
 # rows
@@ -294,7 +296,7 @@ foreach stack {n p} {
             # guard ring to its supply
             set ring_x [expr {$xc - $half_width}]
             rect m1 [expr {$ring_x - 0.16}] [expr {$y0 + 0.3}] [expr {$ring_x + 0.16}] [expr {$y0 - 0.1}]
-            terminal $stack $index $supply($type) $ring_x [expr {$y0 - 0.1}] down
+            terminal $stack $index $supply($type) $ring_x [expr {$y0 - 0.1}]
 
             # drains and sources, alternating across fingers
             for {set strip 0} {$strip <= $nf} {incr strip} {
@@ -302,7 +304,7 @@ foreach stack {n p} {
                 set net [expr {$strip % 2 == 0 ? $left : $right}]
                 set top [expr {$yc + $strip_low + 0.1}]
                 rect m1 [expr {$sx - 0.16}] $top [expr {$sx + 0.16}] [expr {$y0 - 0.1}]
-                terminal $stack $index $net $sx [expr {$y0 - 0.1}] down
+                terminal $stack $index $net $sx [expr {$y0 - 0.1}]
             }
 
             set pad_x [expr {$nf * $pitch / 2.0 - 0.165}]
@@ -317,7 +319,7 @@ foreach stack {n p} {
                 set riser_x [expr {$nf % 2 == 0 ? $xc + $pitch / 2.0 : $xc}]
                 set pad_top [expr {$yc + $pad_low + 0.23}]
                 rect m1 [expr {$riser_x - 0.16}] [expr {$pad_top - 0.2}] [expr {$riser_x + 0.16}] [expr {$pad_top + 0.1}]
-                terminal $stack [expr {$index + 1}] gate:$gate $riser_x $pad_top up
+                terminal $stack [expr {$index + 1}] gate:$gate $riser_x $pad_top
             }
             set x [expr {$x + 2 * $half_width + $ring_gap}]
         }
@@ -370,7 +372,7 @@ foreach key [lsort [array names terminals]] {
         set ty [track_y $key $net]
         set xs [list $trunk_x($trunk_net)]
         foreach terminal $terminals($key) {
-            lassign $terminal tnet tx ty0 direction
+            lassign $terminal tnet tx ty0
             if {$tnet ne $net} continue
             lappend xs $tx
             rect m1 [expr {$tx - 0.16}] $ty0 [expr {$tx + 0.16}] $ty
@@ -414,6 +416,7 @@ foreach net $shared {
 }
 
 # MIM units; the right half is mirrored so that no bottom-plate strip faces the right edge
+# The generator clamps w and l to 30 um unless wmax and lmax say otherwise.
 set p [magic::gencell_defaults sky130_fd_pr__cap_mim_m3_1 sky130 \
     [dict create w $mim_side l $mim_side wmax 40 lmax 40]]
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_check $p]
