@@ -147,3 +147,8 @@ a G node is about 180 fF once that part is taken off, and the extracted netlist 
 capacitance than the silicon should have. With fc moving about 3 % a code near
 code 9, this part alone costs about one trim code (an estimate from the code
 sweep above, not a separate run). The trim absorbs it.
+
+In `signoff run signoff/dhavala_iq.toml -j 2` with the drawn pair, every row that
+ran was met, but the THD and dynamic-range rows gave no value. Their tone level
+(`benches/tone_level.spice`) reads the shunts' gm and Id by device name, and the
+extracted netlist numbers its devices afresh, so those probes do not exist there.
