@@ -43,12 +43,24 @@ render: layout
 CROSSINGS := ss_cold_low ff_hot_low_supply ff_cold_low ss_hot_high
 
 .PHONY: crossings common_mode
-crossings:
+crossings: layout
 	for corner in $(CROSSINGS); do for bench in ac noise thd wake; do \
 	  signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
 	done; done
 
-common_mode:
+common_mode: layout
 	for level in 0.8 1.0; do for bench in ac thd; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --at input_cm=$$level --out build/common_mode/$$bench.$$level || exit 1; \
 	done; done
+
+# mismatch records at tt: 100 seeds of the ac bench, and the 20 seeds of CI's ac run
+# for the transient benches
+JOBS ?= 4
+.PHONY: mismatch mismatch_transient
+mismatch: layout
+	signoff sim runs/mismatch.toml ac --corner tt --samples 100 -j $(JOBS) --out build/mismatch/ac
+
+mismatch_transient: layout
+	for bench in wake thd supply; do \
+	  signoff sim runs/mismatch.toml $$bench --corner tt --samples 20 -j $(JOBS) --out build/mismatch/$$bench || exit 1; \
+	done

@@ -110,8 +110,9 @@ xbit3_clamp bit3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as
 cbit3 bit3 vss 10f $ wire estimate
 
 * vbp DAC
-* The DAC sinks 4 I0 from the vbp diode in units of ntrim/6: a base of 23 units and
-* binary bits of 1 to 8 units, so I0 = ntrim x (23 + code) / 24.
+* The DAC sinks 4 I0 from the vbp diode in units of ntrim/6: a base of 26 units and
+* binary bits of 1 to 8 units, so I0 = ntrim x (26 + code) / 24. The base is set for
+* the extracted pair, whose G nodes carry about 6 % more than the schematic's.
 xvbp_base1 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base2 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base3 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -135,6 +136,9 @@ xvbp_base20 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.43
 xvbp_base21 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base22 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base23 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base24 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base25 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_base26 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_bit0_1 vbp bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_bit1_1 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_bit1_2 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
