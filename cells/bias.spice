@@ -110,9 +110,12 @@ xbit3_clamp bit3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as
 cbit3 bit3 vss 10f $ wire estimate
 
 * vbp DAC
-* The DAC sinks 4 I0 from the vbp diode in units of ntrim/6: a base of 26 units and
-* binary bits of 1 to 8 units, so I0 = ntrim x (26 + code) / 24. The base is set for
-* the extracted pair, whose G nodes carry about 6 % more than the schematic's.
+* The DAC sinks 4 I0 from the vbp diode in units of ntrim/6: a base of 16 units and
+* binary bits of 2.7 to 21.6 units (W = 4.05 devices), so I0 = ntrim x (16 + 2.7 code) / 24.
+* The table has to span the MIM corner and the resistor corner apart, because the
+* Vbe/R share follows the resistor while fc follows the MIM. Over the locked corners
+* and the crossings with the extracted pair the needed I0 spans 2.9 to 1, so steps
+* are 10 % of I0 (about 5 % of fc) near the middle of the table.
 xvbp_base1 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base2 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base3 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -129,31 +132,21 @@ xvbp_base13 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.43
 xvbp_base14 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base15 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base16 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base17 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base18 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base19 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base20 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base21 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base22 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base23 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base24 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base25 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_base26 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit0_1 vbp bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit1_1 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit1_2 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit2_1 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit2_2 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit2_3 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit2_4 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_1 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_2 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_3 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_4 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_5 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_6 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_7 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xvbp_bit3_8 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvbp_bit0_1 vbp bit0 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit1_1 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit1_2 vbp bit1 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit2_1 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit2_2 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit2_3 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit2_4 vbp bit2 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_1 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_2 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_3 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_4 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_5 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_6 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_7 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+xvbp_bit3_8 vbp bit3 vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
 
 * vbp diode, four PMOS units at 4 I0 so that the 2 pF line settles within 0.7 us
 xvbp_diode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

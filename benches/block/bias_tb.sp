@@ -273,8 +273,8 @@ while k < 16
   let k = k + 1
 end
 if failures = 0
-  * the table's law, I0 = ntrim (26 + code) / 24, taken against code 0
-  let nominal = i0_code[0]*(26 + vector(16))/26
+  * the table's law, I0 = ntrim (16 + 2.7 code) / 24, taken against code 0
+  let nominal = i0_code[0]*(16 + 2.7*vector(16))/16
   let error_pct = 100*(i0_code - nominal)/nominal
   let i0_code0_ua = i0_code[0]
   let i0_code7_ua = i0_code[7]
