@@ -12,14 +12,14 @@ test: setup
 	python3 -m pytest -q tests
 
 # the whole filter's ac bench at one corner: fc, bandwidth and image rejection
-ac: setup
+ac: setup layout
 	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
 
 # any one bench: make bench BENCH=thd CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 cases:
@@ -40,13 +40,14 @@ render: layout
 	$(PYTHON_EXE) layout/render.py build/layout/iq_integrator.gds doc/iq_integrator_layout.png
 
 # runs outside CI, recorded in doc/design_notes.md
-CROSSINGS := ss_cold_low ff_hot_low_supply ff_cold_low ss_hot_high
+CROSSINGS := ss_cold_low,ff_hot_low_supply,ff_cold_low,ss_hot_high,ff_cold_rhigh_clow,ss_hot_rlow_chigh,tt_rhigh_clow,tt_rlow_chigh
+JOBS ?= 4
 
 .PHONY: crossings common_mode
 crossings: layout
-	for corner in $(CROSSINGS); do for bench in ac noise thd wake; do \
-	  signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
-	done; done
+	for bench in ac noise thd wake; do \
+	  signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || exit 1; \
+	done
 
 common_mode: layout
 	for level in 0.8 1.0; do for bench in ac thd; do \
@@ -55,7 +56,6 @@ common_mode: layout
 
 # mismatch records at tt: 100 seeds of the ac bench, and the 20 seeds of CI's ac run
 # for the transient benches
-JOBS ?= 4
 .PHONY: mismatch mismatch_transient
 mismatch: layout
 	signoff sim runs/mismatch.toml ac --corner tt --samples 100 -j $(JOBS) --out build/mismatch/ac

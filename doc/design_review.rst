@@ -5,7 +5,9 @@ The plan was read against the specification before any circuit was drawn, and ea
 case was worked through at typical and at the corners. A second, independent reading
 followed, with the first cut's own choices (G-node injection, coupling scheme, unit
 devices) in front of it, and a third set of cases came from a later reading of the
-plan. Each row gives the failing case, its severity, the fix or the reason for none,
+plan. A fourth set came with the corners, mismatch and the drawn integrator pair,
+and its last rows come from an independent reading of the new trim law, the
+power-on hold and the floorplan by a reviewer who had no part in them. Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it. Run results are in ``doc/design_notes.md``.
 
 First review of the plan
@@ -175,3 +177,130 @@ Third set of cases
      - moderate
      - Not needed: THD is -57.6 dB at tt and -56.5 dB at ff_hot with I0 near 2.4 uA and C near 11 pF.
      - ``thd`` and ``supply`` benches
+
+Fourth set: corners, mismatch and the drawn pair
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 32 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The old trim table ran out at both ends: ss, 85 C, 1.62 V, res and cap high took
+       code 15 at 1.902 MHz, and ff, -40 C, 1.98 V, low took code 0.
+     - serious
+     - Trim reference ptrim, seven nref units less a PNP's Vbe over a res_high_po resistor,
+       so that I0 rises hot. The table is I0 = ptrim (16 + 2.7 code) / 24 (see rows 2 and
+       3).
+     - ``make crossings``, recorded in the design notes
+   * - 2
+     - Dynamic range was never run at the crossings; at the cold, low-capacitance ones the
+       trim picks the lowest I0 and the first run read 48.8 and 49.1 dB.
+     - serious
+     - A 66 kohm sink takes 3.5 uA of the input resistor's current off vi_input's shunt and
+       copies. FIXME_DR
+     - ``noise`` bench in ``make crossings``
+   * - 3
+     - Wake-up at ff, -40 C was 4.57 us, the closest of all to 5 us, because the boost
+       followed I0.
+     - moderate
+     - vbst comes from 32 nref units, 2.5 uA a boost unit at every code.
+     - ``wake`` bench at every corner and crossing
+   * - 4
+     - With pd low while vdd ramps the boost latch powered up done, so no boost ran and the
+       G nodes reached 2 % about 3.1 us after the ramp.
+     - serious
+     - A dead signal holds the latch clear until a PMOS unit on vbp outruns one nref unit,
+       with 53 fF on done and done_b.
+     - ``wake`` bench (``wake_ramp_us``, timed from vdd reaching 1.62 V)
+   * - 5
+     - The wake bench used a 50 mV tone, 0.17 of the half-quiescent tone, and the overshoot
+       that sets the 1 % time is larger at the full tone (3.70 against 3.54 us at tt).
+     - moderate
+     - Both levels are timed and ``wake_us`` is the worse.
+     - ``wake`` bench; post tests with either level worse
+   * - 6
+     - The loop bench showed four of the twelve FVF loops and read the sensor nodes' C at 5
+       GHz, where 2 to 6 % of loss remained. The replica's loop and the integrators' common
+       mode were not shown.
+     - serious
+     - All eight G-node loops, the four sensors through a G-X two-port, the wake replica
+       held in its boost, and a common-mode current step into every pair, timed to 1 %.
+       ``loop.return_ratio`` refuses a top octave that is not a capacitor to 1 %.
+     - ``loop`` bench at every corner; loop known-answer and refusal tests
+   * - 7
+     - Start-up was judged by vbp and vcasc to 2 % of their voltage, about 23 % of I0.
+     - serious
+     - Probe devices read the current each line sets, judged to 2 % of I0, timed from vdd
+       reaching 1.62 V or pd falling.
+     - ``startup`` bench at every corner
+   * - 8
+     - ``signoff sim`` read the power-down current at tt (0.00085 uA) as not measured.
+     - minor
+     - ``powerdown_ua`` is listed in the supply bench's ``as_printed``.
+     - ``supply`` bench
+   * - 9
+     - A mutation run of the measurement code left 19 of 52 slips uncaught.
+     - moderate
+     - Tests with unequal I and Q, a settling THD record, sloped noise, known phase margins
+       and each bench's post on a known table; each was run once against its slip.
+     - ``make test``
+   * - 10
+     - The worst image rejection of 100 seeds at tt was 23.3 dB, 1.3 dB over the 22 dB
+       limit.
+     - serious
+     - A one-sigma threshold shift of every device in turn put half the mismatch image in
+       the first integrator's common-mode diodes and copies and 30 to 40 % in vi_input's
+       image path. FIXME_MM
+     - ``make mismatch``, recorded in the design notes
+   * - 11
+     - The tone level read the shunts' gm and Id by device name, which the extracted pair
+       does not have, so THD and dynamic range gave no value with the drawn pair.
+     - serious
+     - Bench probes of the shunt's geometry follow each half's G and X through unity-gain
+       copies.
+     - ``noise``, ``thd`` and ``wake`` benches with the drawn pair
+   * - 12
+     - Magic counts metal4 over metal3 under every MIM top plate, about 440 fF on each G
+       node, which the MIM model already holds.
+     - minor
+     - Left in. It makes the extracted netlist about 4 % slow, and the trim absorbs it.
+     - ``ac`` bench codes with the drawn pair
+   * - 13
+     - Independent reading: the resistor and the MIM have separate corners. With the resistor high and
+       the MIM low at ff, -40 C, 1.98 V the table took code 0 at 2.436 MHz, and with the
+       resistor low and the MIM high at ss, 85 C, 1.62 V code 15 at 1.846 MHz, because
+       ptrim follows the resistor and fc the MIM.
+     - serious
+     - The four opposite passive corners are crossings now, and the table spans 2.9 to 1
+       with steps of 10 % of I0 near its middle. Every case lands within 1.958 to 2.049 MHz
+       except ss, 85 C, 1.62 V with the resistor low and the MIM high, which peaks at 1.906
+       MHz (code 13) because the shunts leave saturation there. Open: a reference free of
+       the resistor.
+     - ``make crossings``; listed in ``signoff/pending``
+   * - 14
+     - Independent reading: the drawn pair moved ss, 85 C, res and cap high to code 15 with the table
+       of the schematic.
+     - moderate
+     - The table's base is set for the extracted pair.
+     - ``ac`` bench in ``make crossings`` with the drawn pair
+   * - 15
+     - Independent reading: I0 at a fixed code moves 8.4 % from 1.62 to 1.98 V (ss, -40 C, block
+       deck), about 4 % of fc.
+     - minor
+     - None in the circuit: the trim is chosen at the operating supply. The datasheet will
+       say so.
+     - bias block deck
+   * - 16
+     - Independent reading, no fault found: brown-out dips to 0.3 to 1.4 V for 5 us, pd pulses of 1 to
+       300 ns, non-monotonic and 100 us supply ramps (bias block deck), and the floorplan's
+       centroids, orientations, MIM Latin square and G coupling (8 fF of net I-Q coupling
+       against 11.3 pF).
+     - none
+     - No change.
+     - bias block deck; extracted netlist

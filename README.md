@@ -20,29 +20,41 @@ inp/inn_q --|          |----->|  pair 1 |  x2  |  pair 2 |----->|              |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dhavala_iq.toml` on the schematic
-(transistor netlists with junction areas and estimated wire loads; no block is drawn
-yet), at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
-(ff, 1.98 V, 85 C, res and cap low). Each corner picks its own trim code.
+Every figure below comes from `signoff run signoff/dhavala_iq.toml` with the drawn
+integrator pair extracted by Magic (capacitance only) in both instances and the other
+three blocks as schematics with junction areas and estimated wire loads. signoff's
+own tables call these rows "met on the schematic", because kind models has no other
+word for them. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
+and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and each corner picks
+its own trim code (4, 5 and 4).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| centre frequency (MHz) | 1.9 to 2.1 | 1.974 | 1.982 | 1.968 | met |
-| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.999 | 0.992 | 1.000 | met |
-| image rejection at -2 MHz (dB) | 25 or more | 36.0 | 35.7 | 36.3 | met |
-| image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 26.0 | | | met |
-| wake-up to 1 % of the tone's envelope (us) | 5 or less | 3.54 | 3.71 | 3.49 | met |
-| supply current at the trimmed code (uA) | 300 or less at tt | 244.9 | | | met |
-| power-down current, vdd and iref (uA) | 2 or less | 0.0009 | 0.0006 | 0.029 | met |
-| THD at the half-quiescent tone (dB) | -40 or less | -57.6 | -58.6 | -56.5 | met |
-| dynamic range, an estimate from .noise (dB) | 50 or more | 51.3 | 51.5 | 50.4 | met |
-| worst FVF loop phase margin (deg) | 60 or more | 79.8 | 79.4 | 82.1 | met |
-| bias start-up to 2 % (us) | 1 or less | 0.73 | 0.82 | 0.57 | met |
+| centre frequency (MHz) | 1.9 to 2.1 | 1.958 | 2.025 | 2.022 | met |
+| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.987 | 1.012 | 1.022 | met |
+| image rejection at -2 MHz (dB) | 25 or more | 36.1 | 35.5 | 36.1 | met |
+| image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 27.4 | | | met |
+| wake-up to 1 % of the tone's envelope, worse of 50 mV and the half-quiescent tone (us) | 5 or less | 3.94 | 3.84 | 3.67 | met |
+| supply current at the trimmed code (uA) | 300 or less at tt | 253.6 | | | met |
+| power-down current, vdd and iref (uA) | 2 or less | 0.0010 | 0.0006 | 0.029 | met |
+| THD at the half-quiescent tone (dB) | -40 or less | -58.3 | -58.6 | -53.1 | met |
+| dynamic range, an estimate from .noise (dB) | 50 or more | 52.3 | 52.9 | 51.7 | met |
+| worst FVF loop phase margin (deg) | 60 or more | 84.1 | 84.4 | 84.4 | met |
+| bias start-up to 2 % of I0 (us) | 1 or less | 0.40 | 0.47 | 0.37 | met |
 | model centre frequency against the transistors (%) | 3 or less | | | | not built |
 
-The stretch rows read 51.3 dB of dynamic range (56 wanted) and 36.0 dB of image
-rejection (33 wanted) at tt. What is still open is listed in `signoff/pending`, which
-CI prints.
+The same run prints figures that no locked row judges. The wake-up from a supply
+ramp with pd held low reads 3.63, 3.63 and 3.30 us after vdd reaches 1.62 V, and the
+common mode of each integrator decays to 1 % of a current step in 1.27 to 1.34 us.
+The stretch rows read 52.3 dB of dynamic range (56 wanted) and 36.1 dB of image
+rejection (33 wanted) at tt.
+
+Longer records are make targets, run outside CI on the same drawn pair and recorded
+in `doc/design_notes.md`: 100 mismatch seeds at tt (`make mismatch`, worst image
+rejection 24.6 dB), the 20 CI seeds on the transient benches
+(`make mismatch_transient`) and eight crossings of the specification's ranges
+(`make crossings`). What is still open is listed in `signoff/pending`, which CI
+prints.
 
 ## How it works
 
@@ -65,12 +77,33 @@ is not kept in the repository.
 | d | 0.714 at 2 MHz | natural loss of 1 less a loss-cancel copy of 0.226 from the opposite half |
 | g12, g21 | 0.714 each | leapfrog copies; the top wires pair 1 to pair 2 crossed (+g) and pair 2 back straight (-g), so one integrator cell serves both |
 
-The unit current is I0(code) = 2.4 uA x (0.55 + 0.065 code), with trim3 the MSB and
-code 7 near nominal. In power-down every current source is off, the G nodes are
-pulled to vss and the iref path is opened. After pd falls, bias runs six extra PMOS
-units into every G node until a full-size replica half's shunt current, copied 1.4
-times, overtakes one PMOS unit (71 % of I0 statically, 90 to 99 % once the comparator
-and latch delays are counted, in the bias block deck), then latches the boost off.
+The unit current is set by a trim reference, ptrim, which is seven iref/16 units
+less a PNP's Vbe across a res_high_po resistor. The subtracted share falls as the
+die heats, so ptrim rises where the shunts' gm/Id falls. The 4-bit table is
+I0 = ptrim (16 + 2.7 code) / 24, with trim3 the MSB, and the code is chosen per part
+at its operating supply. The table spans 2.9 to 1 in I0 because the resistor and the
+MIM have separate corners: the share follows the resistor while fc follows the MIM.
+A step is about 10 % of I0 near the middle of the table, which moves fc by about 5 %.
+
+In power-down every current source is off, the G nodes are pulled to vss and the
+iref path is opened. After pd falls, or after the supply comes up with pd low, bias
+runs six boost units (2.5 uA each, from 32 fixed iref units) into every G node until
+a full-size replica half's shunt current, copied 1.4 times, overtakes one PMOS unit,
+then latches the boost off. A dead signal holds the latch clear until vbp can carry
+current, so a supply ramp with pd low always runs the boost.
+
+## Layout
+
+The integrator pair is drawn by `layout/iq_integrator.tcl`, a Magic script that
+places the kit's device generators and paints the wiring, and `make layout` writes
+the cell to `build/layout/`. It is 162.6 um x 269.6 um (43,843 um2): two stacks of
+transistor rows under a 4 x 4 array of 35.5 um MIM units. Each half's shunt shares a
+common-centroid row with the copies that its G node drives, the sources, boosts and
+common-mode images are common-centroid across the four halves, and the MIM array is a
+Latin square in which every half has one unit in each row and column. The floorplan,
+matching patterns and extracted figures are in `doc/layout.md`.
+
+![iq_integrator layout](doc/iq_integrator_layout.png)
 
 ## Ports
 
@@ -81,7 +114,7 @@ and latch delays are counted, in the bias block deck), then latches the boost of
 | outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 73 mV DC at tt (output_stage block deck), differential gain set by 18 kohm loads |
 | pd | in | power-down, active high |
 | trim0 to trim3 | in | static trim code, trim3 the MSB |
-| iref | in | 10 uA from the bench's reference; the pin floats to that reference in power-down |
+| iref | in | 10 uA from the bench's reference; the pin floats to that reference in power-down. Any error in iref moves ptrim by about twice as much, and the trim takes it up |
 
 ## Files
 
@@ -91,22 +124,29 @@ and latch delays are counted, in the bias block deck), then latches the boost of
 | `benches/` | plain ngspice decks, one a bench, around a shared fixture (1 kohm sources, 1 pF and 100 kohm loads, the reference and real pd edges); `benches/block/` holds each block's own deck |
 | `dhavala_iq/` | the measurement code (passband, image rejection, THD, envelope settling, noise, loop gain) and the state-space model |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, written by `make cases`; `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `runs/` | corners outside the locked set, for `make crossings` |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations (`dhavala_iq.toml` for the whole filter, `iq_integrator.toml` for the drawn pair), their locked limits and the pending list |
+| `layout/` | the Magic script that draws iq_integrator and the script that renders `doc/iq_integrator_layout.png` |
+| `runs/` | configurations outside CI: the crossings (`make crossings`) and the long mismatch records (`make mismatch`, `make mismatch_transient`) |
+| `doc/` | the design review, the design notes, the layout notes and the layout picture |
 
 ## Running
 
-The project needs the `signoff` command (the project's sign-off; only a last line
-of SIGNOFF PASS is signed off), ngspice 45, the SKY130 kit under `$PDK_ROOT`, and
-Python 3.11 with numpy and pytest, which both commands below install.
+The project needs the `signoff` command, which is its sign-off: only a last line of
+SIGNOFF PASS is signed off. It also needs ngspice 45, Magic (with netgen and KLayout,
+which signoff runs for DRC and LVS), the SKY130 kit under `$PDK_ROOT`, and Python 3.11
+with numpy and pytest, which the make targets install.
 
 ```
+make layout  # draws the integrator pair into build/layout/
 make ac      # the whole filter's ac bench at tt: fc, bandwidth, image rejection and trim code
 make test    # the measurement code's tests
 ```
 
 `make bench BENCH=thd CORNER=ss_cold` runs any bench at any corner, and `make signoff`
-runs the whole sign-off. `make crossings` and `make common_mode` run the cases outside
-CI, whose results are recorded in `doc/design_notes.md`. CI (`.ci/run`) runs the tests,
-prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+runs the whole filter's sign-off. `make crossings`, `make common_mode`, `make mismatch`
+and `make mismatch_transient` run the records outside CI (`JOBS=4` by default), whose
+results are in `doc/design_notes.md`. `make render` redraws the layout picture. CI
+(`.ci/run`) runs the tests, draws the layout, prints `signoff/pending` and runs
+`signoff run` on every configuration in `signoff/`. The last sign-off lines were
+SIGNOFF OPEN for `dhavala_iq` (the model row is pending) and SIGNOFF PASS for
+`iq_integrator`.

@@ -84,6 +84,35 @@ start-up decks alter the dc value to the power-down level after the trim search.
 supply ramp likewise alters the supply's dc value to 0 V, so the ramp starts from an
 operating point with every node at 0 V.
 
+### A sensor's G node is never a capacitor
+The loop bench read C at the top of its sweep (5 GHz), where the sensor nodes still
+had 2 to 6 % of loss, because the 53 fF lead capacitor reaches the 1 kohm source
+through the pin. No frequency up to 1 THz gives a clean capacitor there. The bench
+now injects into G and into X, and the shunt's gm is taken out of the G-X two-port,
+so the sensor loops read 78.1, 77.8 and 79.1 degrees at 45 to 46 MHz at tt, ss_cold
+and ff_hot (loop bench, schematic). `loop.return_ratio` refuses a sweep whose top
+octave is not a capacitor to 1 %, which the eight G nodes pass with 0.05 to 0.13 %.
+
+### The wake replica's loop has no operating point
+The replica's comparator trips at 0.71 I0, so a plain operating point always finds
+the boost off. The loop bench holds the latch's done node low with a kit nfet and
+takes the capacitor's charging current out of g_rep with a kit mirror until the
+shunt carries its own PMOS unit's current. The replica's loop reads 90.2 degrees
+(loop bench, schematic, every corner).
+
+### A 50 mV wake tone reads short
+The envelope overshoot sets the 1 % time, and it is larger at the half-quiescent
+tone. Wake-up read 3.54, 3.71 and 3.49 us with 50 mV and 3.70, 3.83 and 3.75 us with
+the half-quiescent tone at tt, ss_cold and ff_hot (wake bench, schematic, before the
+bias changes). The bench now takes the worse of the two.
+
+### The X level dips after a supply ramp
+A first start-up deck with a 110 kohm res_high_po under the vcasc probe saw vcasc
+less one Vgs dip about 17 mV after the ramp, 5.6 % of I0 in that probe, settling to
+2 % only 1.54 us after vdd reached 1.62 V (tt). The kept probe is a follower on a
+shunt-sized nfet held at a half's quiescent G, as the copies see vcasc, and its
+current stays within 2 % of I0 throughout. The dip's cause was not traced.
+
 ## Blocks
 
 ### vi_input
@@ -147,10 +176,70 @@ shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
   dropped, because its res corner cancels its temperature slope at the two extremes.
   The needed ratio of I0 to ptrim then spans 1.46 (2 % more G capacitance included),
   and the table I0 = ptrim (23 + code) / 24 covers it in steps of 2 to 4 % of I0.
+- That table relied on the resistor and the MIM moving together, as they do in the
+  locked corners. They are separate layers, and the kit gives them separate corners.
+  With the resistor high and the MIM low at ff, -40 C, 1.98 V the search took code 0
+  and reached 2.42 MHz, and with the resistor low and the MIM high at ss, 85 C,
+  1.62 V it took code 15 at 1.79 MHz (ac bench, extracted pair, table with a base of
+  26 units). The Vbe/R share follows the resistor one to one, while fc follows only
+  the MIM. A 16-code sweep at each of eleven cases (the three corners, the four
+  crossings and the four opposite passive corners) put the needed I0 at 17.9 to 52.3
+  units of ptrim/24, a span of 2.9, where the correlated cases alone span 1.44. Moving
+  the share towards a plain reference (a counted sweep of its weight) only trades
+  temperature for resistor spread, so the span never falls under 2.9. The table is
+  now I0 = ptrim (16 + 2.7 code) / 24, with bits of W = 4.05 devices. Steps are
+  17 % of I0 at code 1 and 10 % near the middle, and fc moves about as I0 to the
+  0.5 to 0.65 power here, so the steps are 5 to 10 % of fc. Every case then lands
+  within 1.958 to 2.049 MHz with codes 1 to 9, except ss at 85 C and 1.62 V with the
+  resistor low and the MIM high. There fc peaks at 1.906 MHz at code 13 and falls
+  beyond, because the X level comes from a fixed current through a res_high_po
+  resistor and sits lowest with the resistor low, so the shunts leave saturation at
+  the large I0 that the high MIM needs. The specification's 1.9 to 2.1 MHz holds
+  there, the 1.94 MHz aim does not. A reference free of the resistor (and an X level
+  that follows the shunt's Vgs rather than a resistor) is the fix, and it is open.
+- The first base of 23 units was set for the schematic. The drawn pair reads about
+  6 % more G capacitance (see the layout entries), so ss at 85 C with res and cap
+  high took code 15, the top of the table.
 - The boost used to follow I0, so it was weakest cold with low capacitance, where
   the trim picks the lowest I0, and ff at -40 C woke in 4.54 us with the new table
   (4.72 us at the half-quiescent tone). vbst now comes from 32 nref units, 2.5 uA a
   boost unit at every code, which brought that crossing to 3.90 and 4.08 us.
+
+## Integrator layout
+
+### The layout script's own helper hid Magic's
+A helper named `snap` in the first script stopped the build with "wrong # args:
+should be snap value", because the kit's generators call Magic's own `snap`. The
+helper is named `grid`.
+
+### Mirrored MIM units 3 um apart
+The bottom-plate contact strips of two mirrored units partly overlapped in a 3 um
+gap, and Magic's full DRC gave four "can't abut or partially overlap between
+subcells" errors. The units are 4 um apart, which leaves 0.72 um between the strips.
+
+### A fault that crashes the build is no catch
+With the corner MIM unit moved to g_qp, g_ip had no tab in the top row and the script
+stopped. Each G side line now runs up to the highest tab its node has, so the fault
+builds and LVS reports the wrong unit count.
+
+### Extraction lowers fc by a code or three
+The first drawing (60,066 um2) put 51 and 66 fF between the two G nodes of a pair,
+from trunks 0.6 um apart, and at code 7 of the old table fc fell from 1.974 to
+1.849 MHz. G trunks and lines 2 um apart and a second stack brought the coupling to
+28 and 37 fF and the cell to 43,843 um2. The extraction still gives 615 to 625 fF
+on each G node, of which about 440 fF is Magic's metal4 over metal3 under the four
+MIM top plates (0.084 fF/um2). The MIM model already holds the capacitance between
+the plates, and the capacitor's top metal shields metal4 from the bottom plate, so
+that part is counted twice. It is left in, which makes the extracted netlist about
+4 % slow against the silicon, and the trim absorbs it.
+
+### Tone level read the shunts by name
+The noise, thd and wake benches sized their tone from each shunt's gm and Id, read as
+`@m.xdut.xint1.xshunt_ip...`. The extracted integrator's devices are numbered afresh,
+so those rows gave no value with the drawn pair. Each half now has a probe in the
+bench, a kit nfet of the shunt's geometry whose gate and drain follow the half's G
+and X nodes through unity-gain copies, so it loads nothing. On the schematic at tt it
+gives the same tone to six digits (0.290196 V).
 
 ## Runs outside CI
 
