@@ -1,10 +1,12 @@
 # Design notes
 
 Each entry is a failure met on the way, with its cause and the fix. Figures are from
-schematic simulations (ngspice 45, SKY130 models, junction areas and estimated wire
-loads in the cells). Entries that name the sign-off run or a bench come from
-`signoff run` or `signoff sim` on the committed decks; the integrator entries come
-from scratch decks with ideal bias sources at tt, which are not kept.
+ngspice 45 with the SKY130 models. Up to the drawn integrator pair they are
+schematic figures (junction areas and estimated wire loads in the cells); entries
+that say "extracted" or "drawn pair" ran with Magic's extraction of the pair in both
+instances and the other blocks as schematics. Entries that name the sign-off run or
+a bench come from `signoff run` or `signoff sim` on the committed decks, and the rest
+from scratch decks that are not kept, which the entry says.
 
 ## Integrator
 
@@ -240,6 +242,48 @@ so those rows gave no value with the drawn pair. Each half now has a probe in th
 bench, a kit nfet of the shunt's geometry whose gate and drain follow the half's G
 and X nodes through unity-gain copies, so it loads nothing. On the schematic at tt it
 gives the same tone to six digits (0.290196 V).
+
+## Mismatch
+
+### The worst of 100 seeds sat 1.3 dB over the limit
+The ac bench over 100 seeds at tt (`signoff sim ... ac --samples 100`, schematic, before
+the bias changes) gave a worst image rejection of 23.3 dB (seed 21) against the
+specification's 22 dB for 20 seeds and our 24 dB aim, with a median of 32.9 dB. The
+kit draws mismatch as a threshold shift of each device, with a sigma of
+3.356 mV um / sqrt(W L) for nfet_01v8 and 5.856 mV um / sqrt(W L) for pfet_01v8. To
+find the devices that set it, every device's threshold was moved by one sigma in
+turn at a fixed code, with the kit's own draw switched off, and the change in the
+image response at 2 MHz was summed in power (a scratch deck, not kept). The sum
+predicted a mean image rejection of 31.0 dB against the 31.6 dB that the 100 seeds
+gave, so the linear picture holds. Its shares of the mismatch image power were:
+
+| devices | share |
+|---|---|
+| common-mode diodes of the first integrator (one W = 8, L = 2 pfet a pair) | 31 % |
+| common-mode copies of the first integrator | 15 % |
+| vi_input's image path (PMOS mirror, NMOS image copy) | 29 % |
+| k images and k copies | 14 % |
+| everything else | 11 % |
+
+The mechanism is DC, not signal. A coupling's NMOS copy carries k I0 and its PMOS
+image takes the same back, so a 1 % error between them moves the partner half's
+quiescent current by k % of I0, and its gm with it. The first integrator sets the
+image far more than the second.
+
+Three attempts were recorded.
+1. Two common-mode copies a half and two diode units a pair (schematic, old bias).
+   The per-device sum moved the mismatch image down by 1.25 dB, but the 100 seeds drew
+   afresh and gave 23.6 dB worst with the same mean (31.6 dB). Not kept, because it
+   costs 8 I0 (about 19 uA) of supply and a redraw of the pair for less than 1 dB.
+2. The vi_input sink, which takes about 3.5 uA of DC out of vi_input's copies and
+   mirrors, with the new trim table and the drawn pair (`make mismatch`, extracted
+   pair): worst 24.6 dB (seed 95), median 33.1 dB, mean 31.6 dB. The 24 dB aim is met
+   by this set of draws, but the mean did not move, so the margin is thin.
+3. Larger PMOS common-mode mirrors (W and L times 1.41, same W/L) were counted with
+   the per-device sum only: 0.3 dB. Not built.
+
+The lever that is left is the first integrator's common-mode diode and copies, at
+the cost of supply or of a slower common-mode pole.
 
 ## Runs outside CI
 

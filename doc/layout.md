@@ -123,32 +123,23 @@ instances and the other blocks as schematic.
 |---|---|
 | cell size | 162.6 um x 269.6 um, 43,843 um2 |
 | DRC, KLayout and Magic (full) | no violation |
-| LVS | 100 devices and 15 ports match |
+| LVS | 100 devices and 15 ports match, the 16 shorted dummies dropped |
 | extracted wiring capacitance, whole cell | 3297 fF |
 | extracted capacitance on g_ip, g_in, g_qp, g_qn (`signoff extract`) | 620, 615, 623, 625 fF |
-| image rejection at tt, ss_cold, ff_hot | 35.97, 35.59, 36.11 dB |
-| centre frequency at tt, ss_cold, ff_hot | 1.984, 2.009, 2.018 MHz |
-| bandwidth at tt, ss_cold, ff_hot | 1.000, 1.004, 1.020 MHz |
-| trim code at tt, ss_cold, ff_hot | 9, 8, 10 |
+| image rejection at tt, ss_cold, ff_hot | 36.1, 35.5, 36.1 dB |
+| centre frequency at tt, ss_cold, ff_hot (`signoff run signoff/dhavala_iq.toml`) | 1.958, 2.025, 2.022 MHz |
+| trim code at tt, ss_cold, ff_hot | 4, 5, 4 |
+| layout fault (one MIM unit of ip strapped to g_qp) | caught by LVS |
 
-The whole filter's ac bench at tt
-(`signoff sim signoff/dhavala_iq.toml ac --corner tt --samples 0`) gives the same
-figures as the tt column above. On the schematic it gave fc 1.974 MHz, bandwidth
-0.999 MHz and 36.0 dB at code 7. At code 7 the extracted pair reads 1.861 MHz,
-5.7 % lower, so the trim picks code 9. The supply bench at tt reads 267.6 uA at
-code 9 against 244.9 uA on the schematic at code 7 (limit 300 uA).
+The drawn pair reads about 6 % more G-node capacitance than the schematic did, and
+at a fixed code fc falls by about 5.7 %. The trim table's base is set for the
+extracted pair, so the codes at the corners and crossings stay clear of 0 and 15.
 
 Note that about 440 fF of each G node's extracted capacitance is Magic's metal4
 to metal3 overlap under the four MIM top plates (about 110 fF a unit, or
 0.084 fF/um2 over 35.5 um x 35.5 um). The kit's MIM model already holds the
 capacitance between the plates, and the capacitor's own top metal shields the
-metal4 from the bottom plate, so this part is counted twice. The real wiring on
-a G node is about 180 fF once that part is taken off, and the extracted netlist reads about 4 % more G-node
-capacitance than the silicon should have. With fc moving about 3 % a code near
-code 9, this part alone costs about one trim code (an estimate from the code
-sweep above, not a separate run). The trim absorbs it.
-
-In `signoff run signoff/dhavala_iq.toml -j 2` with the drawn pair, every row that
-ran was met, but the THD and dynamic-range rows gave no value. Their tone level
-(`benches/tone_level.spice`) reads the shunts' gm and Id by device name, and the
-extracted netlist numbers its devices afresh, so those probes do not exist there.
+metal4 from the bottom plate, so this part is counted twice. The real wiring on a
+G node is about 180 fF once that part is taken off, and the extracted netlist reads
+about 4 % more G-node capacitance than the silicon should have. It is left in, which
+is the slow side, and the trim absorbs it.
