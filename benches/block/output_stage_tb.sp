@@ -28,7 +28,7 @@ svbp vdd_standin vbp pd 0 powerdown_switch
 .subckt standin_half vdd g x vbp vcasc pd
 xsource g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollower g vcasc x 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xshunt shunt g 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xshunt shunt g 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 vsense x shunt 0
 cg g 0 10p
 sgate g 0 pd 0 powerdown_switch

@@ -40,7 +40,7 @@ xdut vdd_cell 0 inp_i inn_i inp_q inn_q g1_ip g1_in g1_qp g1_qn vbp vcasc pd pdb
 .subckt integrator_half vdd vss g vbp vcasc pd
 xsource g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollower g vcasc x vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xshunt x g vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xshunt x g vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xoff g pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cint g vss 10p
 .ends integrator_half
@@ -58,10 +58,10 @@ xhalf_reference vdd_bench 0 hold_reference vbp vcasc pd integrator_half
 
 * one more sensor for the loop gain, Tian's probe between follower drain and shunt gate
 rsource_loop cm in_loop 1k
-xloop vdd_bench 0 in_loop follower_loop g_loop vbp vcasc pd image_loop hold_loop vi_sensor
+xloop vdd_bench 0 in_loop follower_loop g_loop vbp vcasc pd pdb image_loop hold_loop vi_sensor
 vprobe g_loop follower_loop dc 0 ac 0
 iprobe 0 g_loop dc 0 ac 0
-xloop_diode image_loop image_loop vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloop_diode image_loop image_loop vdd_bench vdd_bench sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhalf_loop vdd_bench 0 hold_loop vbp vcasc pd integrator_half
 
 .control
