@@ -18,11 +18,11 @@ xsource g_follower vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xfollower_1 g_follower vcasc x vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 follower units, x near 0.3 V for the shunt's Vdsat
 xfollower_2 g_follower vcasc x vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfollower_3 g_follower vcasc x vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xshunt_1 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units, W/L = 1/6 for a gm/Id near 9 instead of 20
-xshunt_2 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshunt_3 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshunt_4 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshunt_5 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshunt_1 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units, W/L = 1/5 for a gm/Id near 8 at tt instead of 18
+xshunt_2 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshunt_3 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshunt_4 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshunt_5 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * resistor sink
 * About 3 uA of the input resistor's DC current leaves x through a resistor, so
@@ -35,28 +35,29 @@ xsink_2 sink_mid sink_off vss sky130_fd_pr__res_high_po w=0.69 l=100
 xsink_switch sink_off pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the sink in power-down, a few kohm in series otherwise
 
 * image copy
-ximage_1 image_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 of 5 shunt units into a 1:1 PMOS mirror, r = 0.6
-ximage_2 image_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ximage_3 image_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ximage_1 image_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 of 5 shunt units into a 1:1 PMOS mirror, r = 0.6
+ximage_2 image_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ximage_3 image_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ximage_cascode_1 image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4 follower units, as for the output copy
 ximage_cascode_2 image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 ximage_cascode_3 image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 ximage_cascode_4 image vcasc image_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output copy, r = 0.6
-xcopy_1 out_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 of 5 shunt units
-xcopy_2 out_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_3 out_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_1 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4 follower units at about half the follower's current density, so out_source sits near x
+xcopy_1 out_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 of 5 shunt units
+xcopy_2 out_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_3 out_source g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_1 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4 follower units at the followers' current density, so out_source sits at x
 xcascode_2 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcascode_3 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcascode_4 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * phase lead
-* The sensor loop and the PMOS mirror lag about 11 degrees at 2 MHz. This
-* capacitor from the pin to g adds a zero at 1/(2 pi R C) near 10 MHz that
-* cancels most of the lag, and on g it also damps the FVF loop.
-xlead in g sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 167 fF
+* The sensor loop and the PMOS mirror lag about 11 degrees at 2 MHz, because the
+* long shunt units load g. This capacitor from the pin to g adds a zero at
+* 1/(2 pi R C) near 12 MHz that leaves under 1 degree at tt (block deck), and on g
+* it also damps the FVF loop.
+xlead in g sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
 
 * power-down
 * x is left to float up to the mixer's common mode with the sink open, so the pin
@@ -79,9 +80,9 @@ xsensor_qp vdd vss inp_q g_qp g_qp vbp vcasc pd pdb image_qp g1_qn vi_sensor
 xsensor_qn vdd vss inn_q g_qn g_qn vbp vcasc pd pdb image_qn g1_qp vi_sensor
 
 * PMOS mirrors, 1:1
-* One lvt device a side at W/L = 1/2 runs near a gm/Id of 5, against 12 for the
-* three regular W=3 L=2 units it replaces, and leaves the image node 0.5 V or more
-* above the cascode at ss_cold. The mirror pole stays near 25 MHz.
+* One lvt device a side at W/L = 1/2 runs near a gm/Id of 4 at tt, against 12 for
+* the three regular W=3 L=2 units it replaced. Its lower Vsg leaves the image
+* cascode about 0.2 V of headroom at ss_cold, where a long regular pfet would not.
 xdiode_ip image_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror_ip g1_ip image_ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_ip image_ip pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, L=0.5 for low leakage in operation

@@ -85,6 +85,27 @@ echo "shunt_shift_ip_na = $&shunt_shift_ip_na"
 echo "x_ip_v = $&x_ip_v"
 echo "g1_ip_v = $&g1_ip_v"
 
+* sensor currents and headroom, Vds less Vdsat (magnitudes for the pfets)
+let shunt_ua = 0
+foreach device 1 2 3 4 5
+  let shunt_ua = shunt_ua + 1e6*@m.xdut.xsensor_ip.xshunt_{$device}.msky130_fd_pr__nfet_01v8[id]
+end
+let source_ua = 1e6*abs(@m.xdut.xsensor_ip.xsource.msky130_fd_pr__pfet_01v8[id])
+let shunt_gm_id = @m.xdut.xsensor_ip.xshunt_1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xsensor_ip.xshunt_1.msky130_fd_pr__nfet_01v8[id]
+let mirror_gm_id = @m.xdut.xdiode_ip.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xdut.xdiode_ip.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "shunt_ua = $&shunt_ua"
+echo "source_ua = $&source_ua"
+echo "shunt_gm_id = $&shunt_gm_id"
+echo "mirror_gm_id = $&mirror_gm_id"
+foreach device xshunt_1 xcopy_1 ximage_1 xcascode_1 ximage_cascode_1
+  let margin = @m.xdut.xsensor_ip.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor_ip.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "margin_{$device}_v = $&margin"
+end
+foreach device xdiode_ip xmirror_ip
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "margin_{$device}_v = $&margin"
+end
+
 * common-mode sensitivity, 0.8 to 1.0 V
 save i(vsense_ip)
 dc vcm 0.8 1.0 0.2
