@@ -19,7 +19,7 @@ xdiode_ip_4 mirror_ip mirror_ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1
 xsource_ip_1 outp_i mirror_ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; overall 3 x 0.75 = 2.25
 xsource_ip_2 outp_i mirror_ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource_ip_3 outp_i mirror_ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_outp_i outp_i vss vss sky130_fd_pr__res_high_po w=1.41 l=49  ; 11.6 kohm, 73 mV DC as before, pole near 14 MHz
+xload_outp_i outp_i vss vss sky130_fd_pr__res_high_po w=1.41 l=49  ; 11.6 kohm, the DC level of 18 kohm at 1.5 (61 mV at tt), pole near 14 MHz
 xclamp_copy_ip copy_ip pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; small switch, L 0.5 for leakage
 xclamp_mirror_ip mirror_ip pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; small switch, L 0.5 for leakage
 
