@@ -140,10 +140,40 @@ the supply at tt from 244.9 to 241.5 uA (signoff sim, schematic). A larger sink 
 starve the shunt at ss with the input common mode 0.1 V low (a hand count: 4.8 uA of
 resistor current against the sink), so the rest has to come from the devices' gm/Id.
 
+The sensor shunt and its copies were then taken from W = 3, L = 2 units (gm/Id near
+19) to W = 1, L = 5 units (gm/Id near 9), and the PMOS image mirror from three
+W = 3, L = 2 units a side to one pfet_01v8_lvt of W = 2, L = 4 (gm/Id near 4). That
+cut vi_input's noise power by 42 % at tt and 48 % at ff, -40 C, low, and with a third
+output-stage copy unit the schematic's worst crossing went from 49.4 to 50.56 dB
+(signoff sim, schematic). Four things failed on the way.
+- Longer units load g. W = 1, L = 8 units gave gm/Id 7.6 but the block deck read
+  15.8 degrees of lag at 2 MHz with the 53 fF lead, and L = 6 still 9.4 degrees.
+  L = 5 with the lead refitted to 133 fF (zero near 12 MHz) reads -0.86 degrees at
+  2 MHz and 1.0 degree of flatness at tt, and -0.55 and -0.79 degrees at ss and ff
+  with nominal passives (block deck). The sensor loops read 85 degrees or more of
+  phase margin (loop bench).
+- The long shunt's Vdsat met x. At W = 1, L = 6 it was 0.23 V at 1.1 uA, about x
+  itself. Three follower units raise x to about 0.32 V at tt, and the sink is 97 kohm
+  to keep the shunt's current. At ff, 85 C, 1.98 V L = 6 still left 21 mV, so the
+  units are L = 5, which leaves about 46 mV at ff_hot in the filter. That is the
+  thinnest margin in the block.
+- A regular pfet mirror at low gm/Id needs 1.34 V of Vsg at ss, -40 C, which leaves
+  the image cascode nothing at 1.62 V, so the mirror is lvt.
+- The sink loaded the mixer in power-down: 5.4 uA a pin through the input resistor
+  and the sink. An nfet on pdb now opens the sink, and a pin draws 0.009 nA.
+
 ### output_stage
 A regular pfet diode drops about 1.25 V at ss_cold, which left the copy's cascode in
 triode. The output mirror is pfet_01v8_lvt. The copies were first drawn from a W = 3
 shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
+
+The copy is now three shunt units into the same 4:3 lvt mirror (2.25 overall) with
+11.6 kohm loads, which keeps the DC level. The third unit costs 17.7 uA (block deck)
+and gave 0.31 dB at ff, -40 C, 1.98 V, low (scratch .noise split), where the worst
+crossing would otherwise sit near 50.25 dB. Both block decks used a W = 3, L = 3 shunt
+stand-in while the integrator uses W = 3.5, L = 3; with the right stand-in the output
+DC level reads 61 mV, not 73 mV, and vi_input's lag at 2 MHz read -1.32 degrees on
+the cells before this change, not the 0.09 degrees recorded above.
 
 ### bias
 - The wake replica was first built on the old W = 3 shunt unit, while the integrator
@@ -287,51 +317,68 @@ the cost of supply or of a slower common-mode pole.
 
 ## Runs outside CI
 
-The crossings below were run with `make crossings` (`signoff sim runs/crossings.toml`
-with the ac, noise, thd and wake benches) on the schematic after the trim reference,
-the flat boost and the vi_input sink went in. Each bench finds its own trim code. The
-locked corners come from `signoff sim` on the sign-off configuration in the same state.
+The crossings below were run with the benches of `make crossings` (`signoff sim
+runs/crossings.toml` with the ac, noise, thd and wake benches, `-j 3`) on the drawn
+pair, after the trim table, the vi_input and output-stage changes went in. Each bench
+finds its own trim code. The locked corners come from `signoff run
+signoff/dhavala_iq.toml` in the same state. The wake column is the worse of the 50 mV
+and the half-quiescent tone; the ramp column times a wake from a 1 us supply ramp
+with pd low, from vdd reaching 1.62 V.
 
-| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake (us) | dynamic range (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 2.009 | 1.017 | 35.8 | -57.3 | 3.32 | 52.1 |
-| ss_cold | 6 | 1.998 | 1.001 | 35.6 | -58.3 | 3.53 | 52.3 |
-| ff_hot | 1 | 1.994 | 1.013 | 36.2 | -56.1 | 3.31 | 50.9 |
-| ss, 1.62 V, -40 C, res and cap low | 7 | 2.002 | 0.993 | 35.8 | -55.5 | 3.74 | 49.8 |
-| ff, 1.62 V, 85 C, res and cap high | 10 | 1.992 | 1.023 | 35.9 | -55.7 | 3.15 | 53.8 |
-| ff, 1.98 V, -40 C, res and cap low | 1 | 1.988 | 0.999 | 36.0 | -53.2 | 3.90 | 49.4 |
-| ss, 1.62 V, 85 C, res and cap high | 12 | 1.997 | 1.015 | 35.7 | -54.0 | 3.09 | 54.2 |
+| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake, worse tone (us) | wake after a ramp (us) | dynamic range (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 1.959 | 0.984 | 36.1 | -57.7 | 3.94 | 3.63 | 53.1 |
+| ss_cold | 5 | 2.028 | 1.009 | 35.5 | -57.6 | 3.85 | 3.63 | 53.5 |
+| ff_hot | 4 | 2.022 | 1.020 | 36.1 | -52.9 | 3.68 | 3.31 | 52.8 |
+| ss, 1.62 V, -40 C, res and cap low | 5 | 1.975 | 0.974 | 36.0 | -55.5 | 4.34 | 4.08 | 51.2 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 2.002 | 1.018 | 36.0 | -53.4 | 3.54 | 3.12 | 55.1 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 2.037 | 1.017 | 35.9 | -53.0 | 4.14 | 3.80 | 51.3 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 1.992 | 1.004 | 35.8 | -50.9 | 3.54 | 3.15 | 55.5 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.054 | 1.028 | 35.7 | -52.4 | 4.04 | 3.70 | 51.6 |
+| ss, 1.62 V, 85 C, res low, cap high | 13 | 1.902 | 0.938 | 36.8 | -39.6 | 3.33 | 2.71 | 56.3 |
+| tt, res high, cap low | 2 | 2.016 | 1.012 | 35.9 | -55.0 | 3.84 | 3.52 | 52.4 |
+| tt, res low, cap high | 9 | 2.007 | 1.009 | 35.9 | -49.5 | 3.71 | 3.43 | 54.7 |
 
-Every case uses codes 1 to 12 and lands within 0.7 % of 2 MHz. With 200 fF more on
-every G node (a scratch copy of the integrator, ac bench at tt, ff_hot and the three
-extreme crossings) the codes move to 2 to 13 and fc stays within 1.987 to 2.010 MHz.
-A scratch copy of the wake deck at the half-quiescent tone reads 3.28 to 4.08 us over
-the same seven cases, the longest at ff and -40 C.
+Every case lands within 1.958 to 2.054 MHz with codes 1 to 9, and codes 0 and 15
+are never chosen, except ss at 85 C and 1.62 V with the resistor low and the MIM
+high. That case takes code 13 at 1.902 MHz and its THD is -39.6 dB, over the
+specification's -40 dB, because the shunts leave saturation at the large I0 it needs
+(see the bias entries). It is listed in `signoff/pending`. Dynamic range is 51.2 dB or
+more everywhere, and wake-up 4.5 us or less. Before the vi_input and output-stage
+changes the same crossings read 50.2 and 50.3 dB at the two cold, low-capacitance
+cases (drawn pair), and 49.4 and 49.8 dB on the schematic before the drawn pair,
+whose larger capacitance raises I0.
 
-The noise budget below is the share of output noise power at 2 MHz by block, from a
-per-device .noise split in a scratch copy of the noise deck (schematic, final state).
+The noise budget below is the share of output noise power integrated over 1.5 to
+2.5 MHz by block, from a per-device .noise split in a scratch copy of the noise deck
+(schematic, before and after the vi_input and output-stage changes).
 
-| block | tt, code 4 | ff, 1.98 V, -40 C, low, code 1 |
-|---|---|---|
-| vi_input (shunt 10.9 and 15.4, copies 9.2 and 13.0, PMOS mirror 2.8 and 4.0) | 29.7 % | 41.4 % |
-| integrator 1 (k copies 13.8 and 11.2) | 26.5 % | 22.0 % |
-| integrator 2 (k copies 14.2 and 11.3) | 27.2 % | 22.1 % |
-| output_stage (copy 7.2 and 5.7, loads 4.2 and 4.7) | 15.7 % | 13.7 % |
-| fixture sources and loads | 0.8 % | 0.7 % |
-
-The two cold, low-capacitance crossings miss the specification's 50 dB of dynamic
-range (49.4 and 49.8 dB). The levers left outside the integrator are the vi_input
-devices' gm/Id (a longer shunt unit with its copies, which needs the lead capacitor
-and the loop margin redone) and the output copy ratio.
-
-The input common-mode cases were not rerun after these changes. Before them they
-read, at tt with code 7:
-
-| case | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) |
+| block | tt, before | tt, after | ff, 1.98 V, -40 C, low, before | after |
 |---|---|---|---|---|
-| input common mode 0.8 V | 1.974 | 0.999 | 36.0 | -57.6 |
-| input common mode 1.0 V | 1.974 | 0.998 | 36.0 | -57.6 |
+| vi_input | 25.5 % | 17.0 % | 36.2 % | 23.9 % |
+| integrator 1 | 24.2 % | 29.2 % | 20.5 % | 26.7 % |
+| integrator 2 | 34.2 % | 41.2 % | 28.7 % | 37.1 % |
+| output_stage | 15.4 % | 12.2 % | 13.8 % | 11.9 % |
+| fixture sources and loads | 0.7 % | 0.4 % | 0.7 % | 0.4 % |
+| total output noise | 100.5 uV | 93.6 uV | 77.7 uV | 68.8 uV |
 
-The input common mode moved nothing measurable then, because pair 1 only sees the
-difference of the two sensors. The vi_input sink makes the shunt current depend on
-the common mode (about 1 uA for 0.1 V), so these cases are due again.
+The integrators now set the noise. The supply at tt rose from 253.6 to 273.8 uA
+(sign-off runs, drawn pair), almost all of it the third output-stage copy unit. On the
+schematic it was worth 0.31 dB at the worst crossing, where that crossing would
+otherwise have sat near 50.25 dB; with the drawn pair's larger I0 it may no longer be
+needed, and that was not rerun.
+
+The input common-mode cases were rerun after the vi_input changes, at tt on the
+schematic (the integrator not yet drawn in that run), with `signoff sim ... --at
+input_cm=0.8` and `1.0` (the benches of `make common_mode`), and the thd bench at
+ss_cold with the input common mode at 0.71 V, the sink's worst case.
+
+| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) |
+|---|---|---|---|---|---|
+| tt, input common mode 0.8 V | 4 | 2.009 | 1.015 | 35.8 | -56.6 |
+| tt, input common mode 1.0 V | 4 | 2.010 | 1.014 | 35.8 | -56.6 |
+| ss_cold, input common mode 0.71 V | | | | | -57.2 |
+
+The input common mode moves nothing measurable, because pair 1 only sees the
+difference of the two sensors, and the sink keeps the shunt in its range down to
+0.71 V.
