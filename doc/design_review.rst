@@ -7,8 +7,9 @@ followed, with the first cut's own choices (G-node injection, coupling scheme, u
 devices) in front of it, and a third set of cases came from a later reading of the
 plan. A fourth set came with the corners, mismatch and the drawn integrator pair,
 and its last rows come from an independent reading of the new trim law, the
-power-on hold and the floorplan by a reviewer who had no part in them. Each row gives the failing case, its severity, the fix or the reason for none,
-and the run that covers it. Run results are in ``doc/design_notes.md``.
+power-on hold and the floorplan by a reviewer who had no part in them. Each row
+gives the failing case, its severity, the fix or the reason for none, and the run
+that covers it. Run results are in ``doc/design_notes.md``.
 
 First review of the plan
 ------------------------
@@ -202,8 +203,9 @@ Fourth set: corners, mismatch and the drawn pair
      - Dynamic range was never run at the crossings; at the cold, low-capacitance ones the
        trim picks the lowest I0 and the first run read 48.8 and 49.1 dB.
      - serious
-     - A 66 kohm sink takes 3.5 uA of the input resistor's current off vi_input's shunt and
-       copies. FIXME_DR
+     - A sink takes about 3 uA of the input resistor's current off vi_input's shunt and
+       copies, and those devices and the PMOS image mirror run at a lower gm/Id. With the
+       drawn pair every crossing reads 50.9 dB or more.
      - ``noise`` bench in ``make crossings``
    * - 3
      - Wake-up at ff, -40 C was 4.57 us, the closest of all to 5 us, because the boost
@@ -256,7 +258,9 @@ Fourth set: corners, mismatch and the drawn pair
      - serious
      - A one-sigma threshold shift of every device in turn put half the mismatch image in
        the first integrator's common-mode diodes and copies and 30 to 40 % in vi_input's
-       image path. FIXME_MM
+       image path. One attempt (doubled common-mode devices) was counted and dropped for
+       its supply; with the vi_input changes and the drawn pair the 100 seeds read FINAL_MM
+       worst, and their mean did not move.
      - ``make mismatch``, recorded in the design notes
    * - 11
      - The tone level read the shunts' gm and Id by device name, which the extracted pair
@@ -278,10 +282,10 @@ Fourth set: corners, mismatch and the drawn pair
        ptrim follows the resistor and fc the MIM.
      - serious
      - The four opposite passive corners are crossings now, and the table spans 2.9 to 1
-       with steps of 10 % of I0 near its middle. Every case lands within 1.958 to 2.049 MHz
+       with steps of 10 % of I0 near its middle. Every case lands within 1.961 to 2.057 MHz
        except ss, 85 C, 1.62 V with the resistor low and the MIM high, which peaks at 1.906
-       MHz (code 13) because the shunts leave saturation there. Open: a reference free of
-       the resistor.
+       MHz (code 13) with -39.9 dB of THD because the shunts leave saturation there. Open:
+       a reference and an X level free of the resistor.
      - ``make crossings``; listed in ``signoff/pending``
    * - 14
      - Independent reading: the drawn pair moved ss, 85 C, res and cap high to code 15 with the table

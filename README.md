@@ -30,26 +30,24 @@ its own trim code (4, 5 and 4).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| centre frequency (MHz) | 1.9 to 2.1 | 1.959 | 2.028 | 2.022 | met |
-| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.984 | 1.009 | 1.020 | met |
+| centre frequency (MHz) | 1.9 to 2.1 | 1.961 | 2.030 | 2.026 | met |
+| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.987 | 1.012 | 1.024 | met |
 | image rejection at -2 MHz (dB) | 25 or more | 36.1 | 35.5 | 36.1 | met |
 | image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 27.7 | | | met |
-| wake-up to 1 % of the tone's envelope, worse of 50 mV and the half-quiescent tone (us) | 5 or less | 3.94 | 3.85 | 3.68 | met |
-| supply current at the trimmed code (uA) | 300 or less at tt | 273.8 | | | met |
+| wake-up to 1 % of the tone's envelope, worse of 50 mV and the half-quiescent tone (us) | 5 or less | 3.92 | 3.83 | 3.64 | met |
+| supply current at the trimmed code (uA) | 300 or less at tt | 255.3 | | | met |
 | power-down current, vdd and iref (uA) | 2 or less | 0.0013 | 0.0006 | 0.032 | met |
-| THD at the half-quiescent tone (dB) | -40 or less | -57.7 | -57.6 | -52.9 | met |
-| dynamic range, an estimate from .noise (dB) | 50 or more | 53.1 | 53.5 | 52.8 | met |
-| worst FVF loop phase margin (deg) | 60 or more | 85.3 | 85.4 | 86.0 | met |
-| bias start-up to 2 % of I0 (us) | 1 or less | 0.42 | 0.47 | 0.52 | met |
+| THD at the half-quiescent tone (dB) | -40 or less | -58.2 | -58.6 | -53.2 | met |
+| dynamic range, an estimate from .noise (dB) | 50 or more | 52.8 | 53.2 | 52.6 | met |
+| worst FVF loop phase margin (deg) | 60 or more | 85.3 | 85.3 | 86.0 | met |
+| bias start-up to 2 % of I0 (us) | 1 or less | 0.41 | 0.47 | 0.48 | met |
 | model centre frequency against the transistors (%) | 3 or less | | | | not built |
 
 The same run prints figures that no locked row judges. The wake-up from a supply
-ramp with pd held low reads 3.63, 3.63 and 3.31 us after vdd reaches 1.62 V, and the
-common mode of each integrator decays to 1 % of a current step in 1.27 to 1.35 us.
-The stretch rows read 53.1 dB of dynamic range (56 wanted) and 36.1 dB of image
-rejection (33 wanted) at tt. The supply at tt is over the 270 uA that we aimed at,
-because a third output-stage copy unit (about 18 uA) was added for dynamic range at
-the cold crossings (see the design notes).
+ramp with pd held low reads 3.61, 3.60 and 3.27 us after vdd reaches 1.62 V, and the
+common mode of each integrator decays to 1 % of a current step in 1.27 to 1.34 us.
+The stretch rows read 52.8 dB of dynamic range (56 wanted) and 36.1 dB of image
+rejection (33 wanted) at tt.
 
 Longer records are make targets, run outside CI on the same drawn pair and recorded
 in `doc/design_notes.md`: 100 mismatch seeds at tt (`make mismatch`, worst image
@@ -113,7 +111,7 @@ matching patterns and extracted figures are in `doc/layout.md`.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp_i, inn_i, inp_q, inn_q | in | mixer outputs through 1 kohm, common mode vdd/2 (0.8 and 1.0 V were run at tt); each pin takes about 6 uA into a 100 kohm res_high_po, and leakage only in power-down (vi_input block deck) |
-| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 61 mV DC at tt (output_stage block deck), differential gain set by 11.6 kohm loads |
+| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 61 mV DC at tt (output_stage block deck), differential gain set by 18 kohm loads |
 | pd | in | power-down, active high |
 | trim0 to trim3 | in | static trim code, trim3 the MSB |
 | iref | in | 10 uA from the bench's reference; the pin floats to that reference in power-down. Any error in iref moves ptrim by about twice as much, and the trim takes it up |

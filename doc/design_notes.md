@@ -167,10 +167,12 @@ A regular pfet diode drops about 1.25 V at ss_cold, which left the copy's cascod
 triode. The output mirror is pfet_01v8_lvt. The copies were first drawn from a W = 3
 shunt unit and were changed to the integrator's W = 3.5, L = 3 shunt.
 
-The copy is now three shunt units into the same 4:3 lvt mirror (2.25 overall) with
-11.6 kohm loads, which keeps the DC level. The third unit costs 17.7 uA (block deck)
-and gave 0.31 dB at ff, -40 C, 1.98 V, low (scratch .noise split), where the worst
-crossing would otherwise sit near 50.25 dB. Both block decks used a W = 3, L = 3 shunt
+A third copy unit into the same 4:3 lvt mirror (2.25 overall, with 11.6 kohm loads
+for the same DC level) was tried for dynamic range. It cost 17.7 uA (block deck) and
+gave 0.31 dB at ff, -40 C, 1.98 V, low on the schematic. With the drawn pair the two
+cold, low-capacitance crossings read 51.0 and 50.9 dB without it and the supply at tt
+255.3 uA instead of 273.8 uA (signoff sim, drawn pair), so it was taken out again.
+Both block decks used a W = 3, L = 3 shunt
 stand-in while the integrator uses W = 3.5, L = 3; with the right stand-in the output
 DC level reads 61 mV, not 73 mV, and vi_input's lag at 2 MHz read -1.32 degrees on
 the cells before this change, not the 0.09 degrees recorded above.
@@ -222,7 +224,7 @@ the cells before this change, not the 0.09 degrees recorded above.
   now I0 = ptrim (16 + 2.7 code) / 24, with bits of W = 4.05 devices. Steps are
   17 % of I0 at code 1 and 10 % near the middle, and fc moves about as I0 to the
   0.5 to 0.65 power here, so the steps are 5 to 10 % of fc. Every case then lands
-  within 1.958 to 2.049 MHz with codes 1 to 9, except ss at 85 C and 1.62 V with the
+  within 1.961 to 2.057 MHz with codes 1 to 9, except ss at 85 C and 1.62 V with the
   resistor low and the MIM high. There fc peaks at 1.906 MHz at code 13 and falls
   beyond, because the X level comes from a fixed current through a res_high_po
   resistor and sits lowest with the resistor low, so the shunts leave saturation at
@@ -319,7 +321,7 @@ the cost of supply or of a slower common-mode pole.
 
 The crossings below were run with the benches of `make crossings` (`signoff sim
 runs/crossings.toml` with the ac, noise, thd and wake benches, `-j 3`) on the drawn
-pair, after the trim table, the vi_input and output-stage changes went in. Each bench
+pair, after the trim table and the vi_input changes went in. Each bench
 finds its own trim code. The locked corners come from `signoff run
 signoff/dhavala_iq.toml` in the same state. The wake column is the worse of the 50 mV
 and the half-quiescent tone; the ramp column times a wake from a 1 us supply ramp
@@ -327,24 +329,24 @@ with pd low, from vdd reaching 1.62 V.
 
 | case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake, worse tone (us) | wake after a ramp (us) | dynamic range (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 1.959 | 0.984 | 36.1 | -57.7 | 3.94 | 3.63 | 53.1 |
-| ss_cold | 5 | 2.028 | 1.009 | 35.5 | -57.6 | 3.85 | 3.63 | 53.5 |
-| ff_hot | 4 | 2.022 | 1.020 | 36.1 | -52.9 | 3.68 | 3.31 | 52.8 |
-| ss, 1.62 V, -40 C, res and cap low | 5 | 1.975 | 0.974 | 36.0 | -55.5 | 4.34 | 4.08 | 51.2 |
-| ff, 1.62 V, 85 C, res and cap high | 7 | 2.002 | 1.018 | 36.0 | -53.4 | 3.54 | 3.12 | 55.1 |
-| ff, 1.98 V, -40 C, res and cap low | 4 | 2.037 | 1.017 | 35.9 | -53.0 | 4.14 | 3.80 | 51.3 |
-| ss, 1.62 V, 85 C, res and cap high | 7 | 1.992 | 1.004 | 35.8 | -50.9 | 3.54 | 3.15 | 55.5 |
-| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.054 | 1.028 | 35.7 | -52.4 | 4.04 | 3.70 | 51.6 |
-| ss, 1.62 V, 85 C, res low, cap high | 13 | 1.902 | 0.938 | 36.8 | -39.6 | 3.33 | 2.71 | 56.3 |
-| tt, res high, cap low | 2 | 2.016 | 1.012 | 35.9 | -55.0 | 3.84 | 3.52 | 52.4 |
-| tt, res low, cap high | 9 | 2.007 | 1.009 | 35.9 | -49.5 | 3.71 | 3.43 | 54.7 |
+| tt | 4 | 1.961 | 0.987 | 36.1 | -58.2 | 3.92 | 3.61 | 52.8 |
+| ss_cold | 5 | 2.030 | 1.012 | 35.5 | -58.6 | 3.83 | 3.60 | 53.2 |
+| ff_hot | 4 | 2.026 | 1.024 | 36.1 | -53.2 | 3.64 | 3.27 | 52.6 |
+| ss, 1.62 V, -40 C, res and cap low | 5 | 1.979 | 0.978 | 36.0 | -56.2 | 4.31 | 4.05 | 50.9 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 2.003 | 1.021 | 35.9 | -54.0 | 3.52 | 3.10 | 54.8 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.020 | 35.8 | -53.8 | 4.10 | 3.76 | 51.0 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 1.994 | 1.007 | 35.8 | -51.5 | 3.52 | 3.13 | 55.2 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.057 | 1.031 | 35.7 | -53.4 | 4.00 | 3.66 | 51.3 |
+| ss, 1.62 V, 85 C, res low, cap high | 13 | 1.906 | 0.941 | 36.8 | -39.9 | 3.33 | 2.68 | 56.1 |
+| tt, res high, cap low | 2 | 2.019 | 1.015 | 35.9 | -55.8 | 3.81 | 3.49 | 52.1 |
+| tt, res low, cap high | 9 | 2.010 | 1.012 | 35.9 | -50.0 | 3.69 | 3.40 | 54.4 |
 
-Every case lands within 1.958 to 2.054 MHz with codes 1 to 9, and codes 0 and 15
+Every case lands within 1.961 to 2.057 MHz with codes 1 to 9, and codes 0 and 15
 are never chosen, except ss at 85 C and 1.62 V with the resistor low and the MIM
-high. That case takes code 13 at 1.902 MHz and its THD is -39.6 dB, over the
+high. That case takes code 13 at 1.906 MHz and its THD is -39.9 dB, over the
 specification's -40 dB, because the shunts leave saturation at the large I0 it needs
-(see the bias entries). It is listed in `signoff/pending`. Dynamic range is 51.2 dB or
-more everywhere, and wake-up 4.5 us or less. Before the vi_input and output-stage
+(see the bias entries). It is listed in `signoff/pending`. Dynamic range is 50.9 dB or
+more everywhere, and wake-up 4.5 us or less. Before the vi_input
 changes the same crossings read 50.2 and 50.3 dB at the two cold, low-capacitance
 cases (drawn pair), and 49.4 and 49.8 dB on the schematic before the drawn pair,
 whose larger capacitance raises I0.
@@ -362,11 +364,9 @@ The noise budget below is the share of output noise power integrated over 1.5 to
 | fixture sources and loads | 0.7 % | 0.4 % | 0.7 % | 0.4 % |
 | total output noise | 100.5 uV | 93.6 uV | 77.7 uV | 68.8 uV |
 
-The integrators now set the noise. The supply at tt rose from 253.6 to 273.8 uA
-(sign-off runs, drawn pair), almost all of it the third output-stage copy unit. On the
-schematic it was worth 0.31 dB at the worst crossing, where that crossing would
-otherwise have sat near 50.25 dB; with the drawn pair's larger I0 it may no longer be
-needed, and that was not rerun.
+The integrators now set the noise. The "after" columns include a third output-stage
+copy unit that was later taken out (see the output_stage entry), so the output
+stage's share is somewhat larger in the design as it stands.
 
 The input common-mode cases were rerun after the vi_input changes, at tt on the
 schematic (the integrator not yet drawn in that run), with `signoff sim ... --at

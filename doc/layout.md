@@ -127,7 +127,7 @@ instances and the other blocks as schematic.
 | extracted wiring capacitance, whole cell | 3297 fF |
 | extracted capacitance on g_ip, g_in, g_qp, g_qn (`signoff extract`) | 620, 615, 623, 625 fF |
 | image rejection at tt, ss_cold, ff_hot | 36.1, 35.5, 36.1 dB |
-| centre frequency at tt, ss_cold, ff_hot (`signoff run signoff/dhavala_iq.toml`) | 1.958, 2.025, 2.022 MHz |
+| centre frequency at tt, ss_cold, ff_hot (`signoff run signoff/dhavala_iq.toml`) | 1.961, 2.030, 2.026 MHz |
 | trim code at tt, ss_cold, ff_hot | 4, 5, 4 |
 | layout fault (one MIM unit of ip strapped to g_qp) | caught by LVS |
 
