@@ -1,7 +1,4 @@
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,19 +6,7 @@ import pytest
 from dhavala_iq import loop, noise, response, settle, spectrum, wrdata
 from dhavala_iq.response import MeasureError
 from tests.cases import make_cases as made
-
-CASES = Path(__file__).resolve().parent / "cases"
-ROOT = CASES.parent.parent
-
-
-def run_post(command, folder):
-    result = subprocess.run([sys.executable, "-m", "dhavala_iq.post", command, str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+from tests.test_measure import CASES, ROOT, run_post
 
 
 def two_pole_margin(gain, first, second):
