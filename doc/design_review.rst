@@ -259,8 +259,8 @@ Fourth set: corners, mismatch and the drawn pair
      - A one-sigma threshold shift of every device in turn put half the mismatch image in
        the first integrator's common-mode diodes and copies and 30 to 40 % in vi_input's
        image path. One attempt (doubled common-mode devices) was counted and dropped for
-       its supply; with the vi_input changes and the drawn pair the 100 seeds read FINAL_MM
-       worst, and their mean did not move.
+       its supply; with the vi_input changes and the drawn pair the 100 seeds read 26.4 dB
+       worst, while their mean moved by no more than the estimate's spread.
      - ``make mismatch``, recorded in the design notes
    * - 11
      - The tone level read the shunts' gm and Id by device name, which the extracted pair

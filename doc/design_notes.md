@@ -314,8 +314,29 @@ Three attempts were recorded.
 3. Larger PMOS common-mode mirrors (W and L times 1.41, same W/L) were counted with
    the per-device sum only: 0.3 dB. Not built.
 
+After the vi_input changes (lower gm/Id and an lvt image mirror) `make mismatch` on
+the drawn pair gave a worst of 26.4 dB (seed 29), a median of 32.9 dB and a mean of
+31.9 dB. Two of its 100 runs (seeds 57 and 58) were killed by the operating system
+while other simulations overlapped, and their decks were run again by hand with the
+same start-up file and post step: 28.5 and 31.5 dB.
+
+The transient benches over the 20 seeds of CI's ac run (`make mismatch_transient`,
+drawn pair, tt) read:
+
+| figure | least | greatest |
+|---|---|---|
+| wake-up, worse of the two tones (us) | 3.41 | 3.95 |
+| wake-up after a supply ramp with pd low (us) | 3.08 | 3.66 |
+| THD at the half-quiescent tone (dB) | -59.7 | -48.0 |
+| supply current at the trimmed code (uA) | 255.7 | 276.5 |
+
+The even-order cancellation is what mismatch moves most: THD spreads by 12 dB but
+stays 8 dB inside the specification's -40 dB. The supply follows the code that each
+seed's search picks (4 to 6).
+
 The lever that is left is the first integrator's common-mode diode and copies, at
-the cost of supply or of a slower common-mode pole.
+the cost of supply or of a slower common-mode pole, and the mean has not moved by
+more than the spread of a 100-seed estimate (about 0.5 dB) over these attempts.
 
 ## Runs outside CI
 
