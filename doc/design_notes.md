@@ -143,9 +143,10 @@ resistor current against the sink), so the rest has to come from the devices' gm
 The sensor shunt and its copies were then taken from W = 3, L = 2 units (gm/Id near
 19) to W = 1, L = 5 units (gm/Id near 9), and the PMOS image mirror from three
 W = 3, L = 2 units a side to one pfet_01v8_lvt of W = 2, L = 4 (gm/Id near 4). That
-cut vi_input's noise power by 42 % at tt and 48 % at ff, -40 C, low, and with a third
-output-stage copy unit the schematic's worst crossing went from 49.4 to 50.56 dB
-(signoff sim, schematic). Four things failed on the way.
+cut vi_input's noise power by 42 % at tt and 48 % at ff, -40 C, low. With a third
+output-stage copy unit (later taken out, see output_stage) the schematic's worst
+crossing went from 49.4 to 50.56 dB (signoff sim, schematic), and with the drawn pair
+and two copy units the cold crossings read 51.0 and 50.9 dB. Four things failed on the way.
 - Longer units load g. W = 1, L = 8 units gave gm/Id 7.6 but the block deck read
   15.8 degrees of lag at 2 MHz with the 53 fF lead, and L = 6 still 9.4 degrees.
   L = 5 with the lead refitted to 133 fF (zero near 12 MHz) reads -0.86 degrees at
@@ -266,6 +267,12 @@ MIM top plates (0.084 fF/um2). The MIM model already holds the capacitance betwe
 the plates, and the capacitor's top metal shields metal4 from the bottom plate, so
 that part is counted twice. It is left in, which makes the extracted netlist about
 4 % slow against the silicon, and the trim absorbs it.
+
+### A layout build under a running simulation
+`make layout` deletes the GDS before Magic writes it again, so a sign-off run started
+in the same seconds found no `build/layout/iq_integrator.gds` and every row gave no
+value. Fix: draw the layout once, then start the runs; the make targets that simulate
+depend on `layout`, so two of them must not run side by side in one tree.
 
 ### Tone level read the shunts by name
 The noise, thd and wake benches sized their tone from each shunt's gm and Id, read as
