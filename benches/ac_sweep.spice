@@ -1,10 +1,10 @@
-* ac sweep: every trim code's positive response and its image at 2 MHz
+* ac sweep: the positive response and the 2 MHz image of each code in $codes
 
 .control
 set wr_singlescale
 set wr_vecnames
 let supply = @vsupply[dc]
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code $codes
   let bit3 = floor($code / 8)
   let bit2 = floor(($code - 8 * bit3) / 4)
   let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)

@@ -51,9 +51,7 @@ def test_flipped_shift_leaves_no_positive_passband():
 
 
 def test_flipped_shift_in_the_model():
-    filt = model.architecture_filter()
-    for integ in (filt.first, filt.second):
-        integ.k = -integ.k
+    filt = model.with_k(model.architecture_filter(), -1)
     positive = response.output_power(*filt.outputs([2e6]))[0]
     image = response.output_power(*filt.outputs([2e6], image=True))[0]
     assert response.image_rejection_db(positive, image) == pytest.approx(-36.12, abs=0.05)

@@ -47,6 +47,95 @@ CM_PAIRS = {"int1_i": ("g1_ip", "g1_in"), "int1_q": ("g1_qp", "g1_qn"),
             "int2_i": ("g2_ip", "g2_in"), "int2_q": ("g2_qp", "g2_qn")}
 
 
+# a block run of the model bench with unequal halves, in both orders
+MODEL_CODE = 4
+MODEL_SWEEP = np.linspace(1e6, 3e6, 21)
+MODEL_HALVES = {
+    "a": {"i": dict(gm=35e-6, c=11.3e-12, d=0.77, k=4.02, g=0.72, k_lag=1.2e-9, g_lag=1.8e-9,
+                    quiescent=2.6e-6, noise=4e-24, g_noise=1e-24),
+          "q": dict(gm=34e-6, c=11.1e-12, d=0.75, k=3.95, g=0.70, k_lag=1.0e-9, g_lag=2.0e-9,
+                    quiescent=2.5e-6, noise=4e-24, g_noise=1.5e-24)},
+    "b": {"i": dict(gm=34.5e-6, c=11.5e-12, d=0.74, k=3.97, g=0.71, k_lag=0.9e-9, g_lag=1.6e-9,
+                    quiescent=2.55e-6, noise=4e-24, g_noise=1e-24),
+          "q": dict(gm=35.5e-6, c=11.4e-12, d=0.78, k=4.05, g=0.73, k_lag=1.3e-9, g_lag=1.7e-9,
+                    quiescent=2.65e-6, noise=4e-24, g_noise=1.5e-24)},
+}
+MODEL_INPUT = dict(g0=(1.19e-5, 1.16e-5), g1=(-2e-14, 1e-14), noise=(2e-23, 2.5e-23))
+MODEL_OUTPUT = dict(gain=(0.84, 0.86), pole=(4.5e7, 5e7), noise=(3e-16, 4e-16))
+
+
+def model_filter():
+    integrators = [model.Integrator(model.Half(**MODEL_HALVES[place]["i"]), model.Half(**MODEL_HALVES[place]["q"]))
+                   for place in ("a", "b")]
+    return model.Filter(*integrators, model.InputStage(**MODEL_INPUT), model.OutputStage(**MODEL_OUTPUT))
+
+
+def model_run(folder):
+    """The block tables of one code, as the model bench's decks write them."""
+    folder.mkdir(exist_ok=True)
+    filt = model_filter()
+    s = 2j * np.pi * MODEL_SWEEP
+    system, _ = filt.descriptor(s)
+    op = {}
+    impedances = {}
+    for place, row in (("a", 0), ("b", 2)):
+        impedances[place] = np.linalg.inv(system[:, row:row + 2, row:row + 2])
+        for half in ("i", "q"):
+            for side in ("p", "n"):
+                op[f"gm_{place}_{half}{side}"] = np.array([MODEL_HALVES[place][half]["gm"]])
+                op[f"id_{place}_{half}{side}"] = np.array([MODEL_HALVES[place][half]["quiescent"]])
+    wrdata.write(folder / f"op_{MODEL_CODE}.txt", op, NOTE)
+
+    def leapfrog(place, half):
+        values = MODEL_HALVES[place][half]
+        return values["g"] * values["gm"] * (1 - s * values["g_lag"])
+
+    for column, drive in enumerate(("i", "q")):
+        columns = {"frequency": MODEL_SWEEP}
+        for place in ("a", "b"):
+            for row, half in enumerate(("i", "q")):
+                columns[f"v{place}_{half}"] = impedances[place][:, row, column]
+        for place in ("a", "b"):
+            for row, half in enumerate(("i", "q")):
+                columns[f"y{place}_{half}"] = -leapfrog(place, half) * impedances[place][:, row, column]
+        for row, half in enumerate(("i", "q")):
+            on = 1.0 if half == drive else 0.0
+            columns[f"um_{half}"] = on * (MODEL_INPUT["g0"][row] + s * MODEL_INPUT["g1"][row])
+        for row, half in enumerate(("i", "q")):
+            on = 1.0 if half == drive else 0.0
+            columns[f"out_{half}"] = on * MODEL_OUTPUT["gain"][row] / (1 + s / MODEL_OUTPUT["pole"][row])
+        wrdata.write(folder / f"block_{MODEL_CODE}_{drive}.txt", columns, NOTE)
+
+    # noise of the second place, equal G noise in both halves
+    freq = np.linspace(1.5e6, 2.5e6, 21)
+    s = 2j * np.pi * freq
+    system, _ = filt.descriptor(s)
+    impedance = np.linalg.inv(system[:, 2:4, 2:4])
+    g_noise = MODEL_HALVES["b"]["i"]["noise"]
+    for row, half in enumerate(("i", "q")):
+        voltage = g_noise * np.sum(abs(impedance[:, row, :]) ** 2, axis=1)
+        values = MODEL_HALVES["b"][half]
+        current = abs(values["g"] * values["gm"] * (1 - s * values["g_lag"])) ** 2 * voltage + values["g_noise"]
+        tables = {"g": voltage, "lf": current, "input": np.full(len(freq), MODEL_INPUT["noise"][row]),
+                  "output": np.full(len(freq), MODEL_OUTPUT["noise"][row])}
+        for name, power in tables.items():
+            wrdata.write(folder / f"noise_{name}_{half}_{MODEL_CODE}.txt",
+                         {"frequency": freq, f"noise_{name}_{half}": np.sqrt(power)}, NOTE)
+
+
+def model_run_broken(folder):
+    """The same run with its Q table cut short and, in a second code, no Q table."""
+    model_run(folder)
+    lines = (folder / f"block_{MODEL_CODE}_q.txt").read_text().splitlines()
+    (folder / f"block_{MODEL_CODE}_q.txt").write_text("\n".join(lines[:12] + [lines[12][:40]]) + "\n")
+    for name in ("op", "block"):
+        for path in folder.glob(f"{name}_{MODEL_CODE}*.txt"):
+            target = folder / path.name.replace(f"_{MODEL_CODE}", f"_{MODEL_CODE + 1}")
+            target.write_text(path.read_text())
+    (folder / f"block_{MODEL_CODE + 1}_i.txt").write_text((folder / f"block_{MODEL_CODE}_i.txt").read_text())
+    (folder / f"block_{MODEL_CODE + 1}_q.txt").unlink()
+
+
 def trim_run(folder, flip=False):
     """A trim search: code c scales w_u by (0.80 + 0.03 c), so code 7 sits at 2.02 MHz."""
     folder.mkdir(exist_ok=True)
@@ -54,8 +143,7 @@ def trim_run(folder, flip=False):
         scale = 0.80 + 0.03 * code
         filt = model.architecture_filter(centre=2e6 * scale / 0.99)
         if flip:
-            for integ in (filt.first, filt.second):
-                integ.k = -integ.k
+            filt = model.with_k(filt, -1)
         vi, vq = filt.outputs(SWEEP)
         wrdata.write(folder / f"positive_{code}.txt", {"frequency": SWEEP, "vi": vi, "vq": vq}, NOTE)
         vi, vq = filt.outputs([2e6], image=True)
@@ -263,3 +351,5 @@ if __name__ == "__main__":
     wake_run(HERE / "wake_run_small_worse", {"small": WAKE_TAU_S["half"], "half": WAKE_TAU_S["small"]})
     startup_run(HERE / "startup_run")
     loop_run(HERE / "loop_run")
+    model_run(HERE / "model_run")
+    model_run_broken(HERE / "model_run_broken")

@@ -1,0 +1,144 @@
+* model block runs at each code of $codes: operating point, I and Q drives, and
+* with $with_noise set, the block noise densities
+
+.control
+set wr_singlescale
+set wr_vecnames
+let supply = @vsupply[dc]
+foreach code $codes
+  let bit3 = floor($code / 8)
+  let bit2 = floor(($code - 8 * bit3) / 4)
+  let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = $code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let level0 = bit0 * supply
+  let level1 = bit1 * supply
+  let level2 = bit2 * supply
+  let level3 = bit3 * supply
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  alter vtrim3 dc = $&level3
+
+  * sources at the G levels they stand for
+  op
+  let level_a_ip = v(a_ip)
+  let level_a_in = v(a_in)
+  let level_a_qp = v(a_qp)
+  let level_a_qn = v(a_qn)
+  let level_b_ip = v(b_ip)
+  let level_b_in = v(b_in)
+  let level_b_qp = v(b_qp)
+  let level_b_qn = v(b_qn)
+  alter vm_ip dc = $&level_a_ip
+  alter vm_in dc = $&level_a_in
+  alter vm_qp dc = $&level_a_qp
+  alter vm_qn dc = $&level_a_qn
+  alter vlfb_ip dc = $&level_a_ip
+  alter vlfb_in dc = $&level_a_in
+  alter vlfb_qp dc = $&level_a_qp
+  alter vlfb_qn dc = $&level_a_qn
+  alter vo_ip dc = $&level_b_ip
+  alter vo_in dc = $&level_b_in
+  alter vo_qp dc = $&level_b_qp
+  alter vo_qn dc = $&level_b_qn
+  * the first integrator's leapfrog lands crossed on the second's G
+  alter vlfa_ip dc = $&level_b_in
+  alter vlfa_in dc = $&level_b_ip
+  alter vlfa_qp dc = $&level_b_qn
+  alter vlfa_qn dc = $&level_b_qp
+
+  * shunt probes
+  op
+  let gm_a_ip = @m.xprobe_a_ip.msky130_fd_pr__nfet_01v8[gm]
+  let id_a_ip = @m.xprobe_a_ip.msky130_fd_pr__nfet_01v8[id]
+  let gm_a_in = @m.xprobe_a_in.msky130_fd_pr__nfet_01v8[gm]
+  let id_a_in = @m.xprobe_a_in.msky130_fd_pr__nfet_01v8[id]
+  let gm_a_qp = @m.xprobe_a_qp.msky130_fd_pr__nfet_01v8[gm]
+  let id_a_qp = @m.xprobe_a_qp.msky130_fd_pr__nfet_01v8[id]
+  let gm_a_qn = @m.xprobe_a_qn.msky130_fd_pr__nfet_01v8[gm]
+  let id_a_qn = @m.xprobe_a_qn.msky130_fd_pr__nfet_01v8[id]
+  let gm_b_ip = @m.xprobe_b_ip.msky130_fd_pr__nfet_01v8[gm]
+  let id_b_ip = @m.xprobe_b_ip.msky130_fd_pr__nfet_01v8[id]
+  let gm_b_in = @m.xprobe_b_in.msky130_fd_pr__nfet_01v8[gm]
+  let id_b_in = @m.xprobe_b_in.msky130_fd_pr__nfet_01v8[id]
+  let gm_b_qp = @m.xprobe_b_qp.msky130_fd_pr__nfet_01v8[gm]
+  let id_b_qp = @m.xprobe_b_qp.msky130_fd_pr__nfet_01v8[id]
+  let gm_b_qn = @m.xprobe_b_qn.msky130_fd_pr__nfet_01v8[gm]
+  let id_b_qn = @m.xprobe_b_qn.msky130_fd_pr__nfet_01v8[id]
+  wrdata op_{$code}.txt gm_a_ip id_a_ip gm_a_in id_a_in gm_a_qp id_a_qp gm_a_qn id_a_qn gm_b_ip id_b_ip gm_b_in id_b_in gm_b_qp id_b_qp gm_b_qn id_b_qn
+
+  * I drive, then Q drive
+  foreach drive i q
+    strcmp q_drive $drive q
+    let on_q = 0.5 * ($q_drive = 0)
+    let on_i = 0.5 - on_q
+    alter @iin_a_ip[acmag] = $&on_i
+    alter @iin_a_in[acmag] = $&on_i
+    alter @iin_b_ip[acmag] = $&on_i
+    alter @iin_b_in[acmag] = $&on_i
+    alter @vmix_ip[acmag] = $&on_i
+    alter @vmix_in[acmag] = $&on_i
+    alter @vo_ip[acmag] = $&on_i
+    alter @vo_in[acmag] = $&on_i
+    alter @iin_a_qp[acmag] = $&on_q
+    alter @iin_a_qn[acmag] = $&on_q
+    alter @iin_b_qp[acmag] = $&on_q
+    alter @iin_b_qn[acmag] = $&on_q
+    alter @vmix_qp[acmag] = $&on_q
+    alter @vmix_qn[acmag] = $&on_q
+    alter @vo_qp[acmag] = $&on_q
+    alter @vo_qn[acmag] = $&on_q
+    ac lin 21 1e6 3e6
+    let va_i = v(a_ip) - v(a_in)
+    let va_q = v(a_qp) - v(a_qn)
+    let vb_i = v(b_ip) - v(b_in)
+    let vb_q = v(b_qp) - v(b_qn)
+    let ya_i = i(vlfa_ip) - i(vlfa_in)
+    let ya_q = i(vlfa_qp) - i(vlfa_qn)
+    let yb_i = i(vlfb_ip) - i(vlfb_in)
+    let yb_q = i(vlfb_qp) - i(vlfb_qn)
+    let um_i = i(vm_ip) - i(vm_in)
+    let um_q = i(vm_qp) - i(vm_qn)
+    let out_i = v(oout_pi) - v(oout_ni)
+    let out_q = v(oout_pq) - v(oout_nq)
+    wrdata block_{$code}_{$drive}.txt va_i va_q vb_i vb_q ya_i ya_q yb_i yb_q um_i um_q out_i out_q
+  end
+
+  * noise of each block on its own, 1.5 to 2.5 MHz
+  if $?with_noise
+    noise v(b_ip, b_in) iin_b_ip lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_g_i = onoise_spectrum
+    wrdata noise_g_i_{$code}.txt noise_g_i
+    noise v(b_qp, b_qn) iin_b_qp lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_g_q = onoise_spectrum
+    wrdata noise_g_q_{$code}.txt noise_g_q
+    noise v(yb_i) iin_b_ip lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_lf_i = onoise_spectrum
+    wrdata noise_lf_i_{$code}.txt noise_lf_i
+    noise v(yb_q) iin_b_qp lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_lf_q = onoise_spectrum
+    wrdata noise_lf_q_{$code}.txt noise_lf_q
+    noise v(um_i) vmix_ip lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_input_i = onoise_spectrum
+    wrdata noise_input_i_{$code}.txt noise_input_i
+    noise v(um_q) vmix_qp lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_input_q = onoise_spectrum
+    wrdata noise_input_q_{$code}.txt noise_input_q
+    noise v(oout_pi, oout_ni) vo_ip lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_output_i = onoise_spectrum
+    wrdata noise_output_i_{$code}.txt noise_output_i
+    noise v(oout_pq, oout_nq) vo_qp lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_output_q = onoise_spectrum
+    wrdata noise_output_q_{$code}.txt noise_output_q
+  end
+  destroy all
+end
+.endc

@@ -1,0 +1,184 @@
+"""The model bench: fit the model from block runs, then hold it against the whole filter.
+
+Run by signoff as a command bench, from the project root, with $SIGNOFF_DIR,
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST set:
+    python3 -m dhavala_iq.model_bench
+It exits non-zero when a simulation or a fit fails.
+"""
+
+import json
+import os
+import subprocess
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, response, wrdata
+from .post import CENTRE_TARGET_HZ, CODES
+from .response import MeasureError
+
+SWEEP = np.linspace(0.5e6, 3.5e6, 301)
+NOISE_BAND = (1.5e6, 2.5e6)
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    folder, header, netlist = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist
+
+
+def _deck(title, header, netlist, body, controls):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += body
+    lines += [".control"] + controls + [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def _trim_sources(code):
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"vtrim{bit} trim_source{bit} 0 {level}")
+    return lines
+
+
+def _codes(codes):
+    return f"set codes = ( {' '.join(str(code) for code in codes)} )"
+
+
+def simulate(folder, name, text):
+    """Write and run one deck; any ngspice error fails the bench."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    lines = (folder / f"{name}.log").read_text(errors="replace").splitlines()
+    errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
+
+
+def block_runs(folder, header, netlist, root, codes, noise=False):
+    body = _trim_sources(0) + [f".include {root}/benches/model/blocks.spice"]
+    controls = [_codes(codes)] + (["set with_noise"] if noise else [])
+    text = _deck("model block runs", header, netlist, body, controls)
+    text = text.replace(".endc\n", f".endc\n.include {root}/benches/model/runs.spice\n.end\n")
+    simulate(folder, "noise" if noise else "blocks", text)
+
+
+def filter_run(folder, header, netlist, root, code):
+    body = [f".include {root}/benches/fixture.spice"]
+    text = _deck("whole filter ac at the model's code", header, netlist, body, [_codes([code])])
+    text = text.replace(".endc\n", f".endc\n.include {root}/benches/ac_sweep.spice\n.end\n")
+    simulate(folder, "filter", text)
+
+
+def passband(freq, vi, vq):
+    return response.passband(freq, response.output_power(vi, vq))
+
+
+def model_figures(model):
+    fc, width, _, _ = passband(SWEEP, *model.outputs(SWEEP))
+    positive = response.output_power(*model.outputs([CENTRE_TARGET_HZ]))[0]
+    image = response.output_power(*model.outputs([CENTRE_TARGET_HZ], image=True))[0]
+    return fc, width, response.image_rejection_db(positive, image)
+
+
+def transistor_figures(folder, code):
+    positive = wrdata.read(folder / f"positive_{code}.txt")
+    image = wrdata.read(folder / f"image_{code}.txt")
+    fc, width, _, _ = passband(positive["frequency"], positive["vi"], positive["vq"])
+    at = np.argmin(abs(positive["frequency"] - CENTRE_TARGET_HZ))
+    power_positive = response.output_power(positive["vi"][at], positive["vq"][at])
+    power_image = response.output_power(image["vi"][0], image["vq"][0])
+    return fc, width, response.image_rejection_db(power_positive, power_image)
+
+
+def dynamic_range_db(model):
+    band = np.linspace(*NOISE_BAND, 101)
+    density = model.noise_density(band, channel=0)
+    noise_rms = np.sqrt(np.trapezoid(density, band))
+    amplitude = model.tone_amplitude(CENTRE_TARGET_HZ)
+    tone_rms = amplitude * abs(model.outputs([CENTRE_TARGET_HZ])[0][0]) / np.sqrt(2)
+    return 20 * np.log10(tone_rms / noise_rms), noise_rms
+
+
+def pick(fits):
+    centres = {}
+    for code, result in fits.items():
+        try:
+            centres[code] = model_figures(result.filter)[0]
+        except MeasureError:
+            centres[code] = None
+    return centres, response.pick_trim(centres, CENTRE_TARGET_HZ)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run():
+    folder, header, netlist = _environment()
+    root = Path.cwd().resolve()
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
+
+    block_runs(folder, header, netlist, root, CODES)
+    fits = {code: fit.fit_code(folder, code) for code in CODES}
+    centres, code = pick(fits)
+
+    block_runs(folder, header, netlist, root, [code], noise=True)
+    chosen = fit.add_noise(fits[code], folder, code, np.linspace(*NOISE_BAND, 21))
+    filter_run(folder, header, netlist, root, code)
+
+    model_fc, model_width, model_image = model_figures(chosen.filter)
+    fc, width, image = transistor_figures(folder, code)
+    model_range, model_noise = dynamic_range_db(chosen.filter)
+
+    _print("model_trim_code", code)
+    _print("fc_error_pct", 100 * abs(model_fc - fc) / fc)
+    _print("model_fc_mhz", model_fc / 1e6)
+    _print("transistor_fc_mhz", fc / 1e6)
+    _print("model_bandwidth_mhz", model_width / 1e6)
+    _print("transistor_bandwidth_mhz", width / 1e6)
+    _print("model_image_rejection_db", model_image)
+    _print("transistor_image_rejection_db", image)
+    _print("model_noise_rms_uv", model_noise * 1e6)
+    _print("model_dynamic_range_db", model_range)
+    _print("model_fit_residual_pct", 100 * max(result.residual for result in fits.values()))
+
+    record = {"code": code,
+              "centres_hz": {str(key): value for key, value in centres.items()},
+              "filters": {str(key): asdict(result.filter) for key, result in fits.items()},
+              "chosen": asdict(chosen.filter)}
+    (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
+
+
+def main():
+    try:
+        run()
+    except (BenchError, MeasureError, wrdata.WrdataError, ValueError, np.linalg.LinAlgError) as error:
+        sys.exit(f"model bench: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,136 @@
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dhavala_iq import fit, model, response, wrdata
+from dhavala_iq.response import MeasureError
+from tests.cases import make_cases
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# one complex integrator
+
+def single_integrator(wu, k, d):
+    half = model.prototype_half(wu, k, d, 0.0)
+    return model.Filter(model.Integrator(half, replace(half)), model.Integrator(half, replace(half)))
+
+
+def test_complex_integrator_pole_sits_at_k_wu():
+    wu, k, d = 2 * np.pi * 0.5e6, 4.0, 0.7
+    filt = single_integrator(wu, k, d)
+    poles = filt.poles()
+    expected = wu * (-d + 1j * k)
+    assert np.min(abs(poles - expected)) < 1e-9 * wu
+    assert np.min(abs(poles - np.conj(expected))) < 1e-9 * wu
+    assert model.complex_pole(filt.first.i, filt.first.q) == pytest.approx(expected)
+
+
+def test_complex_integrator_passes_positive_tones_only():
+    wu, k, d = 2 * np.pi * 0.5e6, 4.0, 0.7
+    filt = single_integrator(wu, k, d)
+    freq = np.linspace(0.5e6, 3.5e6, 3001)
+    states = filt.states(freq)
+    complex_state = states[:, 0] + 1j * states[:, 1]
+    peak = freq[np.argmax(abs(complex_state))]
+    assert peak == pytest.approx(k * wu / (2 * np.pi), rel=1e-3)
+    # the closed form at the peak: u wu / (wu d), with u = 2 for a unit I and -j Q tone
+    assert abs(complex_state).max() == pytest.approx(2 / d, rel=1e-3)
+    # an image tone's states turn the other way, so their complex signal is conj(xI - j xQ)
+    image = filt.states([peak], image=True)[0]
+    assert abs(image[0] - 1j * image[1]) == pytest.approx(abs(2 / (d - 2j * k)), rel=2e-3)
+
+
+def test_flipped_k_moves_the_pole_to_negative_frequencies():
+    wu, k, d = 2 * np.pi * 0.5e6, 4.0, 0.7
+    filt = model.with_k(single_integrator(wu, k, d), -1)
+    states = filt.states([k * wu / (2 * np.pi)], image=True)[0]
+    assert abs(states[0] - 1j * states[1]) == pytest.approx(2 / d, rel=1e-6)
+
+
+# fit of a known block run
+
+def test_fit_recovers_every_half_within_one_percent():
+    result = fit.fit_code(CASES / "model_run", make_cases.MODEL_CODE)
+    assert result.residual < 1e-6
+    for place, integ in (("a", result.filter.first), ("b", result.filter.second)):
+        for half in ("i", "q"):
+            fitted = getattr(integ, half)
+            for name, value in make_cases.MODEL_HALVES[place][half].items():
+                if name in ("noise", "g_noise"):
+                    continue
+                assert getattr(fitted, name) == pytest.approx(value, rel=0.01), (place, half, name)
+
+
+def test_fit_keeps_i_and_q_apart():
+    # the halves were made unequal both ways round; a swap would show here
+    result = fit.fit_code(CASES / "model_run", make_cases.MODEL_CODE)
+    first, second = result.filter.first, result.filter.second
+    assert first.i.k > first.q.k and second.i.k < second.q.k
+    assert first.i.c > first.q.c and second.i.c > second.q.c
+
+
+def test_fit_recovers_the_input_and_output_stages():
+    result = fit.fit_code(CASES / "model_run", make_cases.MODEL_CODE)
+    assert result.filter.input.g0 == pytest.approx(make_cases.MODEL_INPUT["g0"], rel=0.01)
+    assert result.filter.output.gain == pytest.approx(make_cases.MODEL_OUTPUT["gain"], rel=0.01)
+    assert result.filter.output.pole == pytest.approx(make_cases.MODEL_OUTPUT["pole"], rel=0.01)
+
+
+def test_fitted_filter_matches_the_known_one():
+    result = fit.fit_code(CASES / "model_run", make_cases.MODEL_CODE)
+    known = make_cases.model_filter()
+    freq = np.linspace(0.5e6, 3.5e6, 301)
+    fitted_fc = response.passband(freq, response.output_power(*result.filter.outputs(freq)))[0]
+    known_fc = response.passband(freq, response.output_power(*known.outputs(freq)))[0]
+    assert fitted_fc == pytest.approx(known_fc, rel=1e-4)
+
+
+def test_noise_densities_are_recovered():
+    result = fit.fit_code(CASES / "model_run", make_cases.MODEL_CODE)
+    fit.add_noise(result, CASES / "model_run", make_cases.MODEL_CODE, np.linspace(1.5e6, 2.5e6, 21))
+    halves = make_cases.MODEL_HALVES["b"]
+    assert result.filter.second.i.noise == pytest.approx(halves["i"]["noise"], rel=0.01)
+    assert result.filter.second.i.g_noise == pytest.approx(halves["i"]["g_noise"], rel=0.01)
+    assert result.filter.second.q.g_noise == pytest.approx(halves["q"]["g_noise"], rel=0.01)
+    assert result.filter.input.noise == pytest.approx(make_cases.MODEL_INPUT["noise"], rel=0.01)
+    assert result.filter.output.noise == pytest.approx(make_cases.MODEL_OUTPUT["noise"], rel=0.01)
+
+
+def test_output_noise_adds_every_source():
+    filt = make_cases.model_filter()
+    freq = np.array([2e6])
+    total = filt.noise_density(freq)[0]
+    quiet = replace(filt, input=replace(filt.input, noise=(0.0, 0.0)))
+    assert 0 < quiet.noise_density(freq)[0] < total
+    assert filt.noise_density(freq, channel=1)[0] != total
+
+
+# broken block tables
+
+def test_cut_block_table_fails():
+    with pytest.raises(wrdata.WrdataError):
+        fit.fit_code(CASES / "model_run_broken", make_cases.MODEL_CODE)
+
+
+def test_missing_block_table_fails():
+    with pytest.raises(wrdata.WrdataError, match="no such file"):
+        fit.fit_code(CASES / "model_run_broken", make_cases.MODEL_CODE + 1)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    for path in (CASES / "model_run").iterdir():
+        if path.name != f"noise_lf_q_{make_cases.MODEL_CODE}.txt":
+            (tmp_path / path.name).write_text(path.read_text())
+    result = fit.fit_code(tmp_path, make_cases.MODEL_CODE)
+    with pytest.raises(wrdata.WrdataError):
+        fit.add_noise(result, tmp_path, make_cases.MODEL_CODE, np.linspace(1.5e6, 2.5e6, 21))
+
+
+def test_real_block_table_is_refused():
+    table = wrdata.read(CASES / "model_run" / f"block_{make_cases.MODEL_CODE}_i.txt")
+    tables = {"i": {**table, "va_i": table["va_i"].real}, "q": table}
+    with pytest.raises(MeasureError, match="not complex"):
+        fit.integrator_halves(tables, "a", {})
