@@ -64,3 +64,23 @@ mismatch_transient: layout
 	for bench in wake thd supply; do \
 	  signoff sim runs/mismatch.toml $$bench --corner tt --samples 20 -j $(JOBS) --out build/mismatch/$$bench || exit 1; \
 	done
+
+# model records, outside CI: the model bench at the three corners; 10,000 model draws
+# with spreads from 20 transistor seeds, against the 100 seeds of make mismatch; the
+# model's fc at every code against the ac bench at every corner and crossing
+.PHONY: model model_mismatch model_trim
+model: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/model/corners
+
+model_mismatch: layout
+	signoff sim runs/mismatch.toml model --corner tt --samples 0 --out build/model/nominal
+	signoff sim runs/mismatch.toml model --corner tt --samples 20 -j $(JOBS) --out build/model/seeds
+	python3 -m dhavala_iq.records mismatch build/model/nominal build/model/seeds build/mismatch/ac build/model/mismatch
+
+TRIM := build/model/trim
+model_trim: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_model
+	signoff sim $(CONFIG) ac --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_ac
+	signoff sim runs/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_model
+	signoff sim runs/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_ac
+	python3 -m dhavala_iq.records trim $(TRIM) $(TRIM)/corners_model $(TRIM)/corners_ac $(TRIM)/crossings_model $(TRIM)/crossings_ac

@@ -154,6 +154,16 @@ class Filter:
         return 0.5 / max(swing)
 
 
+def from_dict(values):
+    """A Filter from the dictionary that dataclasses.asdict made of one."""
+    def integrator(halves):
+        return Integrator(Half(**halves["i"]), Half(**halves["q"]))
+    stage = {name: tuple(item) for name, item in values["input"].items()}
+    output = {name: tuple(item) for name, item in values["output"].items()}
+    return Filter(integrator(values["first"]), integrator(values["second"]),
+                  InputStage(**stage), OutputStage(**output))
+
+
 def prototype_half(wu, k, d, g):
     return Half(gm=1.0, c=1.0 / wu, d=d, k=k, g=g, quiescent=1.0)
 

@@ -80,6 +80,8 @@ def simulate(folder, name, text):
 
 def block_runs(folder, header, netlist, root, codes, noise=False):
     body = _trim_sources(0) + [f".include {root}/benches/model/blocks.spice"]
+    if not noise:
+        body.append(f".include {root}/benches/model/quiet.spice")
     controls = [_codes(codes)] + (["set with_noise"] if noise else [])
     text = _deck("model block runs", header, netlist, body, controls)
     text = text.replace(".endc\n", f".endc\n.include {root}/benches/model/runs.spice\n.end\n")

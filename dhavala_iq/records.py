@@ -1,0 +1,239 @@
+"""Long records from the model, against the transistor runs they stand beside.
+
+    python3 -m dhavala_iq.records mismatch NOMINAL SEEDS TRANSISTORS OUT [DRAWS]
+    python3 -m dhavala_iq.records trim OUT MODEL_RUN AC_RUN [MODEL_RUN AC_RUN ...]
+
+Each RUN is an --out folder of signoff sim. The mismatch record takes the per-half
+spread of every fitted parameter from the model bench's seeds, draws that many
+model filters, trims each and reads its image rejection. The trim record puts the
+model's fc at every code beside the ac bench's, corner by corner.
+"""
+
+import csv
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import model, post, response
+from .model_bench import model_figures
+from .response import MeasureError
+
+RELATIVE = ("gm", "c", "d", "k", "g")
+ABSOLUTE = ("k_lag", "g_lag")
+FIELDS = RELATIVE + ABSOLUTE
+PLACES = ("first", "second")
+HALVES = ("i", "q")
+SEED = 20260101
+DRAWS = 10000
+
+
+def figures(path):
+    """name = value lines of a run log."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {line.strip()!r} is not a figure") from None
+    return values
+
+
+def run_folders(run, bench):
+    folder = Path(run) / "spec" / bench
+    found = sorted(path for path in folder.glob("*") if path.is_dir())
+    if not found:
+        raise MeasureError(f"{folder}: no run folders")
+    return found
+
+
+def read_model(folder):
+    path = folder / "model.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    record = json.loads(path.read_text())
+    filters = {int(code): model.from_dict(values) for code, values in record["filters"].items()}
+    return record["code"], filters
+
+
+# mismatch
+
+def deviations(nominal, sample):
+    """Per-half deviations of one seed from the nominal filter at the same code."""
+    rows = []
+    for place in PLACES:
+        for half in HALVES:
+            one, other = getattr(getattr(nominal, place), half), getattr(getattr(sample, place), half)
+            rows.append([getattr(other, name) / getattr(one, name) - 1 for name in RELATIVE]
+                        + [getattr(other, name) - getattr(one, name) for name in ABSOLUTE])
+    stages = []
+    for side in range(2):
+        stages.append([sample.input.g0[side] / nominal.input.g0[side] - 1,
+                       sample.output.gain[side] / nominal.output.gain[side] - 1])
+    return rows, stages
+
+
+def spread(nominal_filters, code, seed_runs):
+    halves, stages = [], []
+    for folder in seed_runs:
+        _, filters = read_model(folder)
+        rows, sides = deviations(nominal_filters[code], filters[code])
+        halves += rows
+        stages += sides
+    halves, stages = np.array(halves), np.array(stages)
+    if len(halves) < 8:
+        raise MeasureError("the spread needs two seeds or more")
+    return (halves.mean(axis=0), np.cov(halves, rowvar=False),
+            stages.mean(axis=0), np.cov(stages, rowvar=False))
+
+
+def perturbed(filt, half_draws, stage_draws):
+    changed = {}
+    index = 0
+    for place in PLACES:
+        integ = getattr(filt, place)
+        halves = {}
+        for half in HALVES:
+            values = getattr(integ, half)
+            delta = half_draws[index]
+            index += 1
+            update = {name: getattr(values, name) * (1 + delta[n]) for n, name in enumerate(RELATIVE)}
+            update.update({name: getattr(values, name) + delta[len(RELATIVE) + n]
+                           for n, name in enumerate(ABSOLUTE)})
+            halves[half] = replace(values, **update)
+        changed[place] = model.Integrator(halves["i"], halves["q"])
+    stage = replace(filt.input, g0=tuple(filt.input.g0[side] * (1 + stage_draws[side][0]) for side in range(2)))
+    output = replace(filt.output, gain=tuple(filt.output.gain[side] * (1 + stage_draws[side][1]) for side in range(2)))
+    return model.Filter(changed["first"], changed["second"], stage, output)
+
+
+def trimmed_image_rejection(filters, codes, half_draws, stage_draws):
+    best = None
+    for code in codes:
+        try:
+            fc, _, image = model_figures(perturbed(filters[code], half_draws, stage_draws))
+        except MeasureError:
+            continue
+        error = abs(fc - post.CENTRE_TARGET_HZ)
+        if best is None or error < best[0]:
+            best = (error, code, fc, image)
+    if best is None:
+        raise MeasureError("no code of a draw gave a passband")
+    return best[1:]
+
+
+def summary_row(name, values):
+    values = np.asarray(values)
+    return (f"| {name} | {len(values)} | {values.min():.1f} | {np.percentile(values, 1):.1f} | "
+            f"{np.median(values):.1f} | {values.mean():.1f} |")
+
+
+def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (nominal_folder,) = run_folders(nominal_run, "model")
+    code, filters = read_model(nominal_folder)
+    seed_runs = run_folders(seeds_run, "model")
+    half_mean, half_cov, stage_mean, stage_cov = spread(filters, code, seed_runs)
+
+    rng = np.random.default_rng(SEED)
+    codes = [near for near in (code - 1, code, code + 1) if near in filters]
+    rows = []
+    for draw in range(draws):
+        half_draws = rng.multivariate_normal(half_mean, half_cov, size=4)
+        stage_draws = rng.multivariate_normal(stage_mean, stage_cov, size=2)
+        picked, fc, image = trimmed_image_rejection(filters, codes, half_draws, stage_draws)
+        rows.append((draw, picked, fc / 1e6, image))
+    with open(out / "draws.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["draw", "code", "fc_mhz", "image_rejection_db"])
+        writer.writerows((draw, picked, f"{fc:.5f}", f"{image:.3f}") for draw, picked, fc, image in rows)
+
+    transistor = [figures(folder / "post.log")["image_rejection_db"] for folder in run_folders(transistor_run, "ac")]
+    seeds = [figures(folder / "command.log") for folder in seed_runs]
+    model_images = [row[3] for row in rows]
+    sigma = np.sqrt(np.diag(half_cov))
+    lines = [
+        f"Model draws: {draws}, seed {SEED}, around the nominal fit at code {code}; "
+        f"spreads from {len(seed_runs)} transistor seeds of the model bench.",
+        "",
+        "| set | runs | worst (dB) | 1st percentile (dB) | median (dB) | mean (dB) |",
+        "|---|---|---|---|---|---|",
+        summary_row("model draws", model_images),
+        summary_row("transistor seeds, ac bench", transistor),
+        summary_row("model fitted to each seed", [values["model_image_rejection_db"] for values in seeds]),
+        summary_row("transistors of those seeds", [values["transistor_image_rejection_db"] for values in seeds]),
+        "",
+        "| per-half sigma | " + " | ".join(FIELDS) + " |",
+        "|---" * (len(FIELDS) + 1) + "|",
+        "| value | " + " | ".join(f"{value * 100:.3f} %" for value in sigma[:len(RELATIVE)])
+        + " | " + " | ".join(f"{value * 1e12:.1f} ps" for value in sigma[len(RELATIVE):]) + " |",
+        "",
+        f"Input converter gain sigma {np.sqrt(stage_cov[0, 0]) * 100:.3f} %, "
+        f"output stage gain sigma {np.sqrt(stage_cov[1, 1]) * 100:.3f} % (per half).",
+    ]
+    (out / "summary.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+# trim
+
+def trim(out, pairs):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    rows, worst = [], {}
+    for model_run, ac_run in pairs:
+        ac_folders = {folder.name: folder for folder in run_folders(ac_run, "ac")}
+        for folder in run_folders(model_run, "model"):
+            if folder.name not in ac_folders:
+                raise MeasureError(f"{folder.name}: no ac run beside the model run")
+            model_code, filters = read_model(folder)
+            centres, _, code = post.trim_search(ac_folders[folder.name])
+            for step, filt in sorted(filters.items()):
+                try:
+                    fc = model_figures(filt)[0]
+                except MeasureError:
+                    fc = None
+                if fc is None or centres[step] is None:
+                    continue
+                error = 100 * (fc - centres[step]) / centres[step]
+                rows.append((folder.name, step, fc / 1e6, centres[step] / 1e6, error, step == code))
+                if step == code:
+                    worst[folder.name] = (model_code, code, error)
+    if not rows:
+        raise MeasureError("no code has a centre in both runs")
+
+    with open(out / "trim.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "code", "model_fc_mhz", "transistor_fc_mhz", "error_pct", "trimmed"])
+        writer.writerows((corner, step, f"{fc:.4f}", f"{fc_t:.4f}", f"{error:.2f}", int(chosen))
+                         for corner, step, fc, fc_t, error, chosen in rows)
+    lines = ["| corner | model code | ac bench code | fc error at that code (%) | worst over codes (%) |",
+             "|---|---|---|---|---|"]
+    for corner, (model_code, code, error) in sorted(worst.items()):
+        spread_worst = max((abs(row[4]) for row in rows if row[0] == corner))
+        lines.append(f"| {corner} | {model_code} | {code} | {error:+.2f} | {spread_worst:.2f} |")
+    (out / "summary.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def main(argv):
+    try:
+        if len(argv) in (6, 7) and argv[1] == "mismatch":
+            mismatch(*argv[2:6], *(int(argv[6]),) if len(argv) == 7 else ())
+        elif len(argv) >= 5 and argv[1] == "trim" and len(argv) % 2 == 1:
+            trim(argv[2], list(zip(argv[3::2], argv[4::2])))
+        else:
+            sys.exit(__doc__)
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"records: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
