@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dhavala_iq import fit, model, response, wrdata
+from dhavala_iq import fit, model, records, response, wrdata
 from dhavala_iq.response import MeasureError
 from tests.cases import make_cases
 
@@ -134,3 +134,38 @@ def test_real_block_table_is_refused():
     tables = {"i": {**table, "va_i": table["va_i"].real}, "q": table}
     with pytest.raises(MeasureError, match="not complex"):
         fit.integrator_halves(tables, "a", {})
+
+
+# long records
+
+def test_deviations_and_perturbation_round_trip():
+    nominal = make_cases.model_filter()
+    halves = np.array([[0.01, -0.02, 0.03, -0.004, 0.005, 1e-10, -2e-10],
+                       [-0.01, 0.02, -0.03, 0.004, -0.005, -1e-10, 2e-10],
+                       [0.0, 0.01, 0.0, 0.002, 0.0, 0.0, 5e-11],
+                       [0.02, 0.0, -0.01, 0.0, 0.01, 3e-11, 0.0]])
+    stages = np.array([[0.01, -0.02], [-0.005, 0.03]])
+    sample = records.perturbed(nominal, halves, stages)
+    rows, sides = records.deviations(nominal, sample)
+    assert np.array(rows) == pytest.approx(halves, abs=1e-12)
+    assert np.array(sides) == pytest.approx(stages, abs=1e-12)
+    assert sample.first.q.k == pytest.approx(nominal.first.q.k * (1 + 0.004))
+
+
+def test_trim_of_a_draw_picks_the_code_nearest_2_mhz():
+    filters = {code: model.architecture_filter(centre=centre)
+               for code, centre in ((3, 1.90e6), (4, 1.98e6), (5, 2.05e6))}
+    zero = np.zeros((4, 7)), np.zeros((2, 2))
+    code, fc, image = records.trimmed_image_rejection(filters, [3, 4, 5], *zero)
+    assert code == 4 and fc == pytest.approx(1.98e6, rel=1e-3)
+    filters[4], filters[5] = filters[5], filters[4]
+    assert records.trimmed_image_rejection(filters, [3, 4, 5], *zero)[0] == 5
+
+
+def test_run_log_with_a_garbled_figure_fails(tmp_path):
+    (tmp_path / "post.log").write_text("fc_mhz = 1.98\nimage_rejection_db = 3x.1\n")
+    with pytest.raises(MeasureError, match="not a figure"):
+        records.figures(tmp_path / "post.log")
+    with pytest.raises(MeasureError, match="no such file"):
+        records.figures(tmp_path / "command.log")
+    assert records.figures(CASES / "model_run" / "op_4.txt") == {}

@@ -41,7 +41,7 @@ its own trim code (4, 5 and 4).
 | dynamic range, an estimate from .noise (dB) | 50 or more | 52.8 | 53.2 | 52.6 | met |
 | worst FVF loop phase margin (deg) | 60 or more | 85.3 | 85.3 | 86.0 | met |
 | bias start-up to 2 % of I0 (us) | 1 or less | 0.41 | 0.47 | 0.48 | met |
-| model centre frequency against the transistors (%) | 3 or less | | | | not built |
+| model centre frequency against the transistors, at the model's code (%) | 3 or less | 0.26 | 0.26 | 0.26 | met |
 
 The same run prints figures that no locked row judges. The wake-up from a supply
 ramp with pd held low reads 3.61, 3.60 and 3.27 us after vdd reaches 1.62 V, and the
@@ -68,16 +68,15 @@ source pair's common mode. It carries r (x_cm - x_half), which holds no DC and n
 common mode, so the common mode of every integrator decays at its natural loss and
 the slow PMOS mirrors never sit in the differential path.
 
-The coefficients below come from a fit of one integrator's AC response to
-1/(s/w_u + d - j k) in a scratch deck with ideal bias sources at tt (schematic), which
-is not kept in the repository.
+The coefficients below are the model bench's fit at tt, code 4 (extracted pair,
+first integrator, I half; the other halves are within about 1 %).
 
-| coefficient | value | made by |
+| coefficient | fitted | made by |
 |---|---|---|
-| w_u | about 2 pi x 0.5 MHz at the chosen code | shunt gm (about 34 uS at 2.5 uA) over 10.2 pF of MIM plus about 0.5 pF of gates and wiring |
-| k | 4 | four shunt-sized copies (L = 3 um, short enough that their channel lag stays near 0.3 degrees) |
-| d | 0.714 at 2 MHz | natural loss of 1 less a loss-cancel copy of 0.226 from the opposite half |
-| g12, g21 | 0.714 each | leapfrog copies; the top wires pair 1 to pair 2 crossed (+g) and pair 2 back straight (-g), so one integrator cell serves both |
+| w_u | 2 pi x 0.493 MHz | shunt gm (35.2 uS at 2.62 uA) over 11.36 pF at G (10.2 pF of MIM, the rest gates, wiring and m4 over the MIM) |
+| k | 3.97, lag 1.1 ns (0.8 degrees at 2 MHz) | four shunt-sized copies (L = 3 um) and their cascode |
+| d | 0.768, 0.712 at 2 MHz once the k lag is counted | natural loss of 1 less a loss-cancel copy of 0.226 from the opposite half |
+| g12, g21 | 0.718 each, lag 1.8 ns | leapfrog copies; the top wires pair 1 to pair 2 crossed (+g) and pair 2 back straight (-g), so one integrator cell serves both |
 
 The unit current is set by a trim reference, ptrim, which is seven iref/16 units
 less a PNP's Vbe across a res_high_po resistor. The subtracted share falls as the
@@ -93,6 +92,41 @@ runs six boost units (2.5 uA each, from 32 fixed iref units) into every G node u
 a full-size replica half's shunt current, copied 1.4 times, overtakes one PMOS unit,
 then latches the boost off. A dead signal holds the latch clear until vbp can carry
 current, so a supply ramp with pd low always runs the boost.
+
+## Model
+
+`dhavala_iq/model.py` is a state-space model of the whole filter whose states are
+the four differential G voltages and the two outputs. Each G row is the current
+balance at that node, c s v = u - gm d v -+ k gm' (1 - s tk) v' plus the leapfrog
+current -g gm (1 - s tf) v of the other integrator, with its own gm, c, loss d, k,
+leapfrog gain g and copy lags for every I and Q half of each integrator, a
+transconductance for each half of the input converter, a gain and pole for each half
+of the output stage, and the noise density of every block.
+
+Nothing in it is typed in. The model bench (`[[bench]] model`, a command that signoff
+runs at every corner) simulates each block in its place with the netlists signoff
+hands it, so the drawn pair is fitted from its extracted netlist: test currents into
+an integrator's G with the input converter or the output stage on it, the input
+converter into sources at the G level, and the output stage driven from such sources
+(`benches/model/`). The G rows are linear in their parameters, so each half is a
+least-squares solve over 1 to 3 MHz (0.01 % misfit). The shunt's gm and I0 come from
+a probe device at the half's G and X levels. The bench fits all 16 codes, picks the
+code whose model fc is nearest 2 MHz, runs the whole transistor filter's ac at that
+code and prints `fc_error_pct` with the model's and the transistors' bandwidth and
+image rejection.
+
+| figure, `signoff sim signoff/dhavala_iq.toml model` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code | 4 | 5 | 4 |
+| fc, model / transistors (MHz) | 1.956 / 1.961 | 2.024 / 2.030 | 2.020 / 2.026 |
+| bandwidth, model / transistors (MHz) | 0.989 / 0.987 | 1.014 / 1.012 | 1.025 / 1.024 |
+| image rejection, model / transistors (dB) | 36.10 / 36.10 | 35.49 / 35.51 | 36.08 / 36.07 |
+| dynamic range, model / noise bench (dB) | 52.8 / 52.8 | 53.2 / 53.2 | 52.5 / 52.6 |
+
+The model's dynamic range integrates its output noise density over 1.5 to 2.5 MHz
+and takes the tone that swings the most driven shunt to half its I0, as the noise
+bench does. The integrator's G noise is referred to equal densities in its I and Q
+halves, because near the passband either half's noise reaches both G voltages.
 
 ## Layout
 

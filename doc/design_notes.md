@@ -345,6 +345,41 @@ The lever that is left is the first integrator's common-mode diode and copies, a
 the cost of supply or of a slower common-mode pole, and the mean has not moved by
 more than the spread of a 100-seed estimate (about 0.5 dB) over these attempts.
 
+## Model
+
+The model (`dhavala_iq/model.py`) is fitted per corner by the model bench
+(`dhavala_iq/model_bench.py`), which runs the block decks of `benches/model/` on the
+netlists signoff hands it (the extracted pair, the other blocks as schematics), fits
+every half's C, loss, k, leapfrog gain and copy lags at all 16 codes, picks the code
+whose model fc is nearest 2 MHz, and runs the whole filter's ac at that code.
+
+### Block runs without the other integrator's leapfrog read fc 1.6 % high
+
+The first block deck fed each integrator's G from test currents only, with its own
+leapfrog outputs into sources. The fits were clean (0.01 % misfit on the G rows), yet
+`signoff sim signoff/dhavala_iq.toml model` read fc errors of 0.55, 0.92 and 1.60 % at
+tt, ss_cold and ff_hot. Putting the whole filter's G voltages back into the fitted
+equations (ff_hot, a scratch copy of the bench's filter deck) left the second
+integrator's rows at 1e-6 and the first's at 5 %, so the first integrator in the
+filter was not the one that had been fitted. In the filter each G also takes the
+other integrator's leapfrog copy, whose small DC error moves the shunts' operating
+point and so gm. Each place now has a quiet integrator whose leapfrog outputs land on
+its G (`benches/model/quiet.spice`), and the same run reads 0.26, 0.26 and 0.26 %.
+
+### Quiet integrators counted twice in the noise
+
+With the quiet integrators in the noise runs too, their G noise reached the fitted
+integrator's G through their leapfrog copies, and the model read 119.9 uV of output
+noise at ff_hot against 98.1 uV without them (50.8 against 52.5 dB of dynamic range).
+The model already adds the other integrator's noise through the leapfrog path, so the
+noise runs leave them out. The operating point of those runs differs from the ac
+runs' by the leapfrog DC error only.
+
+### String tests in ngspice loops
+
+`if $drive eq i` inside a `foreach` reads `i` and `q` as vector names and warns that
+vector q is not available. The drives now use `strcmp`.
+
 ## Runs outside CI
 
 The crossings below were run with the benches of `make crossings` (`signoff sim
