@@ -72,7 +72,22 @@ The first circuit fault gated the k copies into one I half from the wrong Q half
 It cancels the I integrator's cross coupling, and no trim code then has both -3 dB
 edges in the sweep, so the ac bench's post stops with an error instead of printing a
 missed figure. The fault was replaced by a leapfrog sign slip (pair 2 wired back
-crossed), which leaves a measurable 3.7 kHz passband and fails bandwidth_typical.
+crossed), which leaves a measurable passband and fails bandwidth_typical (3.7 kHz
+wide on the schematic, 9.0 kHz with the drawn pair in `signoff run ... --only faults`).
+
+### A k copy missing in the Q halves
+The second circuit fault leaves one of the four k copies out of each Q half. The
+schematic loses the instance and the layout draws its place as a dummy, so LVS still
+matches and only the simulated figures can catch it. The two PMOS images of each Q
+half still return four units of the I common mode, so each Q G node also takes about
+one I0 of extra DC. In an operating point at tt, code 4, from a scratch deck with the
+extracted pair that is not kept, the Q shunts carried 4.77 uA against 2.58 uA in the
+I shunts. The I and Q integrators then differ, and the image rejection falls to 16.2,
+15.5 and 18.8 dB at tt, ss_cold and ff_hot, against 36.1, 35.5 and 36.1 dB without
+the fault (`signoff sim signoff/dhavala_iq.toml ac`, extracted pair). The fault is
+aimed at image_rejection because the leapfrog sign fault already holds
+bandwidth_typical. `signoff run signoff/dhavala_iq.toml --only faults` caught it at
+all three corners (15.5 to 18.8 dB).
 
 ### wrdata names built from a loop variable
 `wrdata positive_$code.txt` stops with "code.txt: no such variable", because ngspice
