@@ -1,7 +1,8 @@
 """Model parameters fitted from the block runs of benches/model.
 
 Each block run leaves, for one trim code, an operating-point table (op_CODE.txt)
-and two ac tables (block_CODE_i.txt and block_CODE_q.txt, I or Q driven). The G
+and an ac table for each block and drive (block_CODE_DRIVE_SOURCE.txt, I or Q
+driven, SOURCE naming the block's drive). The G
 rows of the model are linear in their parameters, so every fit is a least-squares
 solve over the frequencies and both drives, real and imaginary parts together.
 """
@@ -19,6 +20,8 @@ SIDES = ("p", "n")
 NOISE_TABLES = ("g_i", "g_q", "lf_i", "lf_q", "input_i", "input_q", "output_i", "output_q")
 # the first integrator's place is "a", the second's "b"
 PLACES = ("a", "b")
+BLOCK_TABLES = {"iin_a": ("va_i", "va_q", "ya_i", "ya_q"), "iin_b": ("vb_i", "vb_q", "yb_i", "yb_q"),
+                "vmix": ("um_i", "um_q"), "vo": ("out_i", "out_q")}
 
 
 @dataclass
@@ -123,7 +126,21 @@ def read_code(folder, code):
         if len(values) != 1:
             raise MeasureError(f"op_{code}: {name} should be one value")
         op[name] = float(values[0])
-    tables = {drive: wrdata.read(folder / f"block_{code}_{drive}.txt") for drive in DRIVES}
+    tables = {}
+    for drive in DRIVES:
+        merged = {}
+        for source, names in BLOCK_TABLES.items():
+            name = f"block_{code}_{drive}_{source}.txt"
+            table = wrdata.read(folder / name)
+            if "frequency" in merged and (len(table["frequency"]) != len(merged["frequency"])
+                                          or np.any(table["frequency"] != merged["frequency"])):
+                raise MeasureError(f"{name}: a different sweep from the other blocks")
+            merged["frequency"] = table["frequency"]
+            for vector in names:
+                if vector not in table:
+                    raise MeasureError(f"{name}: no {vector} column")
+                merged[vector] = table[vector]
+        tables[drive] = merged
     return op, tables
 
 

@@ -130,10 +130,21 @@ def test_missing_noise_table_fails(tmp_path):
 
 
 def test_real_block_table_is_refused():
-    table = wrdata.read(CASES / "model_run" / f"block_{make_cases.MODEL_CODE}_i.txt")
-    tables = {"i": {**table, "va_i": table["va_i"].real}, "q": table}
+    _, tables = fit.read_code(CASES / "model_run", make_cases.MODEL_CODE)
+    tables["i"]["va_i"] = tables["i"]["va_i"].real
     with pytest.raises(MeasureError, match="not complex"):
         fit.integrator_halves(tables, "a", {})
+
+
+def test_block_table_without_its_column_fails(tmp_path):
+    for path in (CASES / "model_run").iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    name = f"block_{make_cases.MODEL_CODE}_q_vo.txt"
+    table = wrdata.read(tmp_path / name)
+    del table["out_q"]
+    wrdata.write(tmp_path / name, table)
+    with pytest.raises(MeasureError, match="no out_q column"):
+        fit.fit_code(tmp_path, make_cases.MODEL_CODE)
 
 
 # long records

@@ -67,41 +67,33 @@ foreach code $codes
   let id_b_qn = @m.xprobe_b_qn.msky130_fd_pr__nfet_01v8[id]
   wrdata op_{$code}.txt gm_a_ip id_a_ip gm_a_in id_a_in gm_a_qp id_a_qp gm_a_qn id_a_qn gm_b_ip id_b_ip gm_b_in id_b_in gm_b_qp id_b_qp gm_b_qn id_b_qn
 
-  * I drive, then Q drive
+  * each block driven on its own, I then Q
+  * One block at a time, because under mismatch a drive leaks into the shared bias
+  * lines and would reach the other blocks' tables.
   foreach drive i q
-    strcmp q_drive $drive q
-    let on_q = 0.5 * ($q_drive = 0)
-    let on_i = 0.5 - on_q
-    alter @iin_a_ip[acmag] = $&on_i
-    alter @iin_a_in[acmag] = $&on_i
-    alter @iin_b_ip[acmag] = $&on_i
-    alter @iin_b_in[acmag] = $&on_i
-    alter @vmix_ip[acmag] = $&on_i
-    alter @vmix_in[acmag] = $&on_i
-    alter @vo_ip[acmag] = $&on_i
-    alter @vo_in[acmag] = $&on_i
-    alter @iin_a_qp[acmag] = $&on_q
-    alter @iin_a_qn[acmag] = $&on_q
-    alter @iin_b_qp[acmag] = $&on_q
-    alter @iin_b_qn[acmag] = $&on_q
-    alter @vmix_qp[acmag] = $&on_q
-    alter @vmix_qn[acmag] = $&on_q
-    alter @vo_qp[acmag] = $&on_q
-    alter @vo_qn[acmag] = $&on_q
-    ac lin 21 1e6 3e6
-    let va_i = v(a_ip) - v(a_in)
-    let va_q = v(a_qp) - v(a_qn)
-    let vb_i = v(b_ip) - v(b_in)
-    let vb_q = v(b_qp) - v(b_qn)
-    let ya_i = i(vlfa_ip) - i(vlfa_in)
-    let ya_q = i(vlfa_qp) - i(vlfa_qn)
-    let yb_i = i(vlfb_ip) - i(vlfb_in)
-    let yb_q = i(vlfb_qp) - i(vlfb_qn)
-    let um_i = i(vm_ip) - i(vm_in)
-    let um_q = i(vm_qp) - i(vm_qn)
-    let out_i = v(oout_pi) - v(oout_ni)
-    let out_q = v(oout_pq) - v(oout_nq)
-    wrdata block_{$code}_{$drive}.txt va_i va_q vb_i vb_q ya_i ya_q yb_i yb_q um_i um_q out_i out_q
+    foreach block iin_a iin_b vmix vo
+      foreach source iin_a iin_b vmix vo
+        foreach half ip in qp qn
+          alter @{$source}_{$half}[acmag] = 0
+        end
+      end
+      alter @{$block}_{$drive}p[acmag] = 0.5
+      alter @{$block}_{$drive}n[acmag] = 0.5
+      ac lin 21 1e6 3e6
+      let va_i = v(a_ip) - v(a_in)
+      let va_q = v(a_qp) - v(a_qn)
+      let ya_i = i(vlfa_ip) - i(vlfa_in)
+      let ya_q = i(vlfa_qp) - i(vlfa_qn)
+      let vb_i = v(b_ip) - v(b_in)
+      let vb_q = v(b_qp) - v(b_qn)
+      let yb_i = i(vlfb_ip) - i(vlfb_in)
+      let yb_q = i(vlfb_qp) - i(vlfb_qn)
+      let um_i = i(vm_ip) - i(vm_in)
+      let um_q = i(vm_qp) - i(vm_qn)
+      let out_i = v(oout_pi) - v(oout_ni)
+      let out_q = v(oout_pq) - v(oout_nq)
+      wrdata block_{$code}_{$drive}_{$block}.txt va_i va_q ya_i ya_q vb_i vb_q yb_i yb_q um_i um_q out_i out_q
+    end
   end
 
   * noise of each block on its own, 1.5 to 2.5 MHz
