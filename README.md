@@ -183,6 +183,10 @@ runs the whole filter's sign-off. `make crossings`, `make common_mode`, `make mi
 and `make mismatch_transient` run the records outside CI (`JOBS=4` by default), whose
 results are in `doc/design_notes.md`. `make render` redraws the layout picture. CI
 (`.ci/run`) runs the tests, draws the layout, prints `signoff/pending` and runs
-`signoff run` on every configuration in `signoff/`. The last sign-off lines were
+`signoff run` on every configuration in `signoff/`. That run also plants two circuit
+faults in a copy of the project, and each must fail its row: the leapfrog sign slip
+(bandwidth_typical) and one k copy missing in each Q half (image_rejection). A MIM
+unit strapped to the wrong G node is the layout fault of `iq_integrator`, and LVS
+catches it. The last sign-off lines were
 SIGNOFF OPEN for `dhavala_iq` (the model row is pending) and SIGNOFF PASS for
 `iq_integrator`.
