@@ -89,6 +89,20 @@ aimed at image_rejection because the leapfrog sign fault already holds
 bandwidth_typical. `signoff run signoff/dhavala_iq.toml --only faults` caught it at
 all three corners (15.5 to 18.8 dB).
 
+The model sees the fault as well, because its block runs are made on the faulted
+copy's extracted pair. `signoff sim signoff/dhavala_iq.toml model` on the patched copy
+reads:
+
+| corner | model image rejection, clean / fault (dB) | model bandwidth, clean / fault (MHz) | fc error with the fault (%) |
+|---|---|---|---|
+| tt | 36.10 / 16.19 | 0.989 / 1.177 | 0.44 |
+| ss_cold | 35.49 / 15.53 | 1.014 / 1.199 | 0.40 |
+| ff_hot | 36.08 / 18.81 | 1.025 / 1.173 | 0.18 |
+
+At tt the fit reads k_Q = 2.99 against k_I = 3.94 in the first integrator (each
+counted in units of the other half's shunt gm), and the Q shunts' gm is 48.8 uS
+against 34.9 uS in the I shunts, from their extra DC.
+
 ### wrdata names built from a loop variable
 `wrdata positive_$code.txt` stops with "code.txt: no such variable", because ngspice
 reads the dot as part of the name. Fix: `positive_{$code}.txt`.
