@@ -168,13 +168,11 @@ xfix_source4 vcasc fix_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1
 cfix_gate fix_gate vss 10f $ wire estimate
 
 * vcasc generator
-* Two follower units at 2.5 uA each repeat the Vgs of a follower at I0, body
-* effect included. The resistor carries a fixed 5 uA from iref, so the X level
-* (0.27 V at tt, code 7) moves only with the resistor corner and by about 25 mV
-* either way over the codes, as the follower Vgs follows I0.
-xcasc_replica1 vcasc vcasc casc_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcasc_replica2 vcasc vcasc casc_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcasc_resistor casc_source vss vss sky130_fd_pr__res_high_po w=1 l=168 $ 55 kohm
+* The fixed 5 uA runs into one long nfet diode, so that the X level is its Vgs less a
+* follower's Vgs at I0, with no resistor in it. The diode is in strong inversion and
+* the follower in moderate inversion, so the X level rises hot, as the shunt's Vdsat
+* does (about 0.24 V cold to 0.30 V hot at the chosen codes).
+xcasc_diode vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcasc_clamp vcasc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvcasc vcasc vss 50f $ wire estimate
 

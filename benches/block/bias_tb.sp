@@ -74,7 +74,6 @@ cx_half x_half 0 0.1p
 .save i(vbias_supply) i(vref_supply) i(vprobe)
 .save v(xbias.trip) v(xbias.g_rep)
 .save @m.xhalf_shunt.msky130_fd_pr__nfet_01v8[id] @m.xbias.xrep_shunt.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xcasc_replica1.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xcasc_replica1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfvf_follower.msky130_fd_pr__nfet_01v8[vds] @m.xfvf_follower.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfvf_shunt.msky130_fd_pr__nfet_01v8[vds] @m.xfvf_shunt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfvf_cascode.msky130_fd_pr__nfet_01v8[vds] @m.xfvf_cascode.msky130_fd_pr__nfet_01v8[vdsat]
@@ -187,13 +186,10 @@ meas tran t_boost2 when v(vbst)=vbst_off rise=1 from=8.05u to=11u
 let boost_end2_us = 1e6*(t_boost2 - 8.005u)
 
 * Vds - Vdsat at the end of the wake run
-let margin_casc_replica_mv = none
 let margin_follower_mv = none
 let margin_shunt_mv = none
 let margin_cascode_mv = none
 let margin_copy_mv = none
-let vds_margin = @m.xbias.xcasc_replica1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xcasc_replica1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_casc_replica_mv avg vds_margin from=5u to=5.5u
 let vds_margin = @m.xfvf_follower.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf_follower.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran margin_follower_mv avg vds_margin from=5u to=5.5u
 let vds_margin = @m.xfvf_shunt.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf_shunt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -202,13 +198,12 @@ let vds_margin = @m.xfvf_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf_cascode
 meas tran margin_cascode_mv avg vds_margin from=5u to=5.5u
 let vds_margin = @m.xfvf_copy.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf_copy.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran margin_copy_mv avg vds_margin from=5u to=5.5u
-let margin_casc_replica_mv = 1e3*margin_casc_replica_mv
 let margin_follower_mv = 1e3*margin_follower_mv
 let margin_shunt_mv = 1e3*margin_shunt_mv
 let margin_cascode_mv = 1e3*margin_cascode_mv
 let margin_copy_mv = 1e3*margin_copy_mv
 
-foreach name iref_ua iref_pin_v vbp_final vcasc_final g_final supply_ua powerdown_ua startup_vbp_us startup_vcasc_us boost_end_us vbst_offset_mv replica_g_end replica_i_end_pct half_g_end half_g_peak replica_q_us half_q_us half_settle_us vbp_kick_mv boost_end2_us margin_casc_replica_mv margin_follower_mv margin_shunt_mv margin_cascode_mv margin_copy_mv
+foreach name iref_ua iref_pin_v vbp_final vcasc_final g_final supply_ua powerdown_ua startup_vbp_us startup_vcasc_us boost_end_us vbst_offset_mv replica_g_end replica_i_end_pct half_g_end half_g_peak replica_q_us half_q_us half_settle_us vbp_kick_mv boost_end2_us margin_follower_mv margin_shunt_mv margin_cascode_mv margin_copy_mv
   let value = none
   let value = $name
   if value > -1e20
