@@ -259,8 +259,8 @@ the cells before this change, not the 0.09 degrees recorded above.
   beyond, because the X level comes from a fixed current through a res_high_po
   resistor and sits lowest with the resistor low, so the shunts leave saturation at
   the large I0 that the high MIM needs. The specification's 1.9 to 2.1 MHz holds
-  there, the 1.94 MHz aim does not. A reference free of the resistor (and an X level
-  that follows the shunt's Vgs rather than a resistor) is the fix, and it is open.
+  there, the 1.94 MHz aim does not, and THD read -39.9 dB. The X level entry below
+  closes it.
 - The first base of 23 units was set for the schematic. The drawn pair reads about
   6 % more G capacitance (see the layout entries), so ss at 85 C with res and cap
   high took code 15, the top of the table.
@@ -269,6 +269,46 @@ the cells before this change, not the 0.09 degrees recorded above.
   (4.72 us at the half-quiescent tone). vbst now comes from 32 nref units, 2.5 uA a
   boost unit at every code, which brought that crossing to 3.90 and 4.08 us.
 
+
+### The X level at ss, 85 C, 1.62 V with the resistor low and the MIM high
+
+vcasc came from two follower units at a fixed 5 uA on a 55 kohm res_high_po, so the
+X level was the resistor's drop less the rise of the follower's Vgs from 2.5 uA to
+I0, and both terms are worst at this crossing. A scratch copy of the thd deck
+(schematic, code 13, not kept) put X at 0.198 V against a shunt Vdsat of 0.204 V. At
+the quiescent point the shunts sat 6 mV into triode, the common-mode copies 11 mV and
+the output-stage copies 6 mV, and at the tone's peak they went 75 to 86 mV in.
+Raising vcasc by 80 mV one block at a time in that deck (ideal sources, for the
+diagnosis only) took THD from -39.2 dB to -39.2 (vi_input), -43.0 (the two
+integrators), -42.9 (the output stage) and -48.5 dB (all four), so the integrators
+and the output-stage copies share the distortion. A smaller resistor share in ptrim
+only changes which code gives the I0 that the MIM needs, not the I0 or the X level
+at that I0, so the trim reference is not the lever.
+
+Over the eleven cases the shunt Vdsat runs from 0.09 V (cold) to 0.20 V (this
+crossing), and the followers keep 0.1 V of margin for any X up to 0.43 to 0.55 V, so
+an X near 0.3 V suits every case. vcasc now comes from the same fixed 5 uA into one
+nfet diode (W = 1, L = 4). The X level is then the diode's Vgs less a follower's Vgs
+at I0. The diode sits in strong inversion and the follower in moderate inversion, so
+X rises hot, as the shunt's Vdsat does. Scratch operating points read 0.24 to 0.30 V
+at the chosen codes, and the worst quiescent shunt margin is 93 mV (ff, 85 C, 1.62 V,
+high passives, code 7). In the bias block deck at tt, X falls from 0.303 to 0.238 V
+between codes 0 and 15, against 0.295 to 0.229 V before. At the crossing THD now
+reads -52.3 dB at code 9 and fc 1.997 MHz (`signoff sim runs/crossings.toml`,
+extracted pair).
+
+Versions tried in scratch decks and not kept: W = 0.5, L = 2.5 (-57.7 dB at the
+crossing on the schematic, but the common-mode cascodes up to 104 mV into triode at
+more cases); the diode fed from I0 through vbp units (X from 0.18 to 0.54 V with
+W = 0.5, L = 4, too steep); a 73 kohm resistor (-52.8 dB on the schematic, but X still
+moves 14 % with the resistor).
+
+The bias block deck (`benches/block/bias_tb.sp`, tt) lost its replica-margin lines
+with the replicas. Three of its figures were already wrong before this change and
+read the same after it. The supply-ramp run stops at 10 us with "Timestep too small"
+on `vtrim3_step`, so its ramp figures are not valid. `replica_q_us` fails. The DAC
+sweep reports a 24 % law error and a negative minimum step. These are faults of the
+block deck, not of the filter benches, and they are open.
 ## Integrator layout
 
 ### The layout script's own helper hid Magic's
@@ -412,36 +452,41 @@ vector q is not available. The drives now use `strcmp`.
 ## Runs outside CI
 
 The crossings below were run with the benches of `make crossings` (`signoff sim
-runs/crossings.toml` with the ac, noise, thd and wake benches, `-j 3`) on the drawn
-pair, after the trim table and the vi_input changes went in. Each bench
-finds its own trim code. The locked corners come from `signoff run
-signoff/dhavala_iq.toml` in the same state. The wake column is the worse of the 50 mV
-and the half-quiescent tone; the ramp column times a wake from a 1 us supply ramp
-with pd low, from vdd reaching 1.62 V.
+runs/crossings.toml` with the ac, noise, thd and wake benches) on the drawn pair,
+after the X level change in bias. The locked corners come from `signoff sim
+signoff/dhavala_iq.toml` with the same benches in the same state. Each bench finds
+its own trim code. The wake column is the worse of the 50 mV and the half-quiescent
+tone; the ramp column times a wake from a 1 us supply ramp with pd low, from vdd
+reaching 1.62 V.
 
 | case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake, worse tone (us) | wake after a ramp (us) | dynamic range (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 1.961 | 0.987 | 36.1 | -58.2 | 3.92 | 3.61 | 52.8 |
-| ss_cold | 5 | 2.030 | 1.012 | 35.5 | -58.6 | 3.83 | 3.60 | 53.2 |
-| ff_hot | 4 | 2.026 | 1.024 | 36.1 | -53.2 | 3.64 | 3.27 | 52.6 |
-| ss, 1.62 V, -40 C, res and cap low | 5 | 1.979 | 0.978 | 36.0 | -56.2 | 4.31 | 4.05 | 50.9 |
-| ff, 1.62 V, 85 C, res and cap high | 7 | 2.003 | 1.021 | 35.9 | -54.0 | 3.52 | 3.10 | 54.8 |
-| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.020 | 35.8 | -53.8 | 4.10 | 3.76 | 51.0 |
-| ss, 1.62 V, 85 C, res and cap high | 7 | 1.994 | 1.007 | 35.8 | -51.5 | 3.52 | 3.13 | 55.2 |
-| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.057 | 1.031 | 35.7 | -53.4 | 4.00 | 3.66 | 51.3 |
-| ss, 1.62 V, 85 C, res low, cap high | 13 | 1.906 | 0.941 | 36.8 | -39.9 | 3.33 | 2.68 | 56.1 |
-| tt, res high, cap low | 2 | 2.019 | 1.015 | 35.9 | -55.8 | 3.81 | 3.49 | 52.1 |
-| tt, res low, cap high | 9 | 2.010 | 1.012 | 35.9 | -50.0 | 3.69 | 3.40 | 54.4 |
+| tt | 4 | 1.964 | 0.989 | 36.1 | -58.0 | 3.91 | 3.60 | 52.9 |
+| ss_cold | 5 | 2.027 | 1.009 | 35.6 | -59.6 | 3.86 | 3.63 | 53.2 |
+| ff_hot | 4 | 2.059 | 1.044 | 35.8 | -56.0 | 3.43 | 3.06 | 52.6 |
+| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -55.3 | 4.29 | 4.03 | 50.9 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 1.987 | 1.012 | 36.1 | -51.3 | 3.60 | 3.18 | 54.8 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -53.8 | 4.10 | 3.76 | 51.0 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -52.7 | 3.49 | 3.11 | 55.2 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -54.3 | 4.06 | 3.72 | 51.2 |
+| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -52.3 | 3.51 | 3.14 | 55.1 |
+| tt, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -56.4 | 3.84 | 3.52 | 52.1 |
+| tt, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -57.2 | 3.78 | 3.49 | 54.0 |
 
-Every case lands within 1.961 to 2.057 MHz with codes 1 to 9, and codes 0 and 15
-are never chosen, except ss at 85 C and 1.62 V with the resistor low and the MIM
-high. That case takes code 13 at 1.906 MHz and its THD is -39.9 dB, over the
-specification's -40 dB, because the shunts leave saturation at the large I0 it needs
-(see the bias entries). It is listed in `signoff/pending`. Dynamic range is 50.9 dB or
-more everywhere, and wake-up 4.5 us or less. Before the vi_input
-changes the same crossings read 50.2 and 50.3 dB at the two cold, low-capacitance
-cases (drawn pair), and 49.4 and 49.8 dB on the schematic before the drawn pair,
-whose larger capacitance raises I0.
+Every case lands within 1.964 to 2.059 MHz with codes 1 to 9, and codes 0 and 15
+are never chosen. Dynamic range is 50.9 dB or more everywhere, THD -51.3 dB or less
+and wake-up 4.3 us or less. Before the X level change the ss, 85 C, 1.62 V case with
+the resistor low and the MIM high took code 13 at 1.906 MHz with THD at -39.9 dB (see
+the bias entries), and the ff, 85 C, 1.62 V case with high passives read -54.0 dB of
+THD, 2.7 dB better than now. Before the vi_input changes the two cold,
+low-capacitance cases read 50.2 and 50.3 dB of dynamic range (drawn pair), and 49.4
+and 49.8 dB on the schematic before the drawn pair, whose larger capacitance raises
+I0.
+
+With the new X level the 20 CI seeds of the ac bench at tt give a worst image
+rejection of 29.7 dB, against 27.7 dB before. The input common-mode cases at tt read
+fc 1.963 and 1.964 MHz, 36.08 dB of image rejection and -58.0 dB of THD at 0.8 and
+1.0 V, and THD at ss_cold with 0.71 V reads -59.5 dB.
 
 The noise budget below is the share of output noise power integrated over 1.5 to
 2.5 MHz by block, from a per-device .noise split in a scratch copy of the noise deck
