@@ -64,3 +64,27 @@ mismatch_transient: layout
 	for bench in wake thd supply; do \
 	  signoff sim runs/mismatch.toml $$bench --corner tt --samples 20 -j $(JOBS) --out build/mismatch/$$bench || exit 1; \
 	done
+
+# datasheet: the crossings, then runs/datasheet.toml at the specification's corners,
+# outside CI, then the plots and the generated figure table in doc/datasheet/. The
+# spread plot also reads make mismatch and the model's draws, which this target does
+# not run. The layout is drawn once, by make crossings, before any simulation starts.
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+DATASHEET_BENCHES := response noise_density thd wake supply
+DATASHEET_SUPPLIES := 1.62,1.98
+DATASHEET_JOBS ?= 2
+
+.PHONY: datasheet datasheet_plots datasheet_setup
+datasheet: datasheet_setup
+	$(MAKE) crossings JOBS=$(DATASHEET_JOBS)
+	for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim runs/datasheet.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
+	done
+	signoff sim runs/datasheet.toml response --corner tt --at vdd=$(DATASHEET_SUPPLIES) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/response_supply
+	python3 doc/datasheet.py
+
+datasheet_plots: datasheet_setup
+	python3 doc/datasheet.py
+
+datasheet_setup:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib
