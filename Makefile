@@ -72,6 +72,8 @@ mismatch_transient: layout
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 DATASHEET_BENCHES := response noise_density thd wake supply
 DATASHEET_SUPPLIES := 1.62,1.98
+# the ends of vdd/2 +- 0.1 V over the supply range
+DATASHEET_INPUT_CM := 0.71,1.09
 DATASHEET_JOBS ?= 2
 
 .PHONY: datasheet datasheet_plots datasheet_setup
@@ -81,6 +83,7 @@ datasheet: datasheet_setup
 	  signoff sim runs/datasheet.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
 	done
 	signoff sim runs/datasheet.toml response --corner tt --at vdd=$(DATASHEET_SUPPLIES) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/response_supply
+	signoff sim runs/datasheet.toml thd --corner $(DATASHEET_CORNERS) --at input_cm=$(DATASHEET_INPUT_CM) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/thd_common_mode
 	python3 doc/datasheet.py
 
 datasheet_plots: datasheet_setup

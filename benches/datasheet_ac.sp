@@ -69,6 +69,18 @@ foreach millivolts -200 -100 100 200
   wrdata image_cm_{$millivolts}.txt vi vq
 end
 alter vcm dc = $centre_level
+
+* pin currents before and after pd rises at 5 us
+* They come from a transient, as in the supply bench, because a plain operating point
+* can leave the wake latch in the wrong state. The source's own current is read, since
+* a few pA across the 1 kohm resistor are far under the voltage tolerance.
+alter @vpd[pulse] = [ 0 $&supply 5u 1n 1n 1 2 ]
+tran 10n 12u
+let pin_ip = -1e9 * i(vsource_ip)
+let pin_in = -1e9 * i(vsource_in)
+let pin_qp = -1e9 * i(vsource_qp)
+let pin_qn = -1e9 * i(vsource_qn)
+wrdata pin_currents.txt pin_ip pin_in pin_qp pin_qn
 .endc
 
 .end

@@ -18,12 +18,16 @@ CENTRE_HZ = post.CENTRE_TARGET_HZ
 CHANNEL_HZ = (1.5e6, 2.5e6)
 # the fixture's ac sources give 1 V differential on each channel
 DRIVE_V = 1.0
-SOURCE_OHM = 1000.0
 COMMON_MODE_SHIFTS_MV = (-200, -100, 100, 200)
 SAME_TABLE = 1e-6
+PINS = ("pin_ip", "pin_in", "pin_qp", "pin_qn")
+# pd rises at 5 us in the deck, and the record ends at 12 us
+PIN_WINDOWS_S = {"active": (3e-6, 5e-6), "powerdown": (8e-6, 12e-6)}
 # the thd bench's post reads the last six cycles
 THD_CYCLES = 6
 
+
+# measurements
 
 def _grid(freq, other):
     freq = np.asarray(freq, dtype=float)
@@ -34,8 +38,6 @@ def _grid(freq, other):
         raise MeasureError("frequency must rise")
     return freq
 
-
-# measurements
 
 def _constant(table, name):
     """A value that ngspice wrote once for every point of the plot's scale."""
@@ -211,6 +213,24 @@ def response_figures(folder):
     for shift in COMMON_MODE_SHIFTS_MV:
         side = "low" if shift < 0 else "high"
         result.update(_response_figures(folder, f"_cm_{shift}", f"_cm_{side}{abs(shift)}")[1])
+
+    result.update(pin_current_figures(wrdata.read(folder / "pin_currents.txt")))
+    return result
+
+
+def pin_current_figures(table):
+    """Mean current into the input pins (nA) while active and in power-down, the worst pin of each."""
+    time = table["time"]
+    result = {}
+    for state, (start, stop) in PIN_WINDOWS_S.items():
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 10:
+            raise MeasureError(f"the pin current record has too few points from {start:g} to {stop:g} s")
+        # The trapezoidal method rings by about a nA from step to step on these currents,
+        # with alternate signs, so we take the time average rather than the sample mean.
+        span = time[window][-1] - time[window][0]
+        means = [np.trapezoid(table[pin][window], time[window]) / span for pin in PINS]
+        result[f"pin_current_{state}_na"] = means[int(np.argmax(np.abs(means)))]
     return result
 
 
@@ -247,9 +267,11 @@ def dynamic_range_figures(folder):
     table = wrdata.read(folder / "noise_spectrum.txt")
     tone = wrdata.read(folder / "tone.txt")
     noise_rms = noise.integrated_rms(table["frequency"], table["onoise_spectrum"], *CHANNEL_HZ)
+    tone_rms = _constant(tone, "tone_rms")
     return {
+        "tone_output_rms_mv": tone_rms * 1e3,
         "noise_rms_uv": noise_rms * 1e6,
-        "dynamic_range_db": noise.dynamic_range_db(_constant(tone, "tone_rms"), noise_rms),
+        "dynamic_range_db": noise.dynamic_range_db(tone_rms, noise_rms),
         "noise_density_2mhz_nv": value_at(table["frequency"], table["onoise_spectrum"], CENTRE_HZ) * 1e9,
     }
 
@@ -311,6 +333,8 @@ def main(argv):
         COMMANDS[argv[1]](folder)
     except (MeasureError, wrdata.WrdataError) as error:
         sys.exit(f"datasheet_figures {argv[1]}: {error}")
+    except KeyError as error:
+        sys.exit(f"datasheet_figures {argv[1]}: a table has no vector {error}")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,8 @@ STAGE_GAIN = 0.2
 KEPT_CODE = 7
 INPUT_OHM = 100e3
 LEAD_FARAD = 133e-15
+PIN_CURRENTS_NA = {"pin_ip": (5770.0, 0.009), "pin_in": (5790.0, -0.012), "pin_qp": (5760.0, 0.004),
+                   "pin_qn": (5780.0, 0.002)}
 
 
 def centre_of(code):
@@ -48,6 +50,12 @@ def response_run(folder, kept=KEPT_CODE):
     wrdata.write(folder / "positive_wide.txt", {"frequency": WIDE, "vi": vi, "vq": vq, "zin": input_impedance(WIDE)})
     wrdata.write(folder / "levels.txt", {"vdd": [1.8], "output_cm_mv": [61.0], "pin_current_ua": [5.8],
                                          "pin_level_mv": [894.2]})
+    time = np.arange(0, 12e-6, 10e-9)
+    down = time > 5e-6
+    pins = {"time": time}
+    for pin, (active, leak) in PIN_CURRENTS_NA.items():
+        pins[pin] = np.where(down, leak, active)
+    wrdata.write(folder / "pin_currents.txt", pins)
     # the common mode moves the centre by 1 % a 100 mV
     for shift in figures.COMMON_MODE_SHIFTS_MV:
         (vi, vq), (image_i, image_q) = filter_tables(centre_of(kept) * (1 + shift / 1e4))
@@ -147,6 +155,33 @@ def test_response_post_reads_the_levels(tmp_path):
     assert (printed["output_cm_mv"], printed["pin_current_ua"]) == (61.0, 5.8)
 
 
+def test_response_post_takes_the_worst_pin_in_each_state(tmp_path):
+    code, printed, error = run("response", response_run(tmp_path))
+    assert code == 0, error
+    assert printed["pin_current_active_na"] == pytest.approx(5790.0)
+    assert printed["pin_current_powerdown_na"] == pytest.approx(-0.012)
+
+
+def test_pin_currents_see_through_the_ringing():
+    time = np.arange(0, 12e-6 + 1e-12, 10e-9)
+    ringing = 0.5 * (-1.0) ** np.arange(len(time))
+    table = {"time": time}
+    for pin, (active, leak) in PIN_CURRENTS_NA.items():
+        table[pin] = np.where(time > 5e-6, leak, active) + ringing
+    taken = figures.pin_current_figures(table)
+    # 400 steps of +-0.5 nA leave at most 1.25 pA on the average
+    assert taken["pin_current_powerdown_na"] == pytest.approx(-0.012, abs=0.002)
+    assert taken["pin_current_active_na"] == pytest.approx(5790.0, abs=0.01)
+
+
+def test_pin_currents_refuse_a_short_record(tmp_path):
+    response_run(tmp_path)
+    table = wrdata.read(tmp_path / "pin_currents.txt")
+    short = {name: values[table["time"] < 8e-6] for name, values in table.items()}
+    with pytest.raises(MeasureError, match="too few points"):
+        figures.pin_current_figures(short)
+
+
 def test_response_post_fails_on_levels_without_a_figure(tmp_path):
     response_run(tmp_path)
     wrdata.write(tmp_path / "levels.txt", {"vdd": [1.8], "output_cm_mv": [61.0], "pin_level_mv": [894.2]})
@@ -177,6 +212,17 @@ def test_response_post_fails_on_a_missing_table(tmp_path):
     code, _, error = run("response", tmp_path)
     assert code != 0
     assert "positive_wide.txt" in error
+
+
+def test_response_post_fails_on_a_table_without_its_vector(tmp_path):
+    response_run(tmp_path)
+    table = wrdata.read(tmp_path / "positive.txt")
+    del table["zin"]
+    wrdata.write(tmp_path / "positive.txt", table)
+    code, printed, error = run("response", tmp_path)
+    assert code != 0
+    assert "zin" in error
+    assert "input_impedance_2mhz_kohm" not in printed
 
 
 def test_response_post_fails_when_the_kept_code_is_not_in_the_table(tmp_path):
