@@ -84,3 +84,30 @@ model_trim: layout
 	signoff sim runs/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_model
 	signoff sim runs/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_ac
 	python3 -m dhavala_iq.records trim $(TRIM) $(TRIM)/corners_model $(TRIM)/corners_ac $(TRIM)/crossings_model $(TRIM)/crossings_ac
+
+# datasheet: the crossings, then runs/datasheet.toml at the specification's corners,
+# outside CI, then the plots and the generated figure table in doc/datasheet/. The
+# spread plot also reads make mismatch and the model's draws, which this target does
+# not run. The layout is drawn once, by make crossings, before any simulation starts.
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+DATASHEET_BENCHES := response noise_density thd wake supply
+DATASHEET_SUPPLIES := 1.62,1.98
+# the ends of vdd/2 +- 0.1 V over the supply range
+DATASHEET_INPUT_CM := 0.71,1.09
+DATASHEET_JOBS ?= 2
+
+.PHONY: datasheet datasheet_plots datasheet_setup
+datasheet: datasheet_setup
+	$(MAKE) crossings JOBS=$(DATASHEET_JOBS)
+	for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim runs/datasheet.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
+	done
+	signoff sim runs/datasheet.toml response --corner tt --at vdd=$(DATASHEET_SUPPLIES) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/response_supply
+	signoff sim runs/datasheet.toml thd --corner $(DATASHEET_CORNERS) --at input_cm=$(DATASHEET_INPUT_CM) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/thd_common_mode
+	python3 doc/datasheet.py
+
+datasheet_plots: datasheet_setup
+	python3 doc/datasheet.py
+
+datasheet_setup:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib

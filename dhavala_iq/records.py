@@ -4,9 +4,12 @@
     python3 -m dhavala_iq.records trim OUT MODEL_RUN AC_RUN [MODEL_RUN AC_RUN ...]
 
 Each RUN is an --out folder of signoff sim. The mismatch record takes the per-half
-spread of every fitted parameter from the model bench's seeds, draws that many
-model filters, trims each and reads its image rejection. The trim record puts the
-model's fc at every code beside the ac bench's, corner by corner.
+spread of every fitted coefficient from the model bench's seeds, draws that many
+model filters, trims each and reads its image rejection. The spreads are those of
+c and of the conductances gm d, k gm' and g gm, which the G rows fit directly. gm
+alone comes from a probe device with its own mismatch, so it is held at its nominal
+value. The trim record puts the model's fc at every code beside the ac bench's,
+corner by corner.
 """
 
 import csv
@@ -21,7 +24,7 @@ from . import model, post, response
 from .model_bench import model_figures
 from .response import MeasureError
 
-RELATIVE = ("gm", "c", "d", "k", "g")
+RELATIVE = ("c", "gm d", "k gm'", "g gm")
 ABSOLUTE = ("k_lag", "g_lag")
 FIELDS = RELATIVE + ABSOLUTE
 PLACES = ("first", "second")
@@ -64,13 +67,22 @@ def read_model(folder):
 
 # mismatch
 
+def coefficients(integ, half):
+    """c and the fitted conductances of one half, in the order of RELATIVE."""
+    values = getattr(integ, half)
+    partner = getattr(integ, "q" if half == "i" else "i")
+    return [values.c, values.gm * values.d, values.k * partner.gm, values.g * values.gm]
+
+
 def deviations(nominal, sample):
     """Per-half deviations of one seed from the nominal filter at the same code."""
     rows = []
     for place in PLACES:
         for half in HALVES:
+            base = coefficients(getattr(nominal, place), half)
+            seed = coefficients(getattr(sample, place), half)
             one, other = getattr(getattr(nominal, place), half), getattr(getattr(sample, place), half)
-            rows.append([getattr(other, name) / getattr(one, name) - 1 for name in RELATIVE]
+            rows.append([seed[n] / base[n] - 1 for n in range(len(RELATIVE))]
                         + [getattr(other, name) - getattr(one, name) for name in ABSOLUTE])
     stages = []
     for side in range(2):
@@ -103,7 +115,9 @@ def perturbed(filt, half_draws, stage_draws):
             values = getattr(integ, half)
             delta = half_draws[index]
             index += 1
-            update = {name: getattr(values, name) * (1 + delta[n]) for n, name in enumerate(RELATIVE)}
+            # gm stays, so each conductance moves through d, k and g
+            update = {"c": values.c * (1 + delta[0]), "d": values.d * (1 + delta[1]),
+                      "k": values.k * (1 + delta[2]), "g": values.g * (1 + delta[3])}
             update.update({name: getattr(values, name) + delta[len(RELATIVE) + n]
                            for n, name in enumerate(ABSOLUTE)})
             halves[half] = replace(values, **update)

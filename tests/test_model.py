@@ -151,22 +151,23 @@ def test_block_table_without_its_column_fails(tmp_path):
 
 def test_deviations_and_perturbation_round_trip():
     nominal = make_cases.model_filter()
-    halves = np.array([[0.01, -0.02, 0.03, -0.004, 0.005, 1e-10, -2e-10],
-                       [-0.01, 0.02, -0.03, 0.004, -0.005, -1e-10, 2e-10],
-                       [0.0, 0.01, 0.0, 0.002, 0.0, 0.0, 5e-11],
-                       [0.02, 0.0, -0.01, 0.0, 0.01, 3e-11, 0.0]])
+    halves = np.array([[-0.02, 0.03, -0.004, 0.005, 1e-10, -2e-10],
+                       [0.02, -0.03, 0.004, -0.005, -1e-10, 2e-10],
+                       [0.01, 0.0, 0.002, 0.0, 0.0, 5e-11],
+                       [0.0, -0.01, 0.0, 0.01, 3e-11, 0.0]])
     stages = np.array([[0.01, -0.02], [-0.005, 0.03]])
     sample = records.perturbed(nominal, halves, stages)
     rows, sides = records.deviations(nominal, sample)
     assert np.array(rows) == pytest.approx(halves, abs=1e-12)
     assert np.array(sides) == pytest.approx(stages, abs=1e-12)
     assert sample.first.q.k == pytest.approx(nominal.first.q.k * (1 + 0.004))
+    assert sample.first.q.gm == nominal.first.q.gm
 
 
 def test_trim_of_a_draw_picks_the_code_nearest_2_mhz():
     filters = {code: model.architecture_filter(centre=centre)
                for code, centre in ((3, 1.90e6), (4, 1.98e6), (5, 2.05e6))}
-    zero = np.zeros((4, 7)), np.zeros((2, 2))
+    zero = np.zeros((4, 6)), np.zeros((2, 2))
     code, fc, image = records.trimmed_image_rejection(filters, [3, 4, 5], *zero)
     assert code == 4 and fc == pytest.approx(1.98e6, rel=1e-3)
     filters[4], filters[5] = filters[5], filters[4]
