@@ -92,16 +92,22 @@ def deviations(nominal, sample):
 
 
 def spread(nominal_filters, code, seed_runs):
-    halves, stages = [], []
+    """Mean and covariance of one integrator's four halves together, and of the stages.
+
+    The halves of one integrator move together (the other integrator's leapfrog DC
+    error shifts all four shunts), so they are drawn as one vector, with the two
+    integrators of a seed as two samples of it.
+    """
+    integrators, stages = [], []
     for folder in seed_runs:
         _, filters = read_model(folder)
         rows, sides = deviations(nominal_filters[code], filters[code])
-        halves += rows
-        stages += sides
-    halves, stages = np.array(halves), np.array(stages)
-    if len(halves) < 8:
+        integrators += [np.concatenate(rows[:2]), np.concatenate(rows[2:])]
+        stages.append(np.concatenate(sides))
+    integrators, stages = np.array(integrators), np.array(stages)
+    if len(stages) < 2:
         raise MeasureError("the spread needs two seeds or more")
-    return (halves.mean(axis=0), np.cov(halves, rowvar=False),
+    return (integrators.mean(axis=0), np.cov(integrators, rowvar=False),
             stages.mean(axis=0), np.cov(stages, rowvar=False))
 
 
@@ -160,8 +166,8 @@ def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS):
     codes = [near for near in (code - 1, code, code + 1) if near in filters]
     rows = []
     for draw in range(draws):
-        half_draws = rng.multivariate_normal(half_mean, half_cov, size=4)
-        stage_draws = rng.multivariate_normal(stage_mean, stage_cov, size=2)
+        half_draws = rng.multivariate_normal(half_mean, half_cov, size=2, method="svd").reshape(4, -1)
+        stage_draws = rng.multivariate_normal(stage_mean, stage_cov, method="svd").reshape(2, 2)
         picked, fc, image = trimmed_image_rejection(filters, codes, half_draws, stage_draws)
         rows.append((draw, picked, fc / 1e6, image))
     with open(out / "draws.csv", "w", newline="") as handle:
@@ -172,7 +178,7 @@ def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS):
     transistor = [figures(folder / "post.log")["image_rejection_db"] for folder in run_folders(transistor_run, "ac")]
     seeds = [figures(folder / "command.log") for folder in seed_runs]
     model_images = [row[3] for row in rows]
-    sigma = np.sqrt(np.diag(half_cov))
+    sigma = np.sqrt(np.diag(half_cov)[:len(FIELDS)])
     lines = [
         f"Model draws: {draws}, seed {SEED}, around the nominal fit at code {code}; "
         f"spreads from {len(seed_runs)} transistor seeds of the model bench.",
@@ -184,13 +190,14 @@ def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS):
         summary_row("model fitted to each seed", [values["model_image_rejection_db"] for values in seeds]),
         summary_row("transistors of those seeds", [values["transistor_image_rejection_db"] for values in seeds]),
         "",
-        "| per-half sigma | " + " | ".join(FIELDS) + " |",
+        "| sigma, first I half | " + " | ".join(FIELDS) + " |",
         "|---" * (len(FIELDS) + 1) + "|",
         "| value | " + " | ".join(f"{value * 100:.3f} %" for value in sigma[:len(RELATIVE)])
         + " | " + " | ".join(f"{value * 1e12:.1f} ps" for value in sigma[len(RELATIVE):]) + " |",
         "",
         f"Input converter gain sigma {np.sqrt(stage_cov[0, 0]) * 100:.3f} %, "
-        f"output stage gain sigma {np.sqrt(stage_cov[1, 1]) * 100:.3f} % (per half).",
+        f"output stage gain sigma {np.sqrt(stage_cov[1, 1]) * 100:.3f} % (I half). The halves of one",
+        "integrator are drawn together, with the covariance of all four halves' coefficients.",
     ]
     (out / "summary.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
