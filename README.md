@@ -51,12 +51,11 @@ rejection (33 wanted) at tt.
 
 Longer records are make targets, run outside CI on the same drawn pair and recorded
 in `doc/design_notes.md`: 100 mismatch seeds at tt (`make mismatch`, worst image
-rejection 26.4 dB), the 20 CI seeds on the transient benches
-(`make mismatch_transient`, THD -48.0 dB and wake-up 3.95 us at worst) and eight crossings of the specification's ranges
-(`make crossings`). One crossing misses: at ss, 85 C, 1.62 V with the resistor low
-and the MIM high, fc reaches 1.906 MHz at best and THD reads -39.9 dB, because the
-shunts leave saturation there. It is listed in `signoff/pending` with the rest of
-what is open, and CI prints that list.
+rejection 26.8 dB, median 34.1 dB), the 20 CI seeds on the transient benches
+(`make mismatch_transient`), eight crossings of the specification's ranges
+(`make crossings`, every row met, fc 1.964 to 2.059 MHz with codes 1 to 9 over the
+crossings and corners) and the model's records below. `signoff/pending` lists what
+is open, and CI prints it.
 
 ## How it works
 

@@ -444,6 +444,47 @@ The model already adds the other integrator's noise through the leapfrog path, s
 noise runs leave them out. The operating point of those runs differs from the ac
 runs' by the leapfrog DC error only.
 
+### Drives leaking through the bias lines under mismatch
+
+The block deck first drove every block at once, the integrators with 1 A test
+currents and the input converter with 1 V. Over the 20 CI seeds (`signoff sim
+runs/mismatch.toml model --samples 20`) the fit's misfit rose to 5 to 62 % and the
+model's image rejection fell to 19.5 dB where the transistors read 27.7 dB. With the
+p and n halves unequal, a part of each integrator's drive no longer cancels on the
+shared vbp and vcasc lines, and at that scale it swamped the input converter's
+microamperes (its I output fell to 7.0 uA from 12.9 uA, with 0.76 uA on Q). Each
+block is now driven on its own, and the same seeds fit within 1.1 to 1.4 %.
+
+### Mismatch record
+
+`make model_mismatch` fits the model on the 20 CI seeds at tt (extracted pair, after
+the X level change), takes the spread of every fitted coefficient against the
+nominal fit at code 4, draws 10,000 model filters (seed 20260101), trims each to the
+code nearest 2 MHz among codes 3 to 5 and reads its image rejection at -2 MHz. The
+spreads are those of c and of the conductances gm d, k gm' and g gm that the G rows
+fit directly, because gm on its own comes from a probe device with its own mismatch.
+The four halves of an integrator are drawn together with their full covariance,
+with the two integrators of each seed as two samples. Drawing the halves apart
+first gave a worst of 23.6 dB and a 1st percentile of 25.1 dB in 500 draws, because
+the halves of one integrator move together by up to 10 % (the other integrator's
+leapfrog DC error shifts all four shunts), which costs no image rejection. The
+record against `make mismatch` (100 seeds of the ac bench, same state):
+
+| set | runs | worst (dB) | 1st percentile (dB) | median (dB) | mean (dB) |
+|---|---|---|---|---|---|
+| model draws | 10000 | 21.7 | 26.8 | 34.1 | 33.4 |
+| transistor seeds, ac bench | 100 | 26.8 | 27.1 | 34.1 | 33.2 |
+| model fitted to each of the 20 CI seeds | 20 | 27.8 | 28.1 | 34.0 | 33.4 |
+| transistors of those seeds (model bench) | 20 | 29.7 | 29.8 | 34.6 | 33.9 |
+
+The sigma of one half's conductances is 5.5 to 6.2 %, of the output stage's gain
+6.3 % and of the input converter's 0.5 %, and c moves by 0.03 %. 18 of the 10,000
+draws fall under 25 dB and one under 22 dB (21.7 dB), so the model puts the
+specification's 20-seed row (22 dB) at about one failing part in 10,000 and the
+25 dB of the typical row at about two in 1,000. Seed for seed, the model's image
+rejection follows the transistors' within a few dB but not closely, because the
+block runs simulate other instances than the filter's, with mismatch of their own.
+
 ### String tests in ngspice loops
 
 `if $drive eq i` inside a `foreach` reads `i` and `q` as vector names and warns that
