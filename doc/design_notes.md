@@ -482,8 +482,9 @@ The sigma of one half's conductances is 5.5 to 6.2 %, of the output stage's gain
 draws fall under 25 dB and one under 22 dB (21.7 dB), so the model puts the
 specification's 20-seed row (22 dB) at about one failing part in 10,000 and the
 25 dB of the typical row at about two in 1,000. Seed for seed, the model's image
-rejection follows the transistors' within a few dB but not closely, because the
-block runs simulate other instances than the filter's, with mismatch of their own.
+rejection differs from the transistors' by 1.8 dB rms (4.4 dB at most), because the
+block runs simulate other instances than the filter's, with mismatch of their own,
+so the record compares distributions, not parts.
 
 ### String tests in ngspice loops
 
