@@ -1,6 +1,9 @@
 * datasheet_ac: trim table, then responses, input impedance and levels at the trimmed code
 
 .include benches/fixture.spice
+.control
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+.endc
 .include benches/ac_sweep.spice
 
 * The trim table sweep ends on the image tone, and the trim search needs the positive one.
