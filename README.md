@@ -156,13 +156,13 @@ matching patterns and extracted figures are in `doc/layout.md`.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block (`vi_input`, `iq_integrator`, `output_stage`, `bias`) and the top `dhavala_iq`, which only wires them |
-| `benches/` | plain ngspice decks, one a bench, around a shared fixture (1 kohm sources, 1 pF and 100 kohm loads, the reference and real pd edges); `benches/block/` holds each block's own deck |
-| `dhavala_iq/` | the measurement code (passband, image rejection, THD, envelope settling, noise, loop gain) and the state-space model |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, written by `make cases`; `tests/faults/` the planted faults |
+| `benches/` | plain ngspice decks, one a bench, around a shared fixture (1 kohm sources, 1 pF and 100 kohm loads, the reference and real pd edges); `benches/block/` holds each block's own deck and `benches/model/` the model bench's block runs |
+| `dhavala_iq/` | the measurement code (passband, image rejection, THD, envelope settling, noise, loop gain, the datasheet's figures), the state-space model, its fit and bench, and the model's long records |
+| `tests/` | tests of the measurement code and the model; `tests/cases/` holds their inputs, written by `make cases`; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`dhavala_iq.toml` for the whole filter, `iq_integrator.toml` for the drawn pair), their locked limits and the pending list |
 | `layout/` | the Magic script that draws iq_integrator and the script that renders `doc/iq_integrator_layout.png` |
-| `runs/` | configurations outside CI: the crossings (`make crossings`) and the long mismatch records (`make mismatch`, `make mismatch_transient`) |
-| `doc/` | the design review, the design notes, the layout notes and the layout picture |
+| `runs/` | configurations outside CI: the crossings (`make crossings`), the long mismatch records (`make mismatch`, `make mismatch_transient`, `make model_mismatch`) and the datasheet's runs (`make datasheet`) |
+| `doc/` | the datasheet (`doc/datasheet.md`, with its generated figure table and plots in `doc/datasheet/` and their script `doc/datasheet.py`), the design review, the design notes, the layout notes and the layout picture |
 
 ## Running
 
@@ -178,9 +178,13 @@ make test    # the measurement code's tests
 ```
 
 `make bench BENCH=thd CORNER=ss_cold` runs any bench at any corner, and `make signoff`
-runs the whole filter's sign-off. `make crossings`, `make common_mode`, `make mismatch`
-and `make mismatch_transient` run the records outside CI (`JOBS=4` by default), whose
-results are in `doc/design_notes.md`. `make render` redraws the layout picture. CI
+runs the whole filter's sign-off. `make crossings`, `make common_mode`, `make mismatch`,
+`make mismatch_transient`, `make model`, `make model_mismatch` (after `make mismatch`)
+and `make model_trim` run the records outside CI (`JOBS=4` by default), whose results
+are in `doc/design_notes.md`. `make datasheet` runs the datasheet's simulations and
+redraws its plots (it installs matplotlib, and its spread plot reads the records of
+`make mismatch` and `make model_mismatch`), and `make render` redraws the layout
+picture. CI
 (`.ci/run`) runs the tests, draws the layout, prints `signoff/pending` and runs
 `signoff run` on every configuration in `signoff/`. That run also plants two circuit
 faults in a copy of the project, and each must fail its row: the leapfrog sign slip
