@@ -486,6 +486,44 @@ rejection differs from the transistors' by 1.8 dB rms (4.4 dB at most), because 
 block runs simulate other instances than the filter's, with mismatch of their own,
 so the record compares distributions, not parts.
 
+### Trim record
+
+The model's fc at every code against the ac bench's, at the three corners and the
+eight crossings (extracted pair, after the X level change). The model runs are
+`signoff sim ... model` at each case; the ac tables are those of `signoff sim
+signoff/dhavala_iq.toml ac` at the corners and of the crossings run of the X level
+entry (the same cells and benches as `make crossings`). `make model_trim` runs both
+sides itself. Only codes whose passband lies inside the 0.5 to 3.5 MHz sweep in both
+runs are compared.
+
+| case | model code | ac bench code | fc error at that code (%) | worst over the codes (%) |
+|---|---|---|---|---|
+| tt | 4 | 4 | -0.26 | 0.73 |
+| ss_cold | 5 | 5 | -0.29 | 0.79 |
+| ff_hot | 4 | 4 | -0.26 | 0.57 |
+| ss, 1.62 V, -40 C, res and cap low | 5 | 5 | +0.16 | 0.21 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 7 | -0.68 | 0.78 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 4 | -0.02 | 0.25 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 7 | -0.76 | 0.86 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 1 | -0.15 | 0.42 |
+| ss, 1.62 V, 85 C, res low, cap high | 9 | 9 | -0.56 | 0.64 |
+| tt, res high, cap low | 2 | 2 | -0.20 | 0.66 |
+| tt, res low, cap high | 8 | 8 | -0.34 | 0.59 |
+
+The model picks the ac bench's code in every case, and reads fc low by up to 0.9 %.
+The steady few tenths of a percent low are what the block runs leave out: the other
+integrator's leapfrog drains on each G and the coupling through the shared bias
+lines.
+
+### Dynamic range from the model
+
+The model's dynamic range integrates its output noise density from 1.5 to 2.5 MHz
+and takes the tone that swings the most driven shunt to half its I0, as the noise
+bench does. At tt it reads 52.83 dB against 52.86 dB from the noise bench (`signoff
+sim ... model` and `noise`, extracted pair, after the X level change), within 0.1 dB
+and inside the 1 dB asked of it. The bias block's noise is in the blocks' own noise
+runs, and the reference current is noiseless in both.
+
 ### String tests in ngspice loops
 
 `if $drive eq i` inside a `foreach` reads `i` and `q` as vector names and warns that
