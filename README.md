@@ -122,6 +122,14 @@ image rejection.
 | image rejection, model / transistors (dB) | 36.10 / 36.10 | 35.49 / 35.51 | 36.08 / 36.07 |
 | dynamic range, model / noise bench (dB) | 52.8 / 52.8 | 53.2 / 53.2 | 52.5 / 52.6 |
 
+Outside CI the model runs two long records (`doc/design_notes.md`). Its fc at every
+code stays within 0.9 % of the ac bench's at the three corners and the eight
+crossings, and it picks the same code in every case (`make model_trim`). Over 10,000
+draws with the spreads of the 20 CI seeds (`make model_mismatch`), its image
+rejection has a median of 34.1 dB and a 1st percentile of 26.8 dB, against 34.1 and
+27.1 dB over the 100 transistor seeds of `make mismatch`, and one draw in 10,000
+falls under 22 dB.
+
 The model's dynamic range integrates its output noise density over 1.5 to 2.5 MHz
 and takes the tone that swings the most driven shunt to half its I0, as the noise
 bench does. The integrator's G noise is referred to equal densities in its I and Q

@@ -511,9 +511,9 @@ runs are compared.
 | tt, res low, cap high | 8 | 8 | -0.34 | 0.59 |
 
 The model picks the ac bench's code in every case, and reads fc low by up to 0.9 %.
-The steady few tenths of a percent low are what the block runs leave out: the other
-integrator's leapfrog drains on each G and the coupling through the shared bias
-lines.
+The steady few tenths of a percent low are most likely what the block runs leave
+out, the other integrator's leapfrog drains on each G and the coupling through the
+shared bias lines. That was not traced further.
 
 ### Dynamic range from the model
 
