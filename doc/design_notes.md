@@ -396,8 +396,12 @@ the drawn pair gave a worst of 26.4 dB (seed 29), a median of 32.9 dB and a mean
 while other simulations overlapped, and their decks were run again by hand with the
 same start-up file and post step: 28.5 and 31.5 dB.
 
+After the X level change `make mismatch` on the drawn pair gave a worst of 26.8 dB,
+a median of 34.1 dB and a mean of 33.2 dB (all 100 runs finished).
+
 The transient benches over the 20 seeds of CI's ac run (`make mismatch_transient`,
-drawn pair, tt) read:
+drawn pair, tt) read as follows before the X level change, and the later rows give
+the same benches after it:
 
 | figure | least | greatest |
 |---|---|---|
@@ -405,6 +409,9 @@ drawn pair, tt) read:
 | wake-up after a supply ramp with pd low (us) | 3.08 | 3.66 |
 | THD at the half-quiescent tone (dB) | -59.7 | -48.0 |
 | supply current at the trimmed code (uA) | 255.7 | 276.5 |
+| wake-up, worse of the two tones, after the X level change (us) | 3.49 | 3.97 |
+| wake-up after a supply ramp, after the X level change (us) | 3.15 | 3.68 |
+| supply current, after the X level change (uA) | 252.2 | 274.7 |
 
 The even-order cancellation is what mismatch moves most: THD spreads by 12 dB but
 stays 8 dB inside the specification's -40 dB. The supply follows the code that each
