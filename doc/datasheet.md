@@ -65,7 +65,8 @@ Every figure comes from ngspice 45 with the SKY130 models, with Magic's
 capacitance-only extraction of the drawn integrator pair in both instances and
 vi_input, output_stage and bias as schematics with junction areas and estimated wire
 loads. signoff prints such rows as "met on the schematic" because kind models has no
-other word for them. No figure here comes from the model, which is not built yet.
+other word for them. The model's figures (run Y) are marked as such, and only the
+mismatch spread plot uses them.
 
 | run | what | cases |
 |---|---|---|
@@ -74,6 +75,7 @@ other word for them. No figure here comes from the model, which is not built yet
 | M | `signoff sim runs/mismatch.toml ac --samples 100`, `make mismatch` | tt, seeds 1 to 100 |
 | S | `signoff run signoff/dhavala_iq.toml`, as recorded under Results in the readme | tt, ss_cold, ff_hot |
 | T | `signoff sim runs/mismatch.toml` with the wake, thd and supply benches, `make mismatch_transient`, as recorded in the design notes (Mismatch) | tt, seeds 1 to 20 |
+| Y | the model, fitted by the model bench on 20 seeds, 10,000 draws, `make model_mismatch` | tt |
 
 The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistor and MIM
 high) and ff_hot (ff, 1.98 V, 85 C, resistor and MIM low). The crossings are:
@@ -98,50 +100,44 @@ The per-case figures of runs D, X and M are in the generated table
 
 Typical is tt. Min and max are taken over the three corners and the eight crossings
 where the run column names both D and X, and over the three corners alone where it
-names D, M, S or T alone. The crossing ss_hot_rlow_chigh misses the specification's
-THD limit and the design's own fc aim of 1.94 MHz, and is open (see Open items). The figures marked (a) are its own, and the note
-under the table gives the range without it.
+names D, M, S or T alone.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | **Response** | | | | | | |
-| centre frequency after trim | midpoint of the -3 dB edges | 1.906 (a) | 1.961 | 2.057 | MHz | D, X |
-| -3 dB bandwidth | positive passband | 0.941 (a) | 0.987 | 1.031 | MHz | D, X |
-| image rejection at -2 MHz | | 35.5 | 36.1 | 36.8 | dB | D, X |
-| image rejection over the image channel | worst of -2.5 to -1.5 MHz, at the 1.5 MHz edge | 29.8 | 31.3 | 31.3 | dB | D |
-| image rejection at -2 MHz over mismatch | tt, 100 seeds, typ is the median | 26.4 | 32.8 | 36.0 | dB | M |
-| differential gain at 2 MHz | complex tone, 1 V differential a channel | -14.84 | -14.32 | -14.00 | dB | D, X |
-| peak differential gain | | -14.78 | -14.27 | -13.85 | dB | D, X |
-| trim code kept | | 1 | 4 | 13 (a) | | D, X |
+| centre frequency after trim | midpoint of the -3 dB edges | 1.964 | 1.964 | 2.059 | MHz | D, X |
+| -3 dB bandwidth | positive passband | 0.982 | 0.989 | 1.044 | MHz | D, X |
+| image rejection at -2 MHz | | 35.6 | 36.1 | 36.1 | dB | D, X |
+| image rejection over the image channel | worst of -2.5 to -1.5 MHz, at the 1.5 MHz edge | 29.9 | 31.2 | 31.2 | dB | D |
+| image rejection at -2 MHz over mismatch | tt, 100 seeds, typ is the median | 26.8 | 34.1 | 36.1 | dB | M |
+| differential gain at 2 MHz | complex tone, 1 V differential a channel | -14.81 | -14.33 | -13.95 | dB | D, X |
+| peak differential gain | | -14.75 | -14.28 | -13.78 | dB | D |
+| trim code kept | | 1 | 4 | 9 | | D, X |
 | **Input** | | | | | | |
-| input resistance, each pin | 1 kHz | 89.7 | 100.2 | 109.1 | kohm | D |
-| input impedance, each pin | magnitude at 2 MHz | 88.9 | 98.6 | 106.3 | kohm | D |
-| DC current into each input pin | common mode vdd/2 | 4.38 | 5.77 | 7.69 | uA | D |
+| input resistance, each pin | 1 kHz | 89.8 | 100.2 | 109.1 | kohm | D |
+| input impedance, each pin | magnitude at 2 MHz | 89.0 | 98.6 | 106.1 | kohm | D |
+| DC current into each input pin | common mode vdd/2 | 4.75 | 5.69 | 7.09 | uA | D |
 | input pin current in power-down | pd high, worst pin | 0.0073 | 0.0089 | 0.049 | nA | D |
-| reference level at the input | half-quiescent tone, peak differential a channel | 0.175 | 0.311 | 0.548 | V | D, X (b) |
+| reference level at the input | half-quiescent tone, peak differential a channel | 0.176 | 0.312 | 0.550 | V | D, X (a) |
 | **Output** | | | | | | |
-| DC level of each output pin | | 62.8 | 63.8 | 67.0 | mV | D |
-| reference level at the output | rms, outp_i to outn_i | 23.7 | 42.3 | 71.4 | mV | D, X |
-| THD at the reference level | real I output | -58.6 | -58.2 | -39.9 (a) | dB | D, X |
-| output noise, 1.5 to 2.5 MHz | rms, outp_i to outn_i | 67.6 | 96.3 | 129.3 | uV | D, X |
-| output noise density at 2 MHz | outp_i to outn_i | 67.0 | 94.7 | 125.0 | nV/rtHz | D, X |
-| dynamic range, an estimate from .noise | reference level over the noise above | 50.9 | 52.8 | 56.1 | dB | D, X |
+| DC level of each output pin | | 62.8 | 63.9 | 67.4 | mV | D |
+| reference level at the output | rms, outp_i to outn_i | 23.8 | 42.3 | 71.5 | mV | D, X |
+| THD at the reference level | real I output | -59.6 | -58.0 | -51.3 | dB | D, X |
+| output noise, 1.5 to 2.5 MHz | rms, outp_i to outn_i | 67.4 | 96.4 | 128.8 | uV | D, X |
+| output noise density at 2 MHz | outp_i to outn_i | 91.2 | 94.7 | 95.4 | nV/rtHz | D |
+| dynamic range, an estimate from .noise | reference level over the noise above | 50.9 | 52.9 | 55.2 | dB | D, X |
 | **Timing** | | | | | | |
-| wake-up after pd falls | envelope within 1 %, worse of a 50 mV and the reference tone | 3.33 | 3.92 | 4.31 | us | D, X |
-| wake-up after a 1 us supply ramp, pd low | from vdd reaching 1.62 V | 2.68 | 3.61 | 4.05 | us | D, X |
+| wake-up after pd falls | envelope within 1 %, worse of a 50 mV and the reference tone | 3.43 | 3.91 | 4.29 | us | D, X |
+| wake-up after a 1 us supply ramp, pd low | from vdd reaching 1.62 V | 3.06 | 3.60 | 4.03 | us | D, X |
 | bias start-up | within 2 % after pd falls or vdd ramps | 0.41 | 0.41 | 0.48 | us | S |
 | worst FVF loop phase margin | | 85.3 | 85.3 | 86.0 | deg | S |
 | integrator common-mode decay | to 1 % of a current step | 1.27 | | 1.34 | us | S |
 | **Supply** | | | | | | |
-| supply current | trimmed code, iref included | 242.8 | 255.3 | 283.0 | uA | D |
-| supply current over mismatch | tt, 20 seeds | 255.7 | | 276.5 | uA | T |
-| power-down current | pd high, vdd and iref | 0.0006 | 0.0013 | 0.032 | uA | D |
+| supply current | trimmed code, iref included | 247.3 | 254.5 | 277.2 | uA | D |
+| supply current over mismatch | tt, 20 seeds | 252.2 | | 274.7 | uA | T |
+| power-down current | pd high, vdd and iref | 0.0007 | 0.0013 | 0.032 | uA | D |
 
-(a) The crossing ss_hot_rlow_chigh, which is open. Without it the centre frequency
-is 1.961 MHz or more, the bandwidth 0.978 MHz or more, the code 9 or less and THD
--50.0 dB or less.
-
-(b) The tone_amplitude_v that each bench prints from its tone-level step, read from
+(a) The tone_amplitude_v that each bench prints from its tone-level step, read from
 the printout of `signoff sim` rather than from a table.
 
 The specification's 300 uA supply limit applies at tt. The other corners are given
@@ -153,32 +149,29 @@ The unit current is I0 = ptrim (16 + 2.7 code) / 24, where ptrim is a reference 
 rises hot and with a high resistor corner. A step is about 10 % of I0 near the middle
 of the table and moves fc by 5 to 6 % there, so the trim leaves fc within about 3 %
 of 2.0 MHz. The table below gives fc at every code at the three corners (run D). The
-codes chosen over all eleven cases are 1 to 9, except 13 in the open crossing.
+codes chosen over all eleven cases are 1 to 9.
 
 | code | tt (MHz) | ss_cold (MHz) | ff_hot (MHz) |
 |---|---|---|---|
-| 0 | 1.416 | 1.374 | 1.490 |
-| 1 | 1.573 | 1.530 | 1.647 |
-| 2 | 1.714 | 1.671 | 1.787 |
-| 3 | 1.843 | 1.800 | 1.913 |
-| 4 | **1.961** | 1.919 | **2.026** |
-| 5 | 2.070 | **2.030** | 2.126 |
-| 6 | 2.171 | 2.133 | 2.214 |
-| 7 | 2.264 | 2.229 | 2.291 |
-| 8 | 2.351 | 2.320 | 2.356 |
-| 9 | 2.431 | 2.405 | 2.410 |
-| 10 | 2.505 | 2.485 | 2.452 |
-| 11 | 2.574 | 2.561 | 2.482 |
-| 12 | 2.638 | 2.633 | 2.502 |
-| 13 | 2.696 | 2.701 | 2.512 |
-| 14 | 2.749 | 2.765 | 2.513 |
-| 15 | edge above 3.5 MHz | edge above 3.5 MHz | 2.505 |
+| 0 | 1.417 | 1.375 | 1.496 |
+| 1 | 1.574 | 1.530 | 1.658 |
+| 2 | 1.716 | 1.671 | 1.804 |
+| 3 | 1.845 | 1.799 | 1.937 |
+| 4 | **1.964** | 1.918 | **2.059** |
+| 5 | 2.074 | **2.027** | 2.171 |
+| 6 | 2.175 | 2.129 | 2.274 |
+| 7 | 2.270 | 2.225 | 2.369 |
+| 8 | 2.357 | 2.314 | 2.456 |
+| 9 | 2.439 | 2.397 | 2.536 |
+| 10 | 2.515 | 2.475 | 2.609 |
+| 11 | 2.586 | 2.548 | 2.675 |
+| 12 | 2.652 | 2.617 | 2.735 |
+| 13 | 2.713 | 2.681 | 2.788 |
+| 14 | 2.769 | 2.741 | edge above 3.5 MHz |
+| 15 | edge above 3.5 MHz | 2.797 | edge above 3.5 MHz |
 
-The code that each corner keeps is in bold. At code 15 the upper -3 dB edge at tt and
-ss_cold lies beyond the 3.5 MHz sweep, so no centre is given.
-
-At ff_hot fc stops rising above code 10, near 2.5 MHz. The cause was not traced, and
-the codes that any case keeps are well below it.
+The code that each corner keeps is in bold. Where the upper -3 dB edge lies beyond
+the 3.5 MHz sweep (code 15 at tt, codes 14 and 15 at ff_hot), no centre is given.
 
 ![fc against trim code](datasheet/trim.png)
 
@@ -188,11 +181,11 @@ kept at 1.8 V gives the following at the ends of the supply range (run D with
 
 | vdd (V) | code kept | fc at the kept code (MHz) | fc at code 4 (MHz) |
 |---|---|---|---|
-| 1.62 | 5 | 2.018 | 1.911 |
-| 1.80 | 4 | 1.961 | 1.961 |
-| 1.98 | 4 | 2.006 | 2.006 |
+| 1.62 | 5 | 2.022 | 1.914 |
+| 1.80 | 4 | 1.964 | 1.964 |
+| 1.98 | 4 | 2.008 | 2.008 |
 
-A part trimmed at 1.8 V and run at 1.62 V would sit at 1.911 MHz, 2.5 % lower, which
+A part trimmed at 1.8 V and run at 1.62 V would sit at 1.914 MHz, 2.5 % lower, which
 is close to the specification's 1.9 MHz.
 
 ## Responses
@@ -206,7 +199,7 @@ frequency) dashed, at each corner's trimmed code (run D).
 Image rejection is not flat across the image channel. At an offset f it is the output
 power for a tone at +f over that for a tone at -f, and it is lowest at the channel's
 low edge (1.5 MHz), where the passband is 3 dB down and the image response is
-highest. Over -2.5 to -1.5 MHz it is at least 29.8 dB at the three corners,
+highest. Over -2.5 to -1.5 MHz it is at least 29.9 dB at the three corners,
 against 35.5 dB or more at -2 MHz. The crossings were not run with the image swept.
 
 ## Input
@@ -214,7 +207,7 @@ against 35.5 dB or more at -2 MHz. The crossings were not run with the image swe
 Each input pin sees a 100 kohm res_high_po resistor into an FVF sensor whose input
 node sits near 0.3 V, and a 133 fF lead capacitor to the sensor's G node. The pin
 therefore takes a DC current that follows its common mode and the resistor corner
-(4.4 to 7.7 uA at the three corners), and the mixer must be able to source it. The
+(4.8 to 7.1 uA at the three corners), and the mixer must be able to source it. The
 input impedance is close to the resistor up to the channel, and at 2 MHz the lead
 capacitor takes it down by 1 to 3 %. In power-down the resistor's path is opened, and
 a pin draws leakage only (0.049 nA at ff_hot).
@@ -225,7 +218,7 @@ at 2 MHz by at most 0.45 dB at the three corners (run D, small signal). Pair 1 o
 sees the difference of the p and n sensors, so the common mode does not reach the
 signal path. At 0.71 and 1.09 V, the ends of vdd/2 +- 0.1 V over the supply range,
 THD at the reference level stays within 0.3 dB of its value at vdd/2 at every corner
-(-53.2 dB at worst, at ff_hot, from run D with `--at input_cm=0.71,1.09`). The tested
+(-56.0 dB at worst, at ff_hot, from run D with `--at input_cm=0.71,1.09`). The tested
 range is therefore vdd/2 +- 0.2 V for the response and 0.71 to 1.09 V for THD.
 
 ## Output
@@ -235,7 +228,7 @@ fixture's 100 kohm, so each pin sits near 64 mV and the differential signal swin
 about it. The next stage must take a common mode this close to vss. The reference
 level is the tone that swings the most driven integrator half to half its quiescent
 current. THD and dynamic range are specified there, and the level follows I0, so it
-moves with the corner and the code (23.7 to 71.4 mV rms at the output).
+moves with the corner and the code (23.8 to 71.5 mV rms at the output).
 
 ## Noise
 
@@ -270,17 +263,16 @@ Image rejection at -2 MHz over 100 fixed mismatch seeds at tt, each sample trimm
 
 | samples | least (dB) | least of seeds 1 to 20 (dB) | median (dB) | mean over image power (dB) | greatest (dB) |
 |---|---|---|---|---|---|
-| 100 | 26.39 (seed 29) | 27.66 | 32.82 | 31.87 | 35.98 |
+| 100 | 26.79 (seed 90) | 29.67 | 34.06 | 32.47 | 36.07 |
 
 The specification asks for 22 dB over seeds 1 to 20, the set that the sign-off runs.
-The same 100 seeds gave the same worst case (26.4 dB, seed 29) in the record under
-Mismatch in the design notes.
+The model (run Y) takes the spread of its fitted coefficients from the model bench
+on seeds 1 to 20 and draws 10,000 filters, each trimmed. Its median is 34.1 dB and
+its 1st percentile 26.8 dB, against 34.1 and 27.1 dB for the 100 seeds, and one draw
+in 10,000 falls under 22 dB (21.7 dB). The plot gives both, from
+`build/mismatch/ac` and the model's `build/model/mismatch/draws.csv`.
 
-The histogram of these seeds against the model's mismatch draws is drawn by
-`doc/datasheet.py` into `datasheet/image_rejection_spread.png` from the model's
-`build/model/mismatch/draws.csv` (column `image_rejection_db`). It is not drawn yet,
-because the model does not exist, and until it does `make datasheet` draws every
-other plot and then stops with an error that names the missing file.
+![image rejection over mismatch](datasheet/image_rejection_spread.png)
 
 ## Area
 
@@ -292,13 +284,6 @@ no area is given for them or for the whole filter.
 
 ## Open items
 
-- At the crossing ss_hot_rlow_chigh (ss, 85 C, 1.62 V, resistor low, MIM high) fc
-  reaches 1.906 MHz at code 13 (the specification's limit is 1.9 MHz) and THD reads
-  -39.9 dB against the specification's -40 dB. The shunts leave saturation at the large
-  I0 that the high MIM needs, because the X level and the trim reference follow the
-  resistor. It is listed as pending in the sign-off.
-- The model, its agreement row and its mismatch draws are not built, so the spread
-  plot is missing and no figure here comes from the model.
 - The figures that only run D gives (image rejection across the channel, input
   impedance and pin current, output level, the common-mode shifts, supply and
   power-down current) were run at the three corners only, because
@@ -306,5 +291,6 @@ no area is given for them or for the whole filter.
   crossings.
 
 The PNGs in `doc/datasheet/` and `doc/datasheet/figures.md` are generated by
-`doc/datasheet.py` from the runs of `make datasheet` and `make mismatch`. The layout
+`doc/datasheet.py` from the runs of `make datasheet`, `make mismatch` and
+`make model_mismatch`. The layout
 picture is generated by `make render`.

@@ -12,83 +12,83 @@ the other blocks are schematic.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fc_mhz | 1.961 | 2.03 | 2.026 |
-| bandwidth_mhz | 0.9874 | 1.012 | 1.024 |
-| image_rejection_db | 36.1 | 35.51 | 36.07 |
-| image_rejection_channel_db | 31.26 | 29.84 | 30.62 |
+| fc_mhz | 1.964 | 2.027 | 2.059 |
+| bandwidth_mhz | 0.989 | 1.009 | 1.044 |
+| image_rejection_db | 36.08 | 35.55 | 35.83 |
+| image_rejection_channel_db | 31.21 | 29.91 | 30 |
 | image_rejection_channel_at_mhz | 1.5 | 1.5 | 1.5 |
-| gain_2mhz_db | -14.32 | -14.84 | -14.03 |
-| gain_peak_db | -14.27 | -14.78 | -13.85 |
+| gain_2mhz_db | -14.33 | -14.81 | -13.95 |
+| gain_peak_db | -14.28 | -14.75 | -13.78 |
 | trim_code | 4 | 5 | 4 |
-| output_cm_mv | 63.85 | 67.04 | 62.75 |
-| pin_current_ua | 5.773 | 4.382 | 7.69 |
-| pin_level_mv | 894.2 | 805.6 | 982.3 |
-| input_impedance_2mhz_kohm | 98.58 | 106.3 | 88.93 |
-| input_resistance_2mhz_kohm | 97.24 | 104.1 | 88.22 |
-| input_resistance_low_kohm | 100.2 | 109.1 | 89.72 |
+| output_cm_mv | 63.85 | 67.36 | 62.77 |
+| pin_current_ua | 5.685 | 4.753 | 7.091 |
+| pin_level_mv | 894.3 | 805.2 | 982.9 |
+| input_impedance_2mhz_kohm | 98.59 | 106.1 | 88.97 |
+| input_resistance_2mhz_kohm | 97.26 | 103.8 | 88.27 |
+| input_resistance_low_kohm | 100.2 | 109.1 | 89.75 |
 | input_resistance_low_at_khz | 1 | 1 | 1 |
-| fc_cm_low200_mhz | 1.959 | 2.026 | 2.024 |
-| bandwidth_cm_low200_mhz | 0.9883 | 1.013 | 1.024 |
-| image_rejection_cm_low200_db | 36.1 | 35.5 | 36.08 |
-| image_rejection_channel_cm_low200_db | 31.26 | 29.83 | 30.64 |
+| fc_cm_low200_mhz | 1.962 | 2.026 | 2.056 |
+| bandwidth_cm_low200_mhz | 0.9901 | 1.01 | 1.044 |
+| image_rejection_cm_low200_db | 36.08 | 35.54 | 35.84 |
+| image_rejection_channel_cm_low200_db | 31.21 | 29.89 | 30.02 |
 | image_rejection_channel_cm_low200_at_mhz | 1.5 | 1.5 | 1.5 |
-| gain_2mhz_cm_low200_db | -14.37 | -14.98 | -13.85 |
-| gain_peak_cm_low200_db | -14.33 | -14.94 | -13.69 |
-| fc_cm_low100_mhz | 1.961 | 2.029 | 2.025 |
-| bandwidth_cm_low100_mhz | 0.9878 | 1.012 | 1.024 |
-| image_rejection_cm_low100_db | 36.1 | 35.5 | 36.07 |
-| image_rejection_channel_cm_low100_db | 31.26 | 29.83 | 30.63 |
+| gain_2mhz_cm_low200_db | -14.39 | -14.87 | -13.98 |
+| gain_peak_cm_low200_db | -14.35 | -14.82 | -13.83 |
+| fc_cm_low100_mhz | 1.963 | 2.027 | 2.058 |
+| bandwidth_cm_low100_mhz | 0.9895 | 1.01 | 1.044 |
+| image_rejection_cm_low100_db | 36.08 | 35.54 | 35.83 |
+| image_rejection_channel_cm_low100_db | 31.21 | 29.9 | 30.01 |
 | image_rejection_channel_cm_low100_at_mhz | 1.5 | 1.5 | 1.5 |
-| gain_2mhz_cm_low100_db | -14.33 | -14.89 | -13.9 |
-| gain_peak_cm_low100_db | -14.29 | -14.83 | -13.73 |
-| fc_cm_high100_mhz | 1.962 | 2.03 | 2.026 |
-| bandwidth_cm_high100_mhz | 0.987 | 1.011 | 1.024 |
-| image_rejection_cm_high100_db | 36.1 | 35.51 | 36.06 |
-| image_rejection_channel_cm_high100_db | 31.26 | 29.85 | 30.61 |
+| gain_2mhz_cm_low100_db | -14.35 | -14.83 | -13.95 |
+| gain_peak_cm_low100_db | -14.3 | -14.77 | -13.78 |
+| fc_cm_high100_mhz | 1.964 | 2.027 | 2.06 |
+| bandwidth_cm_high100_mhz | 0.9887 | 1.008 | 1.044 |
+| image_rejection_cm_high100_db | 36.08 | 35.55 | 35.82 |
+| image_rejection_channel_cm_high100_db | 31.21 | 29.92 | 30 |
 | image_rejection_channel_cm_high100_at_mhz | 1.5 | 1.5 | 1.5 |
-| gain_2mhz_cm_high100_db | -14.33 | -14.82 | -14.23 |
-| gain_peak_cm_high100_db | -14.28 | -14.76 | -14.05 |
-| fc_cm_high200_mhz | 1.962 | 2.029 | 2.027 |
-| bandwidth_cm_high200_mhz | 0.9867 | 1.01 | 1.024 |
-| image_rejection_cm_high200_db | 36.1 | 35.51 | 36.05 |
-| image_rejection_channel_cm_high200_db | 31.26 | 29.86 | 30.6 |
+| gain_2mhz_cm_high100_db | -14.33 | -14.81 | -13.97 |
+| gain_peak_cm_high100_db | -14.28 | -14.75 | -13.8 |
+| fc_cm_high200_mhz | 1.964 | 2.027 | 2.06 |
+| bandwidth_cm_high200_mhz | 0.9883 | 1.008 | 1.044 |
+| image_rejection_cm_high200_db | 36.08 | 35.55 | 35.82 |
+| image_rejection_channel_cm_high200_db | 31.21 | 29.93 | 29.99 |
 | image_rejection_channel_cm_high200_at_mhz | 1.5 | 1.5 | 1.5 |
-| gain_2mhz_cm_high200_db | -14.36 | -14.82 | -14.48 |
-| gain_peak_cm_high200_db | -14.31 | -14.75 | -14.3 |
-| pin_current_active_na | 5773 | 4382 | 7690 |
+| gain_2mhz_cm_high200_db | -14.35 | -14.83 | -14.03 |
+| gain_peak_cm_high200_db | -14.3 | -14.76 | -13.86 |
+| pin_current_active_na | 5685 | 4753 | 7091 |
 | pin_current_powerdown_na | 0.008875 | 0.007292 | 0.04923 |
-| tone_output_rms_mv | 42.29 | 42.31 | 41.49 |
-| noise_rms_uv | 96.32 | 92.65 | 97.61 |
-| dynamic_range_db | 52.85 | 53.19 | 52.57 |
-| noise_density_2mhz_nv | 94.72 | 90.96 | 94.48 |
-| thd_db | -58.21 | -58.62 | -53.23 |
-| wake_small_us | 3.76 | 3.6 | 3.28 |
-| wake_half_us | 3.92 | 3.83 | 3.64 |
-| wake_us | 3.92 | 3.83 | 3.64 |
-| wake_ramp_us | 3.61 | 3.601 | 3.272 |
-| supply_ua | 255.3 | 242.8 | 283 |
-| powerdown_ua | 0.001304 | 0.0006235 | 0.03188 |
+| tone_output_rms_mv | 42.34 | 42.49 | 41.7 |
+| noise_rms_uv | 96.37 | 92.8 | 98.16 |
+| dynamic_range_db | 52.86 | 53.22 | 52.56 |
+| noise_density_2mhz_nv | 94.68 | 91.17 | 95.37 |
+| thd_db | -58.01 | -59.56 | -56.02 |
+| wake_small_us | 3.74 | 3.63 | 3.13 |
+| wake_half_us | 3.91 | 3.86 | 3.43 |
+| wake_us | 3.91 | 3.86 | 3.43 |
+| wake_ramp_us | 3.6 | 3.631 | 3.062 |
+| supply_ua | 254.5 | 247.3 | 277.2 |
+| powerdown_ua | 0.001297 | 0.0006554 | 0.03188 |
 
 ## Trim table, fc (MHz) at each code
 
 | code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 1.416 | 1.374 | 1.490 |
-| 1 | 1.573 | 1.530 | 1.647 |
-| 2 | 1.714 | 1.671 | 1.787 |
-| 3 | 1.843 | 1.800 | 1.913 |
-| 4 | 1.961 | 1.919 | 2.026 |
-| 5 | 2.070 | 2.030 | 2.126 |
-| 6 | 2.171 | 2.133 | 2.214 |
-| 7 | 2.264 | 2.229 | 2.291 |
-| 8 | 2.351 | 2.320 | 2.356 |
-| 9 | 2.431 | 2.405 | 2.410 |
-| 10 | 2.505 | 2.485 | 2.452 |
-| 11 | 2.574 | 2.561 | 2.482 |
-| 12 | 2.638 | 2.633 | 2.502 |
-| 13 | 2.696 | 2.701 | 2.512 |
-| 14 | 2.749 | 2.765 | 2.513 |
-| 15 | no passband in the sweep | no passband in the sweep | 2.505 |
+| 0 | 1.417 | 1.375 | 1.496 |
+| 1 | 1.574 | 1.530 | 1.658 |
+| 2 | 1.716 | 1.671 | 1.804 |
+| 3 | 1.845 | 1.799 | 1.937 |
+| 4 | 1.964 | 1.918 | 2.059 |
+| 5 | 2.074 | 2.027 | 2.171 |
+| 6 | 2.175 | 2.129 | 2.274 |
+| 7 | 2.270 | 2.225 | 2.369 |
+| 8 | 2.357 | 2.314 | 2.456 |
+| 9 | 2.439 | 2.397 | 2.536 |
+| 10 | 2.515 | 2.475 | 2.609 |
+| 11 | 2.586 | 2.548 | 2.675 |
+| 12 | 2.652 | 2.617 | 2.735 |
+| 13 | 2.713 | 2.681 | 2.788 |
+| 14 | 2.769 | 2.741 | no passband in the sweep |
+| 15 | no passband in the sweep | 2.797 | no passband in the sweep |
 
 ## Trim against supply at tt
 
@@ -96,9 +96,9 @@ The code kept at 1.8 V is 4.
 
 | vdd (V) | code kept | fc at that code (MHz) | fc at the 1.8 V code (MHz) |
 |---|---|---|---|
-| 1.62 | 5 | 2.018 | 1.911 |
-| 1.80 | 4 | 1.961 | 1.961 |
-| 1.98 | 4 | 2.006 | 2.006 |
+| 1.62 | 5 | 2.022 | 1.914 |
+| 1.80 | 4 | 1.964 | 1.964 |
+| 1.98 | 4 | 2.008 | 2.008 |
 
 ## THD at the ends of the input common mode
 
@@ -106,8 +106,8 @@ The thd bench with `--at input_cm`, each run trimmed at its own common mode.
 
 | input common mode (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.71 | -58.1 dB | -58.5 dB | -53.2 dB |
-| 1.09 | -58.2 dB | -58.8 dB | -53.2 dB |
+| 0.71 | -57.9 dB | -59.5 dB | -56.0 dB |
+| 1.09 | -58.0 dB | -59.7 dB | -56.0 dB |
 
 ## Crossings (make crossings)
 
@@ -115,17 +115,17 @@ The same figures from the ac, noise, thd and wake benches of `signoff sim runs/c
 
 | crossing | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | gain at 2 MHz (dB) | THD (dB) | reference tone (mV rms) | noise (uV rms) | dynamic range (dB) | wake, worse tone (us) | wake after a ramp (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 5 | 1.979 | 0.978 | 36.0 | -14.35 | -56.2 | 23.7 | 67.6 | 50.9 | 4.31 | 4.05 |
-| ff, 1.62 V, 85 C, res and cap high | 7 | 2.003 | 1.021 | 35.9 | -14.49 | -54.0 | 71.0 | 129.3 | 54.8 | 3.52 | 3.10 |
-| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.020 | 35.8 | -14.00 | -53.8 | 26.1 | 73.5 | 51.0 | 4.10 | 3.76 |
-| ss, 1.62 V, 85 C, res and cap high | 7 | 1.994 | 1.007 | 35.8 | -14.70 | -51.5 | 71.4 | 123.9 | 55.2 | 3.52 | 3.13 |
-| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.057 | 1.031 | 35.7 | -14.36 | -53.4 | 33.3 | 90.6 | 51.3 | 4.00 | 3.66 |
-| ss, 1.62 V, 85 C, res low, cap high | 13 | 1.906 | 0.941 | 36.8 | -14.43 | -39.9 | 61.7 | 96.8 | 56.1 | 3.33 | 2.68 |
-| tt, 1.8 V, 27 C, res high, cap low | 2 | 2.019 | 1.015 | 35.9 | -14.53 | -55.8 | 41.4 | 102.7 | 52.1 | 3.81 | 3.49 |
-| tt, 1.8 V, 27 C, res low, cap high | 9 | 2.010 | 1.012 | 35.9 | -14.31 | -50.0 | 47.1 | 89.8 | 54.4 | 3.69 | 3.40 |
+| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -14.36 | -55.3 | 23.8 | 67.4 | 50.9 | 4.29 | 4.03 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 1.986 | 1.012 | 36.0 | -14.44 | -51.3 | 70.8 | 128.8 | 54.8 | 3.60 | 3.18 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -14.00 | -53.8 | 26.1 | 73.5 | 51.0 | 4.10 | 3.76 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -14.72 | -52.7 | 71.5 | 124.1 | 55.2 | 3.49 | 3.11 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -14.33 | -54.3 | 33.3 | 91.2 | 51.2 | 4.06 | 3.72 |
+| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -14.38 | -52.3 | 56.4 | 99.3 | 55.1 | 3.51 | 3.14 |
+| tt, 1.8 V, 27 C, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -14.50 | -56.4 | 41.4 | 102.9 | 52.1 | 3.84 | 3.52 |
+| tt, 1.8 V, 27 C, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -14.21 | -57.2 | 44.6 | 89.3 | 54.0 | 3.78 | 3.49 |
 
 ## Image rejection over mismatch at tt (make mismatch)
 
 | samples | least (dB) | where | least of samples 1 to 20 (dB) | median (dB) | mean over image power (dB) | greatest (dB) |
 |---|---|---|---|---|---|---|
-| 100 | 26.39 | tt sample 29 | 27.66 | 32.82 | 31.87 | 35.98 |
+| 100 | 26.79 | tt sample 90 | 29.67 | 34.06 | 32.47 | 36.07 |
