@@ -411,10 +411,12 @@ the same benches after it:
 | supply current at the trimmed code (uA) | 255.7 | 276.5 |
 | wake-up, worse of the two tones, after the X level change (us) | 3.49 | 3.97 |
 | wake-up after a supply ramp, after the X level change (us) | 3.15 | 3.68 |
+| THD, after the X level change (dB) | -59.8 | -51.2 |
 | supply current, after the X level change (uA) | 252.2 | 274.7 |
 
 The even-order cancellation is what mismatch moves most: THD spreads by 12 dB but
-stays 8 dB inside the specification's -40 dB. The supply follows the code that each
+stays 8 dB inside the specification's -40 dB, and 11 dB inside after the X level
+change. The supply follows the code that each
 seed's search picks (4 to 6).
 
 The lever that is left is the first integrator's common-mode diode and copies, at
