@@ -85,6 +85,11 @@ at its operating supply. The table spans 2.9 to 1 in I0 because the resistor and
 MIM have separate corners: the share follows the resistor while fc follows the MIM.
 A step is about 10 % of I0 near the middle of the table, which moves fc by about 5 %.
 
+The followers' gates sit on vcasc, a fixed 5 uA into one long nfet diode, so the X
+level of every FVF is that diode's Vgs less a follower's Vgs at I0. It holds 0.24 to
+0.30 V at the chosen codes and rises hot with the shunts' Vdsat, with no resistor in
+it, so the shunts stay in saturation at the large I0 that a high MIM corner needs.
+
 In power-down every current source is off, the G nodes are pulled to vss and the
 iref path is opened. After pd falls, or after the supply comes up with pd low, bias
 runs six boost units (2.5 uA each, from 32 fixed iref units) into every G node until
