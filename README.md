@@ -113,7 +113,7 @@ hands it, so the drawn pair is fitted from its extracted netlist: test currents 
 an integrator's G with the input converter or the output stage on it, the input
 converter into sources at the G level, and the output stage driven from such sources
 (`benches/model/`). The G rows are linear in their parameters, so each half is a
-least-squares solve over 1 to 3 MHz (0.01 % misfit). The shunt's gm and I0 come from
+least-squares solve over 1 to 3 MHz (0.01 % misfit on the G rows, 1.3 % on the output stage's one-pole fit, which the bench prints as model_fit_residual_pct). The shunt's gm and I0 come from
 a probe device at the half's G and X levels. The bench fits all 16 codes, picks the
 code whose model fc is nearest 2 MHz, runs the whole transistor filter's ac at that
 code and prints `fc_error_pct` with the model's and the transistors' bandwidth and
