@@ -20,34 +20,34 @@ inp/inn_q --|          |----->|  pair 1 |  x2  |  pair 2 |----->|              |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dhavala_iq.toml` with the drawn
-integrator pair extracted by Magic (capacitance only) in both instances and the other
-three blocks as schematics with junction areas and estimated wire loads. signoff's
-own tables call these rows "met on the schematic", because kind models has no other
-word for them. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
-and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and each corner picks
-its own trim code (4, 5 and 4).
+Every figure below comes from `signoff run signoff/dhavala_iq.toml --release` with
+the drawn integrator pair extracted by Magic (capacitance only) in both instances and
+the other three blocks as schematics with junction areas and estimated wire loads.
+signoff's own tables call these rows "met on the schematic", because kind models has
+no other word for them. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and each
+corner picks its own trim code (4, 5 and 4).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| centre frequency (MHz) | 1.9 to 2.1 | 1.961 | 2.030 | 2.026 | met |
-| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.987 | 1.012 | 1.024 | met |
-| image rejection at -2 MHz (dB) | 25 or more | 36.1 | 35.5 | 36.1 | met |
-| image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 27.7 | | | met |
-| wake-up to 1 % of the tone's envelope, worse of 50 mV and the half-quiescent tone (us) | 5 or less | 3.92 | 3.83 | 3.64 | met |
-| supply current at the trimmed code (uA) | 300 or less at tt | 255.3 | | | met |
-| power-down current, vdd and iref (uA) | 2 or less | 0.0013 | 0.0006 | 0.032 | met |
-| THD at the half-quiescent tone (dB) | -40 or less | -58.2 | -58.6 | -53.2 | met |
-| dynamic range, an estimate from .noise (dB) | 50 or more | 52.8 | 53.2 | 52.6 | met |
-| worst FVF loop phase margin (deg) | 60 or more | 85.3 | 85.3 | 86.0 | met |
-| bias start-up to 2 % of I0 (us) | 1 or less | 0.41 | 0.47 | 0.48 | met |
-| model centre frequency against the transistors, at the model's code (%) | 3 or less | 0.26 | 0.26 | 0.26 | met |
+| centre frequency (MHz) | 1.9 to 2.1 | 1.964 | 2.027 | 2.059 | met |
+| bandwidth (MHz) | 0.95 to 1.05 at tt, 0.9 to 1.1 | 0.989 | 1.009 | 1.044 | met |
+| image rejection at -2 MHz (dB) | 25 or more | 36.1 | 35.5 | 35.8 | met |
+| image rejection, worst of 20 mismatch seeds at tt (dB) | 22 or more | 29.7 | | | met |
+| wake-up to 1 % of the tone's envelope, worse of 50 mV and the half-quiescent tone (us) | 5 or less | 3.91 | 3.86 | 3.43 | met |
+| supply current at the trimmed code (uA) | 300 or less at tt | 254.5 | | | met |
+| power-down current, vdd and iref (uA) | 2 or less | 0.0013 | 0.0007 | 0.032 | met |
+| THD at the half-quiescent tone (dB) | -40 or less | -58.0 | -59.6 | -56.0 | met |
+| dynamic range, an estimate from .noise (dB) | 50 or more | 52.9 | 53.2 | 52.6 | met |
+| worst FVF loop phase margin (deg) | 60 or more | 85.2 | 85.1 | 85.5 | met |
+| bias start-up to 2 % of I0 (us) | 1 or less | 0.40 | 0.47 | 0.38 | met |
+| model centre frequency against the transistors, at the model's code (%) | 3 or less | 0.26 | 0.29 | 0.26 | met |
 
 The same run prints figures that no locked row judges. The wake-up from a supply
-ramp with pd held low reads 3.61, 3.60 and 3.27 us after vdd reaches 1.62 V, and the
-common mode of each integrator decays to 1 % of a current step in 1.27 to 1.34 us.
-The stretch rows read 52.8 dB of dynamic range (56 wanted) and 36.1 dB of image
-rejection (33 wanted) at tt.
+ramp with pd held low reads 3.60, 3.63 and 3.06 us after vdd reaches 1.62 V, and the
+common mode of each integrator decays to 1 % of a current step in 1.26 to 1.34 us.
+The stretch rows read 52.9 dB of dynamic range (56 wanted, missed) and 36.1 dB of
+image rejection (33 wanted) at tt. Both planted circuit faults were caught.
 
 Longer records are make targets, run outside CI on the same drawn pair and recorded
 in `doc/design_notes.md`: 100 mismatch seeds at tt (`make mismatch`, worst image
@@ -67,14 +67,14 @@ source pair's common mode. It carries r (x_cm - x_half), which holds no DC and n
 common mode, so the common mode of every integrator decays at its natural loss and
 the slow PMOS mirrors never sit in the differential path.
 
-The coefficients below are the model bench's fit at tt, code 4 (extracted pair,
+The coefficients below are the model bench's fit at tt, code 4, in `signoff run --release` (extracted pair,
 first integrator, I half; the other halves are within about 1 %).
 
 | coefficient | fitted | made by |
 |---|---|---|
 | w_u | 2 pi x 0.493 MHz | shunt gm (35.2 uS at 2.62 uA) over 11.36 pF at G (10.2 pF of MIM, the rest gates, wiring and m4 over the MIM) |
 | k | 3.97, lag 1.1 ns (0.8 degrees at 2 MHz) | four shunt-sized copies (L = 3 um) and their cascode |
-| d | 0.768, 0.712 at 2 MHz once the k lag is counted | natural loss of 1 less a loss-cancel copy of 0.226 from the opposite half |
+| d | 0.769, 0.714 at 2 MHz once the k lag is counted | natural loss of 1 less a loss-cancel copy of 0.226 from the opposite half |
 | g12, g21 | 0.718 each, lag 1.8 ns | leapfrog copies; the top wires pair 1 to pair 2 crossed (+g) and pair 2 back straight (-g), so one integrator cell serves both |
 
 The unit current is set by a trim reference, ptrim, which is seven iref/16 units
@@ -119,13 +119,13 @@ code whose model fc is nearest 2 MHz, runs the whole transistor filter's ac at t
 code and prints `fc_error_pct` with the model's and the transistors' bandwidth and
 image rejection.
 
-| figure, `signoff sim signoff/dhavala_iq.toml model` | tt | ss_cold | ff_hot |
+| figure, `signoff run signoff/dhavala_iq.toml --release`, bench model | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code | 4 | 5 | 4 |
-| fc, model / transistors (MHz) | 1.956 / 1.961 | 2.024 / 2.030 | 2.020 / 2.026 |
-| bandwidth, model / transistors (MHz) | 0.989 / 0.987 | 1.014 / 1.012 | 1.025 / 1.024 |
-| image rejection, model / transistors (dB) | 36.10 / 36.10 | 35.49 / 35.51 | 36.08 / 36.07 |
-| dynamic range, model / noise bench (dB) | 52.8 / 52.8 | 53.2 / 53.2 | 52.5 / 52.6 |
+| fc, model / transistors (MHz) | 1.959 / 1.964 | 2.021 / 2.027 | 2.054 / 2.059 |
+| bandwidth, model / transistors (MHz) | 0.991 / 0.989 | 1.012 / 1.009 | 1.044 / 1.044 |
+| image rejection, model / transistors (dB) | 36.08 / 36.08 | 35.54 / 35.55 | 35.83 / 35.83 |
+| dynamic range, model / noise bench (dB) | 52.8 / 52.9 | 53.2 / 53.2 | 52.5 / 52.6 |
 
 Outside CI the model runs two long records (`doc/design_notes.md`). Its fc at every
 code stays within 0.9 % of the ac bench's at the three corners and the eight
@@ -203,6 +203,12 @@ picture. CI
 faults in a copy of the project, and each must fail its row: the leapfrog sign slip
 (bandwidth_typical) and one k copy missing in each Q half (image_rejection). A MIM
 unit strapped to the wrong G node is the layout fault of `iq_integrator`, and LVS
-catches it. The last sign-off lines were
-SIGNOFF OPEN for `dhavala_iq` (the model row is pending) and SIGNOFF PASS for
-`iq_integrator`.
+catches it. `signoff run --release` on both configurations ended with these last
+lines:
+
+```
+SIGNOFF PASS dhavala_iq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS iq_integrator: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Only SIGNOFF PASS is signed off, and `signoff/pending` is empty.

@@ -73,7 +73,7 @@ mismatch spread plot uses them.
 | D | `signoff sim runs/datasheet.toml` (the response, noise_density, thd, wake and supply benches), `make datasheet` | tt, ss_cold, ff_hot |
 | X | `signoff sim runs/crossings.toml` (the ac, noise, thd and wake benches), `make crossings` | the eight crossings |
 | M | `signoff sim runs/mismatch.toml ac --samples 100`, `make mismatch` | tt, seeds 1 to 100 |
-| S | `signoff run signoff/dhavala_iq.toml`, as recorded under Results in the readme | tt, ss_cold, ff_hot |
+| S | `signoff run signoff/dhavala_iq.toml --release`, as recorded under Results in the readme | tt, ss_cold, ff_hot |
 | T | `signoff sim runs/mismatch.toml` with the wake, thd and supply benches, `make mismatch_transient`, as recorded in the design notes (Mismatch) | tt, seeds 1 to 20 |
 | Y | the model, fitted by the model bench on 20 seeds, 10,000 draws, `make model_mismatch` | tt |
 
@@ -129,9 +129,9 @@ names D, M, S or T alone.
 | **Timing** | | | | | | |
 | wake-up after pd falls | envelope within 1 %, worse of a 50 mV and the reference tone | 3.43 | 3.91 | 4.29 | us | D, X |
 | wake-up after a 1 us supply ramp, pd low | from vdd reaching 1.62 V | 3.06 | 3.60 | 4.03 | us | D, X |
-| bias start-up | within 2 % after pd falls or vdd ramps | 0.41 | 0.41 | 0.48 | us | S |
-| worst FVF loop phase margin | | 85.3 | 85.3 | 86.0 | deg | S |
-| integrator common-mode decay | to 1 % of a current step | 1.27 | | 1.34 | us | S |
+| bias start-up | within 2 % after pd falls or vdd ramps | 0.38 | 0.40 | 0.47 | us | S |
+| worst FVF loop phase margin | | 85.1 | 85.2 | 85.5 | deg | S |
+| integrator common-mode decay | to 1 % of a current step | 1.26 | 1.33 | 1.34 | us | S |
 | **Supply** | | | | | | |
 | supply current | trimmed code, iref included | 247.3 | 254.5 | 277.2 | uA | D |
 | supply current over mismatch | tt, 20 seeds | 252.2 | | 274.7 | uA | T |
