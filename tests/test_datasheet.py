@@ -1,5 +1,3 @@
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -9,7 +7,7 @@ from dhavala_iq import model, response, wrdata
 from dhavala_iq.response import MeasureError
 from tests.cases import make_cases as made
 from tests.test_bench_figures import smoothed_settling
-from tests.test_measure import CASES, ROOT, run_post
+from tests.test_measure import CASES, run_post
 
 SWEEP = np.round(np.linspace(0.5e6, 3.5e6, 301), 3)
 WIDE = np.logspace(3, 8, 101)
@@ -75,13 +73,7 @@ def noise_run(folder):
 
 
 def run(command, folder):
-    result = subprocess.run([sys.executable, "-m", "dhavala_iq.datasheet_figures", command, str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        printed[name] = float(value)
-    return result.returncode, printed, result.stderr
+    return run_post(command, folder, module="dhavala_iq.datasheet_figures")
 
 
 # image rejection over the channel

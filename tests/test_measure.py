@@ -12,8 +12,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
 
 
-def run_post(command, folder):
-    result = subprocess.run([sys.executable, "-m", "dhavala_iq.post", command, str(folder)],
+def run_post(command, folder, module="dhavala_iq.post"):
+    result = subprocess.run([sys.executable, "-m", module, command, str(folder)],
                             cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():

@@ -533,6 +533,26 @@ sim ... model` and `noise`, extracted pair, after the X level change), within 0.
 and inside the 1 dB asked of it. The bias block's noise is in the blocks' own noise
 runs, and the reference current is noiseless in both.
 
+### Datasheet runs
+
+These came up while building the datasheet's runs (`runs/datasheet.toml`, extracted
+pair) and were mended there.
+- The all-code trim sweep ends on the image tone (Q at +90 degrees), so the trim
+  search that followed found no passband and ngspice exited. A control block now
+  resets the source phases between the two.
+- signoff sim writes only the figures that a limits row judges into values.csv, so
+  the response and noise runs left empty tables. `doc/datasheet.py` recomputes every
+  figure from the wrdata tables with the same functions as the post steps.
+- `wrdata` after `op` takes the plot's first vector as its scale, and `tone.txt`
+  repeats the tone level on every noise point. The readers ignore that column and
+  check that the level is one constant value.
+- Pin leakage of a few pA is far below ngspice's voltage tolerance across the 1 kohm
+  source resistor. The deck reads the source's own current, averaged over 8 to
+  12 us, because trapezoidal ringing alternates by about 1 nA from step to step.
+- When the ac sweep came to step the codes of `$codes` (so that the model bench can
+  run one code), the datasheet deck stopped with "codes: no such variable". It now
+  sets the codes as the ac bench does.
+
 ### String tests in ngspice loops
 
 `if $drive eq i` inside a `foreach` reads `i` and `q` as vector names and warns that
