@@ -1,9 +1,7 @@
-* ac: every trim code's positive response and its image at 2 MHz
+* ac: positive response and 2 MHz image at the trimmed code
 
 .include benches/fixture.spice
-.control
-set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-.endc
+.include benches/trim_search.spice
 .include benches/ac_sweep.spice
 
 .end

@@ -4,7 +4,7 @@
 .control
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 .endc
-.include benches/ac_sweep.spice
+.include benches/trim_table.spice
 
 * The trim table sweep ends on the image tone, and the trim search needs the positive one.
 .control

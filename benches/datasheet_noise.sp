@@ -19,6 +19,11 @@ setplot previous
 let tone_rms = $tone_output / sqrt(2)
 wrdata tone.txt tone_rms
 wrdata noise_spectrum.txt onoise_spectrum
+noise v(outp_q, outn_q) vsource_ip lin 101 1.5e6 2.5e6
+setplot previous
+let tone_rms = $tone_output_q / sqrt(2)
+wrdata tone_q.txt tone_rms
+wrdata noise_spectrum_q.txt onoise_spectrum
 .endc
 
 .end

@@ -6,9 +6,12 @@
 * supply, flat unless a bench alters its ramp
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
-* the bench's own 10 uA reference, with 0.1 V of compliance so that an open pin is legal
-vref_supply ref_supply 0 1.8
-bref ref_supply ref_meter i = 10u * min(1, max(0, (v(ref_supply) - v(ref_meter)) / 0.1))
+* reference current from vdd, as a PMOS mirror in the radio's bias block gives it
+* It falls linearly to zero over the last 0.2 V of compliance, so it ramps with vdd, and
+* an open pin in power-down rises to vdd and draws nothing.
+.param iref_ua = 10
+.param iref_compliance = 0.2
+bref vdd ref_meter i = {iref_ua * 1e-6} * min(1, max(0, (v(vdd) - v(ref_meter)) / {iref_compliance}))
 vref_meter ref_meter iref 0
 
 * power-down through a 1 kohm driver with 1 ns edges; low unless a bench alters the pulse

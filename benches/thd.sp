@@ -1,4 +1,4 @@
-* thd: real I output for a positive 2 MHz tone at the half-quiescent level
+* thd: I and Q outputs for a positive 2 MHz tone at the half-quiescent level
 
 .include benches/fixture.spice
 .include benches/trim_search.spice
@@ -15,7 +15,8 @@ alter @vsource_qn[sin] = [ 0 $&half 2e6 0 0 90 ]
 * 3 us for the Butterworth envelope to settle, then 6 cycles
 tran 2n 6u 0 2n
 let vi = v(outp_i) - v(outn_i)
-wrdata thd.txt vi
+let vq = v(outp_q) - v(outn_q)
+wrdata thd.txt vi vq
 .endc
 
 .end

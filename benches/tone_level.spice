@@ -45,7 +45,9 @@ let swing[7] = @m.xprobe_g2_qn.msky130_fd_pr__nfet_01v8[gm] * mag(v(xdut.g2_qn))
 * the fixture's ac sources give 1 V differential per channel
 let tone_amplitude = 0.5 / vecmax(swing)
 let tone_output = tone_amplitude * mag(v(outp_i) - v(outn_i))
+let tone_output_q = tone_amplitude * mag(v(outp_q) - v(outn_q))
 set tone_amplitude = "$&tone_amplitude"
 set tone_output = "$&tone_output"
+set tone_output_q = "$&tone_output_q"
 echo "tone_amplitude_v = $tone_amplitude"
 .endc

@@ -1,15 +1,36 @@
-* trim search: steps the 16 codes and leaves the trim pins at the code whose passband
-* centre (midpoint of the -3 dB edges) is nearest 2.0 MHz
+* trim search: leaves the trim pins at the code whose passband centre (midpoint of the
+* -3 dB edges) is nearest 2.0 MHz, or at fixed_code when that is 0 to 15
+
+.param fixed_code = -1
+.csparam fixed_code = {fixed_code}
 
 .control
 let supply = @vsupply[dc]
-set best_code = -1
-set best_error = 1e99
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit3 = floor($code / 8)
-  let bit2 = floor(($code - 8 * bit3) / 4)
-  let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)
-  let bit0 = $code - 8 * bit3 - 4 * bit2 - 2 * bit1
+let target = 2e6
+
+* centre of each code: -1 not swept, 0 below the sweep, 1e9 above it
+let centre = vector(16) * 0 - 1
+let low = -1
+let high = 16
+let next = floor((low + high) / 2)
+if fixed_code >= 0
+  let next = -1
+  let best = fixed_code
+end
+
+* Bisection for the lowest code whose centre reaches 2 MHz, which the monotonic table
+* gives in four or five sweeps, then the neighbours of the nearer code until neither
+* is nearer. The count bounds the loop, and the search fails if it runs out.
+let sweeps = 0
+repeat 16
+  if next < 0
+    break
+  end
+  let sweeps = sweeps + 1
+  let bit3 = floor(next / 8)
+  let bit2 = floor((next - 8 * bit3) / 4)
+  let bit1 = floor((next - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = next - 8 * bit3 - 4 * bit2 - 2 * bit1
   let level0 = bit0 * supply
   let level1 = bit1 * supply
   let level2 = bit2 * supply
@@ -20,32 +41,79 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim3 dc = $&level3
   ac lin 201 0.5e6 3.5e6
   let power_db = 10 * log10(mag(v(outp_i) - v(outn_i))^2 + mag(v(outp_q) - v(outn_q))^2)
-  meas ac peak_db max power_db
-  let edge_db = peak_db - 3.0103
-  * Edges outside the sweep fail at the ends of the code range; a failed meas keeps
-  * the zero set here, so such a code is skipped.
-  let edge_low = 0
-  let edge_high = 0
-  meas ac edge_low when power_db=edge_db rise=1
-  meas ac edge_high when power_db=edge_db fall=last
-  if (edge_low > 0) & (edge_high > edge_low)
-    let centre_error = abs((edge_low + edge_high) / 2 - 2e6)
-    if centre_error < $best_error
-      set best_code = $code
-      set best_error = "$&centre_error"
+  meas ac search_peak_db max power_db
+  meas ac search_peak_hz max_at power_db
+  let edge_db = search_peak_db - 3.0103
+
+  * A failed meas keeps the zero set here, which tells an edge beyond the sweep.
+  let search_edge_low_hz = 0
+  let search_edge_high_hz = 0
+  meas ac search_edge_low_hz when power_db=edge_db rise=1
+  meas ac search_edge_high_hz when power_db=edge_db fall=last
+  if (search_edge_low_hz > 0) & (search_edge_high_hz > search_edge_low_hz)
+    let centre[$&next] = (search_edge_low_hz + search_edge_high_hz) / 2
+  else
+    if (search_edge_high_hz > 0) | ((search_edge_low_hz = 0) & (search_peak_hz > target))
+      let centre[$&next] = 1e9
+    else
+      let centre[$&next] = 0
+    end
+  end
+
+  if high - low > 1
+    if centre[$&next] >= target
+      let high = next
+    else
+      let low = next
+    end
+  end
+
+  * next code to sweep
+  let next = -1
+  if high - low > 1
+    let next = floor((low + high) / 2)
+  else
+    let best = -1
+    let best_error = 1e99
+    let code = 0
+    repeat 16
+      if (centre[$&code] > 0) & (centre[$&code] < 1e9)
+        let error = abs(centre[$&code] - target)
+        if error < best_error
+          let best = code
+          let best_error = error
+        end
+      end
+      let code = code + 1
+    end
+    if best >= 0
+      let below = best - 1
+      let above = best + 1
+      if below < 0
+        let below = 0
+      end
+      if above > 15
+        let above = 15
+      end
+      if centre[$&below] < 0
+        let next = below
+      else
+        if centre[$&above] < 0
+          let next = above
+        end
+      end
     end
   end
 end
 
-if $best_code < 0
-  echo trim search: no code has both edges in the sweep
+if (next >= 0) | (best < 0)
+  echo trim search: no code has both edges in the sweep, or the search ran out of sweeps
   quit 1
 end
-let chosen = $best_code
-let bit3 = floor(chosen / 8)
-let bit2 = floor((chosen - 8 * bit3) / 4)
-let bit1 = floor((chosen - 8 * bit3 - 4 * bit2) / 2)
-let bit0 = chosen - 8 * bit3 - 4 * bit2 - 2 * bit1
+let bit3 = floor(best / 8)
+let bit2 = floor((best - 8 * bit3) / 4)
+let bit1 = floor((best - 8 * bit3 - 4 * bit2) / 2)
+let bit0 = best - 8 * bit3 - 4 * bit2 - 2 * bit1
 let level0 = bit0 * supply
 let level1 = bit1 * supply
 let level2 = bit2 * supply
@@ -54,5 +122,7 @@ alter vtrim0 dc = $&level0
 alter vtrim1 dc = $&level1
 alter vtrim2 dc = $&level2
 alter vtrim3 dc = $&level3
-echo "trim_code = $best_code"
+set trim_code = "$&best"
+echo "trim_code = $trim_code"
+echo "trim_sweeps = $&sweeps"
 .endc

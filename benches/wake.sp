@@ -34,8 +34,6 @@ tran 2n 8u 0 4n
 let vi = v(outp_i) - v(outn_i)
 let vq = v(outp_q) - v(outn_q)
 wrdata wake_half.txt vi vq
-meas tran g1_ip_at_5us_v find v(xdut.g1_ip) at=5u
-meas tran g1_qn_at_5us_v find v(xdut.g1_qn) at=5u
 
 * supply ramp from 0 V in 1 us with pd held low and the half-quiescent tone running
 alter vpd dc = 0

@@ -191,7 +191,7 @@ def _response_figures(folder, stem, suffix):
 def response_figures(folder):
     """Figures of a datasheet_ac run, and the trim table as fc_code<N>_mhz."""
     folder = Path(folder)
-    centres, _, _ = post.trim_search(folder)
+    centres, _ = post.trim_table(folder)
     tables = {code: wrdata.read(folder / f"positive_{code}.txt") for code in post.CODES}
     positive, result = _response_figures(folder, "", "")
     result["trim_code"] = matching_code(positive, tables)
@@ -235,20 +235,20 @@ def pin_current_figures(table):
 
 
 def ac_figures(folder):
-    """Figures of a run of the ac bench at the code its post picks, with the gain."""
+    """Figures of a run of the ac bench at the code its trim search kept, with the gain."""
     folder = Path(folder)
-    centres, widths, code = post.trim_search(folder)
-    positive = wrdata.read(folder / f"positive_{code}.txt")
-    image = wrdata.read(folder / f"image_{code}.txt")
+    positive = wrdata.read(folder / "positive.txt")
+    image = wrdata.read(folder / "image.txt")
     if len(image["frequency"]) != 1 or abs(image["frequency"][0] - CENTRE_HZ) > 1.0:
         raise MeasureError("the image table is not one point at 2 MHz")
     freq = positive["frequency"]
     power = response.output_power(positive["vi"], positive["vq"])
+    fc, bandwidth, _, _ = response.passband(freq, power)
     gain = differential_gain(positive["vi"], positive["vq"])
     return {
-        "trim_code": code,
-        "fc_mhz": centres[code] / 1e6,
-        "bandwidth_mhz": widths[code] / 1e6,
+        "trim_code": post.trimmed_code(positive),
+        "fc_mhz": fc / 1e6,
+        "bandwidth_mhz": bandwidth / 1e6,
         "image_rejection_db": image_rejection_profile(
             [value_at(freq, power, CENTRE_HZ)], response.output_power(image["vi"], image["vq"]))[0],
         "gain_2mhz_db": 20 * np.log10(value_at(freq, gain, CENTRE_HZ)),
@@ -257,21 +257,21 @@ def ac_figures(folder):
 
 
 def thd_figures(folder):
-    table = wrdata.read(Path(folder) / "thd.txt")
-    return {"thd_db": spectrum.thd_db(table["time"], table["vi"], CENTRE_HZ, cycles=THD_CYCLES)}
+    return post.thd_channels(Path(folder))
 
 
 def dynamic_range_figures(folder):
-    """Dynamic range as the noise bench takes it, and the density at 2 MHz."""
+    """Dynamic range as the noise bench takes it, the worse channel's noise, and the I
+    channel's tone and density at 2 MHz."""
     folder = Path(folder)
+    channels = post.dynamic_range(folder)
+    worse = "i" if channels["dynamic_range_i_db"] <= channels["dynamic_range_q_db"] else "q"
     table = wrdata.read(folder / "noise_spectrum.txt")
     tone = wrdata.read(folder / "tone.txt")
-    noise_rms = noise.integrated_rms(table["frequency"], table["onoise_spectrum"], *CHANNEL_HZ)
-    tone_rms = _constant(tone, "tone_rms")
     return {
-        "tone_output_rms_mv": tone_rms * 1e3,
-        "noise_rms_uv": noise_rms * 1e6,
-        "dynamic_range_db": noise.dynamic_range_db(tone_rms, noise_rms),
+        "tone_output_rms_mv": _constant(tone, "tone_rms") * 1e3,
+        "noise_rms_uv": channels[f"noise_rms_{worse}_uv"],
+        "dynamic_range_db": channels["dynamic_range_db"],
         "noise_density_2mhz_nv": value_at(table["frequency"], table["onoise_spectrum"], CENTRE_HZ) * 1e9,
     }
 

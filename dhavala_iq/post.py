@@ -35,8 +35,8 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def trim_search(folder):
-    """Centre and bandwidth of every code's positive response, and the chosen code."""
+def trim_table(folder):
+    """Centre and bandwidth of every code's positive response in a trim table run."""
     centres, widths = {}, {}
     for code in CODES:
         table = wrdata.read(folder / f"positive_{code}.txt")
@@ -46,45 +46,77 @@ def trim_search(folder):
         except MeasureError:
             fc = bw = None
         centres[code], widths[code] = fc, bw
-    return centres, widths, response.pick_trim(centres, CENTRE_TARGET_HZ)
+    return centres, widths
+
+
+def trimmed_code(table):
+    """The code that the deck's trim search left on the pins, from its code column."""
+    codes = np.unique(np.ravel(table["code"]))
+    if len(codes) != 1 or codes[0] not in CODES:
+        raise MeasureError(f"the positive table holds no single trim code ({codes})")
+    return int(codes[0])
 
 
 def ac(folder):
-    centres, widths, code = trim_search(folder)
-    positive = wrdata.read(folder / f"positive_{code}.txt")
-    image = wrdata.read(folder / f"image_{code}.txt")
+    positive = wrdata.read(folder / "positive.txt")
+    image = wrdata.read(folder / "image.txt")
+    trimmed_code(positive)
     frequency = positive["frequency"]
     at = np.argmin(abs(frequency - CENTRE_TARGET_HZ))
     if abs(frequency[at] - CENTRE_TARGET_HZ) > 1.0:
         raise MeasureError("the positive sweep has no 2 MHz point")
-    if abs(image["frequency"][0] - CENTRE_TARGET_HZ) > 1.0:
-        raise MeasureError("the image table is not at 2 MHz")
-    power_positive = response.output_power(positive["vi"][at], positive["vq"][at])
+    if len(image["frequency"]) != 1 or abs(image["frequency"][0] - CENTRE_TARGET_HZ) > 1.0:
+        raise MeasureError("the image table is not one point at 2 MHz")
+    power = response.output_power(positive["vi"], positive["vq"])
+    fc, bandwidth, _, _ = response.passband(frequency, power)
     power_image = response.output_power(image["vi"][0], image["vq"][0])
 
-    _print("fc_mhz", centres[code] / 1e6)
-    _print("bandwidth_mhz", widths[code] / 1e6)
-    _print("image_rejection_db", response.image_rejection_db(power_positive, power_image))
-    _print("trim_code", code)
+    _print("fc_mhz", fc / 1e6)
+    _print("bandwidth_mhz", bandwidth / 1e6)
+    _print("image_rejection_db", response.image_rejection_db(power[at], power_image))
     for end in (0, 15):
-        if centres[end] is not None:
-            _print(f"fc_code{end}_mhz", centres[end] / 1e6)
-            _print(f"bandwidth_code{end}_mhz", widths[end] / 1e6)
+        table = wrdata.read(folder / f"positive_code{end}.txt")
+        try:
+            fc, bandwidth, _, _ = response.passband(table["frequency"],
+                                                    response.output_power(table["vi"], table["vq"]))
+        except MeasureError as error:
+            print(f"code {end}: {error}, so no centre or bandwidth is printed for it")
+            continue
+        _print(f"fc_code{end}_mhz", fc / 1e6)
+        _print(f"bandwidth_code{end}_mhz", bandwidth / 1e6)
+
+
+def dynamic_range(folder):
+    """Tone, noise and dynamic range of each output channel, and the worse channel's range."""
+    figures = {}
+    for channel, suffix in (("i", ""), ("q", "_q")):
+        spectrum_table = wrdata.read(folder / f"noise_spectrum{suffix}.txt")
+        tone = wrdata.read(folder / f"tone{suffix}.txt")
+        tone_rms = _scalar(tone, "tone_rms")
+        noise_rms = noise.integrated_rms(spectrum_table["frequency"], spectrum_table["onoise_spectrum"],
+                                         1.5e6, 2.5e6)
+        figures[f"noise_rms_{channel}_uv"] = noise_rms * 1e6
+        figures[f"dynamic_range_{channel}_db"] = noise.dynamic_range_db(tone_rms, noise_rms)
+    figures["dynamic_range_db"] = min(figures["dynamic_range_i_db"], figures["dynamic_range_q_db"])
+    return figures
 
 
 def noise_range(folder):
-    spectrum_table = wrdata.read(folder / "noise_spectrum.txt")
-    tone = wrdata.read(folder / "tone.txt")
-    tone_rms = float(np.ravel(tone["tone_rms"])[0])
-    noise_rms = noise.integrated_rms(spectrum_table["frequency"], spectrum_table["onoise_spectrum"],
-                                     1.5e6, 2.5e6)
-    _print("noise_rms_uv", noise_rms * 1e6)
-    _print("dynamic_range_db", noise.dynamic_range_db(tone_rms, noise_rms))
+    for name, value in dynamic_range(folder).items():
+        _print(name, value)
+
+
+def thd_channels(folder):
+    table = wrdata.read(folder / "thd.txt")
+    figures = {f"thd_{channel}_db": spectrum.thd_db(table["time"], table[f"v{channel}"], CENTRE_TARGET_HZ, cycles=6)
+               for channel in ("i", "q")}
+    figures["thd_db"] = max(figures.values())
+    return figures
 
 
 def thd(folder):
-    table = wrdata.read(folder / "thd.txt")
-    _print("thd_db", spectrum.thd_db(table["time"], table["vi"], CENTRE_TARGET_HZ, cycles=6))
+    for name, value in thd_channels(folder).items():
+        _print(name, value)
 
 
 def wake(folder):

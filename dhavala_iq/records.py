@@ -210,12 +210,13 @@ def trim(out, pairs):
     out.mkdir(parents=True, exist_ok=True)
     rows, worst = [], {}
     for model_run, ac_run in pairs:
-        ac_folders = {folder.name: folder for folder in run_folders(ac_run, "ac")}
+        ac_folders = {folder.name: folder for folder in run_folders(ac_run, "trim_table")}
         for folder in run_folders(model_run, "model"):
             if folder.name not in ac_folders:
                 raise MeasureError(f"{folder.name}: no ac run beside the model run")
             model_code, filters = read_model(folder)
-            centres, _, code = post.trim_search(ac_folders[folder.name])
+            centres, _ = post.trim_table(ac_folders[folder.name])
+            code = response.pick_trim(centres, post.CENTRE_TARGET_HZ)
             for step, filt in sorted(filters.items()):
                 try:
                     fc = model_figures(filt)[0]

@@ -45,7 +45,6 @@ def test_passband_of_unequal_i_and_q():
 def test_post_ac_on_unequal_i_and_q():
     code, figures, error = run_post("ac", CASES / "unequal_iq_run")
     assert code == 0, error
-    assert figures["trim_code"] == 7
     assert figures["fc_mhz"] == pytest.approx(made.UNEQUAL_CENTRE_HZ[7] / 1e6, abs=2e-3)
     assert figures["bandwidth_mhz"] == pytest.approx(2 * made.UNEQUAL_HALF_WIDTH_HZ / 1e6, rel=5e-3)
     image_power = sum(abs(value) ** 2 for value in made.UNEQUAL_IMAGE)
@@ -55,10 +54,16 @@ def test_post_ac_on_unequal_i_and_q():
 
 # THD after a settling start
 
-def test_post_thd_reads_the_settled_cycles():
-    code, figures, error = run_post("thd", CASES / "thd_run")
+@pytest.mark.parametrize("case, worse", [("thd_run", "q"), ("thd_run_i_worse", "i")])
+def test_post_thd_reads_the_settled_cycles_and_keeps_the_worse_channel(case, worse):
+    code, figures, error = run_post("thd", CASES / case)
     assert code == 0, error
-    assert figures["thd_db"] == pytest.approx(10 * np.log10(1e-4 + 1e-5), abs=0.05)
+    settled = 10 * np.log10(1e-4 + 1e-5)
+    fifth = 20 * np.log10(made.THD_FIFTH)
+    better = "i" if worse == "q" else "q"
+    assert figures[f"thd_{better}_db"] == pytest.approx(settled, abs=0.05)
+    assert figures[f"thd_{worse}_db"] == pytest.approx(fifth, abs=0.05)
+    assert figures["thd_db"] == figures[f"thd_{worse}_db"]
 
 
 def test_thd_over_more_cycles_sees_the_settling():
@@ -92,12 +97,17 @@ def noise_rms(table, low, high):
     return noise.integrated_rms(table["frequency"], table["onoise_spectrum"], low, high)
 
 
-def test_post_noise_on_a_sloped_density():
-    code, figures, error = run_post("noise", CASES / "noise_run")
+@pytest.mark.parametrize("case, worse", [("noise_run", "q"), ("noise_run_i_worse", "i")])
+def test_post_noise_on_a_sloped_density_keeps_the_worse_channel(case, worse):
+    code, figures, error = run_post("noise", CASES / case)
     assert code == 0, error
     rms = sloped_noise_rms()
-    assert figures["noise_rms_uv"] == pytest.approx(rms * 1e6, rel=1e-4)
-    assert figures["dynamic_range_db"] == pytest.approx(20 * np.log10(made.NOISE_TONE_RMS / rms), abs=1e-3)
+    better = "i" if worse == "q" else "q"
+    assert figures[f"noise_rms_{better}_uv"] == pytest.approx(rms * 1e6, rel=1e-4)
+    assert figures[f"noise_rms_{worse}_uv"] == pytest.approx(made.NOISE_SECOND["scale"] * rms * 1e6, rel=1e-4)
+    assert figures[f"dynamic_range_{better}_db"] == pytest.approx(20 * np.log10(made.NOISE_TONE_RMS / rms), abs=1e-3)
+    second = 20 * np.log10(made.NOISE_SECOND["tone_rms"] / (made.NOISE_SECOND["scale"] * rms))
+    assert figures["dynamic_range_db"] == pytest.approx(second, abs=1e-3)
 
 
 # loop gain and phase margin

@@ -65,8 +65,9 @@ def response_run(folder, kept=KEPT_CODE):
 def noise_run(folder):
     """1 uV/rtHz flat in the channel, 1 V rms tone: 1 mV rms of noise and 60 dB."""
     freq = np.round(np.linspace(1.5e6, 2.5e6, 101), 3)
-    wrdata.write(folder / "noise_spectrum.txt", {"frequency": freq, "onoise_spectrum": np.full_like(freq, 1e-6)})
-    wrdata.write(folder / "tone.txt", {"frequency": freq[:1], "tone_rms": np.array([1.0])})
+    for suffix in ("", "_q"):
+        wrdata.write(folder / f"noise_spectrum{suffix}.txt", {"frequency": freq, "onoise_spectrum": np.full_like(freq, 1e-6)})
+        wrdata.write(folder / f"tone{suffix}.txt", {"frequency": freq[:1], "tone_rms": np.array([1.0])})
     wide = np.logspace(4, np.log10(2e7), 127)
     wrdata.write(folder / "noise_wide.txt", {"frequency": wide, "onoise_spectrum": np.full_like(wide, 1e-6)})
     return folder
@@ -251,7 +252,7 @@ def test_ac_figures_agree_with_the_post():
     code, printed, error = run_post("ac", CASES / "trim_run")
     assert code == 0, error
     taken = figures.ac_figures(CASES / "trim_run")
-    for name in ("trim_code", "fc_mhz", "bandwidth_mhz", "image_rejection_db"):
+    for name in ("fc_mhz", "bandwidth_mhz", "image_rejection_db"):
         assert taken[name] == pytest.approx(printed[name], rel=1e-5), name
 
 
@@ -264,7 +265,9 @@ def test_ac_figures_read_the_gain_of_the_picked_code():
 
 
 def test_thd_figures_of_a_known_tone():
-    assert figures.thd_figures(CASES / "thd_run")["thd_db"] == pytest.approx(10 * np.log10(1e-4 + 1e-5), abs=0.05)
+    taken = figures.thd_figures(CASES / "thd_run")
+    assert taken["thd_i_db"] == pytest.approx(10 * np.log10(1e-4 + 1e-5), abs=0.05)
+    assert taken["thd_db"] == pytest.approx(20 * np.log10(made.THD_FIFTH), abs=0.05)
 
 
 def test_dynamic_range_figures_agree_with_the_post():
@@ -272,7 +275,8 @@ def test_dynamic_range_figures_agree_with_the_post():
     assert code == 0, error
     taken = figures.dynamic_range_figures(CASES / "noise_run")
     assert taken["dynamic_range_db"] == pytest.approx(printed["dynamic_range_db"], rel=1e-5)
-    assert taken["noise_rms_uv"] == pytest.approx(printed["noise_rms_uv"], rel=1e-5)
+    # Q is the worse channel of this case
+    assert taken["noise_rms_uv"] == pytest.approx(printed["noise_rms_q_uv"], rel=1e-5)
 
 
 def test_dynamic_range_refuses_a_tone_that_varies(tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from dhavala_iq import corners, model, noise, post, response, settle, spectrum, wrdata
 from dhavala_iq.response import MeasureError
+from tests.cases import make_cases as made
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
@@ -33,20 +34,60 @@ def test_known_filter_image_rejection_within_half_db():
     assert figures["image_rejection_db"] > 30
 
 
-def test_trim_search_picks_nearest_code_and_reports_its_passband():
+def test_ac_post_reports_the_trimmed_passband_and_the_table_ends():
     code, figures, _ = run_post("ac", CASES / "trim_run")
     assert code == 0
-    # code 6 sits at 1.980 MHz and code 7 at 2.040 MHz
-    assert figures["trim_code"] == 6
+    # the deck kept code 6, at 1.980 MHz; code 0 sits at 1.616 MHz and code 15 at 2.525 MHz
+    assert "trim_code" not in figures
     assert figures["fc_mhz"] == pytest.approx(2.0 * 0.98 / 0.99, rel=2e-3)
     assert figures["bandwidth_mhz"] == pytest.approx(0.98 / 0.99, rel=5e-3)
     assert figures["fc_code0_mhz"] == pytest.approx(2.0 * 0.80 / 0.99, rel=2e-3)
+    assert figures["fc_code15_mhz"] == pytest.approx(2.0 * 1.25 / 0.99, rel=2e-3)
+    assert figures["bandwidth_code15_mhz"] == pytest.approx(1.25 / 0.99, rel=5e-3)
+
+
+def test_trim_table_gives_every_code_and_the_nearest_is_six():
+    centres, widths = post.trim_table(CASES / "trim_run")
+    assert sorted(centres) == list(range(16))
+    assert centres[6] == pytest.approx(2e6 * 0.98 / 0.99, rel=2e-3)
+    assert widths[7] == pytest.approx(1e6 * 1.01 / 0.99, rel=5e-3)
+    assert response.pick_trim(centres, 2e6) == 6
+
+
+def test_ac_post_reads_power_at_2mhz_not_at_the_peak():
+    # Q off quadrature by 7 degrees and an I share of 0.3; the peak sits at 2.05 MHz
+    code, figures, error = run_post("ac", CASES / "skewed_ac_run")
+    assert code == 0, error
+    skewed = made.SKEWED
+    assert figures["fc_mhz"] == pytest.approx(skewed["centre"] / 1e6, abs=2e-3)
+    assert figures["bandwidth_mhz"] == pytest.approx(1.0, rel=5e-3)
+    at_2mhz = 1 / (1 + ((2e6 - skewed["centre"]) / made.UNEQUAL_HALF_WIDTH_HZ) ** 4)
+    image = sum(abs(value) ** 2 for value in skewed["image"])
+    assert figures["image_rejection_db"] == pytest.approx(10 * np.log10(at_2mhz / image), abs=0.005)
+
+
+def test_ac_post_refuses_an_image_away_from_2mhz():
+    code, figures, error = run_post("ac", CASES / "wrong_image_ac_run")
+    assert code != 0
+    assert "image_rejection_db" not in figures
+    assert "2 MHz" in error
+
+
+def test_ac_post_refuses_a_table_without_one_code(tmp_path):
+    for source in (CASES / "skewed_ac_run").iterdir():
+        (tmp_path / source.name).write_text(source.read_text())
+    lines = (tmp_path / "positive.txt").read_text().splitlines()
+    lines[5] = lines[5][:-len(" 5.00000000e+00")] + " 6.00000000e+00"
+    (tmp_path / "positive.txt").write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("ac", tmp_path)
+    assert code != 0
+    assert "single trim code" in error
 
 
 def test_flipped_shift_leaves_no_positive_passband():
     code, figures, error = run_post("ac", CASES / "trim_run_flipped")
     assert code != 0
-    assert "no trim code" in error
+    assert "edge lies outside the sweep" in error
     assert figures == {}
 
 
@@ -165,13 +206,13 @@ def test_post_fails_on_a_missing_run_folder(tmp_path):
     code, figures, error = run_post("ac", tmp_path)
     assert code != 0
     assert figures == {}
-    assert "positive_0.txt" in error
+    assert "positive.txt" in error
 
 
 def test_post_fails_on_a_garbled_table(tmp_path):
     for source in (CASES / "trim_run").iterdir():
         (tmp_path / source.name).write_text(source.read_text())
-    (tmp_path / "image_6.txt").write_text((CASES / "garbled" / "truncated.txt").read_text())
+    (tmp_path / "image.txt").write_text((CASES / "garbled" / "truncated.txt").read_text())
     code, figures, _ = run_post("ac", tmp_path)
     assert code != 0
     assert "image_rejection_db" not in figures

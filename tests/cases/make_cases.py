@@ -20,10 +20,13 @@ LOOP_SWEEP = np.logspace(4, 10, 121)
 UNEQUAL_CENTRE_HZ = {code: 1.79e6 + 0.03e6 * code for code in range(16)}
 UNEQUAL_HALF_WIDTH_HZ = 0.5e6
 UNEQUAL_IMAGE = (0.01, 0.03j)
+SKEWED = {"centre": 2.05e6, "share": 0.3, "lag_deg": 83.0, "image": (0.02, 0.01j)}
 SETTLING_END_S = 2.9e-6
 NOISE_IN_BAND = (1.5e6, 2.5e6)
 NOISE_OUTSIDE = 1e-5
 NOISE_TONE_RMS = 0.5
+NOISE_SECOND = {"scale": 2.0, "tone_rms": 0.8}
+THD_FIFTH = 0.02
 WAKE_TAU_S = {"small": 0.30e-6, "half": 0.40e-6}
 WAKE_RAMP = {"onset": 1.2e-6, "tau": 0.5e-6}
 SUPPLY_TOP_V = 1.8
@@ -138,18 +141,36 @@ def model_run_broken(folder):
     (folder / f"block_{MODEL_CODE + 1}_q_vmix.txt").unlink()
 
 
+def ac_tables(folder, code, positive, image, code0, code15):
+    """The tables of the ac deck: the trimmed code's positive sweep with its code column, the
+    2 MHz image, and the positive sweeps of codes 0 and 15. Each response is a pair (vi, vq)."""
+    vi, vq = positive
+    wrdata.write(folder / "positive.txt", {"frequency": SWEEP, "vi": vi, "vq": vq,
+                                            "code": np.full(len(SWEEP), float(code))}, NOTE)
+    vi, vq = image
+    wrdata.write(folder / "image.txt", {"frequency": np.array([TONE_HZ]), "vi": np.asarray(vi, dtype=complex),
+                                         "vq": np.asarray(vq, dtype=complex)}, NOTE)
+    for end, (vi, vq) in ((0, code0), (15, code15)):
+        wrdata.write(folder / f"positive_code{end}.txt", {"frequency": SWEEP, "vi": vi, "vq": vq}, NOTE)
+
+
 def trim_run(folder, flip=False):
-    """A trim search: code c scales w_u by (0.80 + 0.03 c), so code 7 sits at 2.02 MHz."""
+    """A trim table in which code c scales w_u by (0.80 + 0.03 c), so code 6 sits at 1.98 MHz
+    and code 7 at 2.04 MHz, and the ac deck's tables at code 6."""
     folder.mkdir(exist_ok=True)
+    filters = {}
     for code in range(16):
         scale = 0.80 + 0.03 * code
         filt = model.architecture_filter(centre=2e6 * scale / 0.99)
         if flip:
             filt = model.with_k(filt, -1)
+        filters[code] = filt
         vi, vq = filt.outputs(SWEEP)
         wrdata.write(folder / f"positive_{code}.txt", {"frequency": SWEEP, "vi": vi, "vq": vq}, NOTE)
         vi, vq = filt.outputs([2e6], image=True)
         wrdata.write(folder / f"image_{code}.txt", {"frequency": np.array([2e6]), "vi": vi, "vq": vq}, NOTE)
+    ac_tables(folder, 6, filters[6].outputs(SWEEP), filters[6].outputs([2e6], image=True),
+              filters[0].outputs(SWEEP), filters[15].outputs(SWEEP))
 
 
 def garbled(folder):
@@ -191,24 +212,52 @@ def flat_noise(path):
 
 
 def unequal_iq_run(folder):
-    """A trim search whose Q output differs from its I output in level and across the band.
+    """A trim table whose Q output differs from its I output in level and across the band.
 
     The total power of code c is 1/(1 + ((f - fc)/0.5 MHz)^4), with fc = 1.79 + 0.03 c MHz, so
     code 7 sits at 2.0 MHz with 1.0 MHz between its -3 dB edges. I carries a share of it that
     rises from 0.2 to 0.8 across the sweep, and Q the rest. The image is 0.01 on I and 0.03
-    on Q at every code.
+    on Q at every code. The ac deck's tables are at code 7.
     """
     folder.mkdir(exist_ok=True)
     share = 0.2 + 0.6 * (SWEEP - SWEEP[0]) / (SWEEP[-1] - SWEEP[0])
+    responses = {}
     for code, centre in UNEQUAL_CENTRE_HZ.items():
         power = 1 / (1 + ((SWEEP - centre) / UNEQUAL_HALF_WIDTH_HZ) ** 4)
         vi = np.sqrt(power * share).astype(complex)
         vq = -1j * np.sqrt(power * (1 - share))
+        responses[code] = (vi, vq)
         wrdata.write(folder / f"positive_{code}.txt", {"frequency": SWEEP, "vi": vi, "vq": vq}, NOTE)
         vi, vq = UNEQUAL_IMAGE
         wrdata.write(folder / f"image_{code}.txt", {"frequency": np.array([TONE_HZ]),
                                                      "vi": np.array([vi], dtype=complex),
                                                      "vq": np.array([vq], dtype=complex)}, NOTE)
+    image = (np.array([UNEQUAL_IMAGE[0]]), np.array([UNEQUAL_IMAGE[1]]))
+    ac_tables(folder, 7, responses[7], image, responses[0], responses[15])
+
+
+def skewed_ac_run(folder):
+    """The ac deck's tables for a response whose peak is away from 2 MHz, whose I share at
+    2 MHz is not one half and whose Q is off quadrature.
+
+    The total power is 1/(1 + ((f - 2.05 MHz)/0.5 MHz)^4), so the centre is 2.05 MHz and the
+    bandwidth 1.0 MHz, and at 2 MHz it is 1/(1 + 0.1^4). I carries a fixed share of 0.3 of it
+    and Q lags I by 83 degrees. The image at 2 MHz is 0.02 on I and 0.01 on Q.
+    """
+    folder.mkdir(exist_ok=True)
+    power = 1 / (1 + ((SWEEP - SKEWED["centre"]) / UNEQUAL_HALF_WIDTH_HZ) ** 4)
+    vi = np.sqrt(power * SKEWED["share"]).astype(complex)
+    vq = np.sqrt(power * (1 - SKEWED["share"])) * np.exp(-1j * np.radians(SKEWED["lag_deg"]))
+    image = (np.array([SKEWED["image"][0]], dtype=complex), np.array([SKEWED["image"][1]], dtype=complex))
+    ac_tables(folder, 5, (vi, vq), image, (vi * 0.5, vq * 0.5), (vi * 0.5, vq * 0.5))
+
+
+def wrong_image_ac_run(folder):
+    """The skewed run with its image taken at 2.1 MHz instead of 2 MHz, which must fail."""
+    skewed_ac_run(folder)
+    lines = (folder / "image.txt").read_text().splitlines()
+    lines[-1] = lines[-1].replace(" 2.00000000e+06", " 2.10000000e+06", 1)
+    (folder / "image.txt").write_text("\n".join(lines) + "\n")
 
 
 def settling_tone():
@@ -225,20 +274,33 @@ def settling_tone():
     return time, signal
 
 
-def thd_run(folder):
+def thd_run(folder, q_worse=True):
+    """The settling tone on one channel, and on the other a tone with a fifth harmonic of
+    0.02 (THD -33.98 dB), Q in the first case and I in the second."""
     folder.mkdir(exist_ok=True)
     time, signal = settling_tone()
-    wrdata.write(folder / "thd.txt", {"time": time, "vi": signal}, NOTE)
+    omega = 2 * np.pi * TONE_HZ
+    fifth = np.sin(omega * time) + THD_FIFTH * np.cos(5 * omega * time + 0.2)
+    first, second = (signal, fifth) if q_worse else (fifth, signal)
+    wrdata.write(folder / "thd.txt", {"time": time, "vi": first, "vq": second}, NOTE)
 
 
-def noise_run(folder):
-    """Density 1 uV/rtHz x f/2 MHz from 1.5 to 2.5 MHz and 10 uV/rtHz outside, tone 0.5 V rms."""
+def noise_run(folder, q_worse=True):
+    """Density 1 uV/rtHz x f/2 MHz from 1.5 to 2.5 MHz and 10 uV/rtHz outside, tone 0.5 V rms,
+    on one channel; on the other twice the density with a 0.8 V rms tone, 1.94 dB worse. The
+    second channel is Q in the first case and I in the second."""
     folder.mkdir(exist_ok=True)
     freq = np.round(np.linspace(1e6, 3e6, 201), 3)
     low, high = NOISE_IN_BAND
     density = np.where((freq >= low) & (freq <= high), 1e-6 * freq / 2e6, NOISE_OUTSIDE)
-    wrdata.write(folder / "noise_spectrum.txt", {"frequency": freq, "onoise_spectrum": density}, NOTE)
-    wrdata.write(folder / "tone.txt", {"frequency": np.array([1.5e6]), "tone_rms": np.array([NOISE_TONE_RMS])}, NOTE)
+    channels = (("", 1.0, NOISE_TONE_RMS), ("_q", NOISE_SECOND["scale"], NOISE_SECOND["tone_rms"]))
+    if not q_worse:
+        channels = (("", NOISE_SECOND["scale"], NOISE_SECOND["tone_rms"]), ("_q", 1.0, NOISE_TONE_RMS))
+    for suffix, scale, tone_rms in channels:
+        wrdata.write(folder / f"noise_spectrum{suffix}.txt", {"frequency": freq, "onoise_spectrum": scale * density},
+                     NOTE)
+        wrdata.write(folder / f"tone{suffix}.txt", {"frequency": np.array([1.5e6]), "tone_rms": np.array([tone_rms])},
+                     NOTE)
 
 
 def _complex_tone(time, amplitude):
@@ -347,8 +409,12 @@ if __name__ == "__main__":
     wake(HERE / "wake_envelope.txt")
     flat_noise(HERE / "flat_noise.txt")
     unequal_iq_run(HERE / "unequal_iq_run")
+    skewed_ac_run(HERE / "skewed_ac_run")
+    wrong_image_ac_run(HERE / "wrong_image_ac_run")
     thd_run(HERE / "thd_run")
+    thd_run(HERE / "thd_run_i_worse", q_worse=False)
     noise_run(HERE / "noise_run")
+    noise_run(HERE / "noise_run_i_worse", q_worse=False)
     wake_run(HERE / "wake_run", WAKE_TAU_S)
     wake_run(HERE / "wake_run_small_worse", {"small": WAKE_TAU_S["half"], "half": WAKE_TAU_S["small"]})
     startup_run(HERE / "startup_run")
