@@ -2,10 +2,14 @@
 CONFIG := signoff/dhavala_iq.toml
 CORNER ?= tt
 
-.PHONY: setup test ac bench signoff cases layout render
+.PHONY: setup test ac bench bench_names signoff cases layout render
 
 setup:
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+bench_names:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "BENCH must be one of: $(BENCHES)"; exit 1 ;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS) (the crossings run through runs/crossings.toml)"; exit 1 ;; esac
 
 # measurement code tests
 test: setup
@@ -15,9 +19,11 @@ test: setup
 ac: setup layout
 	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
 
-# any one bench: make bench BENCH=thd CORNER=ss_cold
-bench: layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+# any one bench at one corner: make bench BENCH=thd CORNER=ss_cold, into a folder of its own
+BENCHES := ac noise thd wake supply loop startup model
+CORNERS := tt ss_cold ff_hot
+bench: bench_names setup layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)/$(CORNER)
 
 signoff: layout
 	signoff run $(CONFIG)
@@ -34,6 +40,12 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/iq_integrator.tcl > magic.log 2>&1
 	grep "^iq_integrator:" build/layout/magic.log
 	test -s build/layout/iq_integrator.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# README and doc/layout.md tables from the last signoff run of each configuration
+.PHONY: results
+results: setup
+	signoff extract signoff/iq_integrator.toml iq_integrator
+	python3 doc/results.py
 
 # picture of the drawn cell for the docs, from the GDS
 render: layout
@@ -80,10 +92,26 @@ model_mismatch: layout
 TRIM := build/model/trim
 model_trim: layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_model
-	signoff sim $(CONFIG) ac --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_ac
+	signoff sim runs/datasheet.toml trim_table --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_table
 	signoff sim runs/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_model
-	signoff sim runs/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_ac
-	python3 -m dhavala_iq.records trim $(TRIM) $(TRIM)/corners_model $(TRIM)/corners_ac $(TRIM)/crossings_model $(TRIM)/crossings_ac
+	signoff sim runs/crossings.toml trim_table --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_table
+	python3 -m dhavala_iq.records trim $(TRIM) $(TRIM)/corners_model $(TRIM)/corners_table $(TRIM)/crossings_model $(TRIM)/crossings_table
+
+# fc at the code that each process keeps at 27 C and 1.8 V, over temperature and supply,
+# and the trimmed filter against the reference current, outside CI
+.PHONY: drift reference
+drift: layout
+	signoff sim runs/drift.toml ac --corner tt,ss,ff --samples 0 -j $(JOBS) --out build/drift/chosen
+	for process in tt ss ff; do \
+	  code=$$(python3 -m dhavala_iq.records code build/drift/chosen/spec/ac/$$process) || exit 1; \
+	  signoff sim runs/drift.toml ac --corner $$process --samples 0 -j $(JOBS) --at temp=-40,27,85 \
+	    --at vdd=1.62,1.8,1.98 --at fixed_code=$$code --out build/drift/$$process || exit 1; \
+	done
+	python3 -m dhavala_iq.records drift build/drift
+
+reference: layout
+	signoff sim runs/drift.toml ac --corner tt,ss_cold --samples 0 -j $(JOBS) --at iref_ua=8,9,10,11,12 --out build/reference
+	python3 -m dhavala_iq.records reference build/reference
 
 # datasheet: the crossings, then runs/datasheet.toml at the specification's corners,
 # outside CI, then the plots and the generated figure table in doc/datasheet/. The

@@ -1,15 +1,19 @@
 """Long records from the model, against the transistor runs they stand beside.
 
     python3 -m dhavala_iq.records mismatch NOMINAL SEEDS TRANSISTORS OUT [DRAWS]
-    python3 -m dhavala_iq.records trim OUT MODEL_RUN AC_RUN [MODEL_RUN AC_RUN ...]
+    python3 -m dhavala_iq.records trim OUT MODEL_RUN TABLE_RUN [MODEL_RUN TABLE_RUN ...]
+    python3 -m dhavala_iq.records code AC_RUN_FOLDER
+    python3 -m dhavala_iq.records drift OUT
+    python3 -m dhavala_iq.records reference OUT
 
 Each RUN is an --out folder of signoff sim. The mismatch record takes the per-half
 spread of every fitted coefficient from the model bench's seeds, draws that many
 model filters, trims each and reads its image rejection. The spreads are those of
 c and of the conductances gm d, k gm' and g gm, which the G rows fit directly. gm
 alone comes from a probe device with its own mismatch, so it is held at its nominal
-value. The trim record puts the model's fc at every code beside the ac bench's,
-corner by corner.
+value. The trim record puts the model's fc at every code beside the trim table's,
+corner by corner. The drift record holds each process's code from 27 C and 1.8 V over
+temperature and supply, and the reference record trims the filter at each iref.
 """
 
 import csv
@@ -20,7 +24,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, response
+from . import model, post, response, wrdata
+from .datasheet_figures import ac_figures
 from .model_bench import model_figures
 from .response import MeasureError
 
@@ -245,12 +250,86 @@ def trim(out, pairs):
     print("\n".join(lines))
 
 
+# fixed-code drift and reference current
+
+def kept_code(folder):
+    """The code that an ac run's trim search kept."""
+    return post.trimmed_code(wrdata.read(Path(folder) / "positive.txt"))
+
+
+def _conditions(name):
+    """{parameter: value} from a run folder's name, such as tt_fixed_code_4.0_temp_-40.0_vdd_1.62."""
+    words = name.split("_")
+    values = {}
+    for index, word in enumerate(words):
+        try:
+            number = float(word)
+        except ValueError:
+            continue
+        key = "_".join(words[:index])
+        for known in ("fixed_code", "iref_ua", "temp", "vdd"):
+            if key.endswith(known):
+                values[known] = number
+    return values
+
+
+def _ac_rows(run, corner):
+    rows = []
+    for folder in run_folders(run, "ac"):
+        if not folder.name.startswith(f"{corner}_"):
+            continue
+        values = _conditions(folder.name)
+        figures = ac_figures(folder)
+        rows.append(dict(values, corner=corner, **figures))
+    if not rows:
+        raise MeasureError(f"{run}: no ac runs at {corner}")
+    return rows
+
+
+def drift(out, processes=("tt", "ss", "ff")):
+    """fc at the code kept at 27 C and 1.8 V, over temperature and supply, for each process."""
+    out = Path(out)
+    rows = []
+    for process in processes:
+        chosen = kept_code(Path(out) / "chosen" / "spec" / "ac" / process)
+        for row in _ac_rows(out / process, process):
+            if int(row["fixed_code"]) != chosen or row["trim_code"] != chosen:
+                raise MeasureError(f"{process}: a run held code {row['trim_code']}, not the kept {chosen}")
+            rows.append(row)
+    with open(out / "drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["process", "code", "temp", "vdd", "fc_mhz", "bandwidth_mhz", "image_rejection_db"])
+        for row in sorted(rows, key=lambda row: (processes.index(row["corner"]), row["temp"], row["vdd"])):
+            writer.writerow([row["corner"], row["trim_code"], f"{row['temp']:g}", f"{row['vdd']:g}",
+                             f"{row['fc_mhz']:.4f}", f"{row['bandwidth_mhz']:.4f}", f"{row['image_rejection_db']:.2f}"])
+    print((out / "drift.csv").read_text(), end="")
+
+
+def reference(out, corners=("tt", "ss_cold")):
+    """The trimmed filter against the reference current at each corner."""
+    out = Path(out)
+    rows = [row for corner in corners for row in _ac_rows(out, corner)]
+    with open(out / "reference.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "iref_ua", "code", "fc_mhz", "bandwidth_mhz", "image_rejection_db"])
+        for row in sorted(rows, key=lambda row: (corners.index(row["corner"]), row["iref_ua"])):
+            writer.writerow([row["corner"], f"{row['iref_ua']:g}", row["trim_code"], f"{row['fc_mhz']:.4f}",
+                             f"{row['bandwidth_mhz']:.4f}", f"{row['image_rejection_db']:.2f}"])
+    print((out / "reference.csv").read_text(), end="")
+
+
 def main(argv):
     try:
         if len(argv) in (6, 7) and argv[1] == "mismatch":
             mismatch(*argv[2:6], *(int(argv[6]),) if len(argv) == 7 else ())
         elif len(argv) >= 5 and argv[1] == "trim" and len(argv) % 2 == 1:
             trim(argv[2], list(zip(argv[3::2], argv[4::2])))
+        elif len(argv) == 3 and argv[1] == "code":
+            print(kept_code(argv[2]))
+        elif len(argv) == 3 and argv[1] == "drift":
+            drift(argv[2])
+        elif len(argv) == 3 and argv[1] == "reference":
+            reference(argv[2])
         else:
             sys.exit(__doc__)
     except (MeasureError, OSError, KeyError, ValueError) as error:
