@@ -1,38 +1,40 @@
 * bias block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
+* Run from the project's root with ngspice -b benches/block/bias_tb.sp. The corner is
+* the section named on the .lib line (tt, ss_cold or ff_hot in corners.lib).
+.lib corners.lib tt
 .include ../../cells/bias.spice
 
-* run settings, changed with alterparam between the three runs
-.param vdd_start=vdd pd_high=vdd t_wake=1u t_sleep=6u t_rewake=8u
-.param code=7 sweep=0 t_sweep=2u t_code=0.25u
+* run settings, changed with alterparam between the runs
+* The supply's corner sits at t_ramp, 1 s unless the ramp run alters it, so that no
+* other source's breakpoint can fall on it.
+.param vdd_start=vdd pd_high=vdd t_wake=1u t_sleep=6u t_rewake=8u t_ramp=1
+.param code=7
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * supplies
 * The cell has its own source, so that its current is not mixed with the loads.
-vbias_supply vdd_bias 0 pwl(0 {vdd_start} 10u {vdd})
-vload_supply vdd_load 0 pwl(0 {vdd_start} 10u {vdd})
-vref_supply ref_supply 0 1.8
+vbias_supply vdd_bias 0 pwl(0 {vdd_start} {t_ramp} {vdd})
+vload_supply vdd_load 0 pwl(0 {vdd_start} {t_ramp} {vdd})
 
-* reference current, 10 uA with 0.1 V of compliance so that an open pin is legal
-* Above the rail the source sinks, as a real source clamps its output at its rail.
-biref ref_supply iref i=10u*min(1, max(-1, (v(ref_supply)-v(iref))/0.1))
+* reference, 10 uA from the supply with 0.2 V of compliance
+* Its source follows the cell's supply but is metered apart from it.
+vref_supply ref_supply 0 pwl(0 {vdd_start} {t_ramp} {vdd})
+bref ref_supply iref i=10u*min(1, max(0, (v(ref_supply)-v(iref))/0.2))
 cpin iref 0 0.1p
 
-* power-down and trim pins
-* In the sweep run every code is held for t_code, from code 0 at t_sweep.
-vpd pd 0 pwl(0 {pd_high} {t_wake} {pd_high} {t_wake+10n} 0 {t_sleep} 0 {t_sleep+10n} {pd_high}
+* power-down and static trim code, each through 1 kohm as in the fixture
+vpd pd_source 0 pwl(0 {pd_high} {t_wake} {pd_high} {t_wake+10n} 0 {t_sleep} 0 {t_sleep+10n} {pd_high}
 + {t_rewake} {pd_high} {t_rewake+10n} 0)
-vtrim0_static trim0 trim0_step {bit0*vdd}
-vtrim0_step trim0_step 0 pulse(0 {sweep*vdd} {t_sweep+t_code} 5n 5n {t_code-5n} {2*t_code})
-vtrim1_static trim1 trim1_step {bit1*vdd}
-vtrim1_step trim1_step 0 pulse(0 {sweep*vdd} {t_sweep+2*t_code} 5n 5n {2*t_code-5n} {4*t_code})
-vtrim2_static trim2 trim2_step {bit2*vdd}
-vtrim2_step trim2_step 0 pulse(0 {sweep*vdd} {t_sweep+4*t_code} 5n 5n {4*t_code-5n} {8*t_code})
-vtrim3_static trim3 trim3_step {bit3*vdd}
-vtrim3_step trim3_step 0 pulse(0 {sweep*vdd} {t_sweep+8*t_code} 5n 5n {8*t_code-5n} {16*t_code})
+rpd pd_source pd 1k
+vtrim0 trim_source0 0 {bit0*vdd}
+vtrim1 trim_source1 0 {bit1*vdd}
+vtrim2 trim_source2 0 {bit2*vdd}
+vtrim3 trim_source3 0 {bit3*vdd}
+rtrim0 trim_source0 trim0 1k
+rtrim1 trim_source1 trim1 1k
+rtrim2 trim_source2 trim2 1k
+rtrim3 trim_source3 trim3 1k
 
 xbias vdd_bias 0 iref pd trim0 trim1 trim2 trim3 vbp vcasc vbst pdb bias
 
@@ -47,10 +49,11 @@ xprobe_source i0_probe vbp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=2 ad=
 vprobe i0_probe 0 0.7
 
 * FVF at I0 without a capacitor, and a cascoded copy into a G level of 0.6 V
+* Shunts and copies are the integrator's W = 3.5, L = 3 units, as in the wake replica.
 xfvf_source g_fvf vbp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfvf_follower g_fvf vcasc x_fvf 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfvf_shunt x_fvf g_fvf 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfvf_copy x_copy g_fvf 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfvf_shunt x_fvf g_fvf 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xfvf_copy x_copy g_fvf 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xfvf_cascode g_level vcasc x_copy 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vg_level g_level 0 0.6
 cx_fvf x_fvf 0 0.1p
@@ -66,7 +69,7 @@ xhalf_boost6 g_half vbst vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.
 xhalf_cap g_half 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 chalf_gates g_half 0 0.55p
 xhalf_follower g_half vcasc x_half 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhalf_shunt x_half g_half 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhalf_shunt x_half g_half 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xhalf_clamp g_half pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cx_half x_half 0 0.1p
 
@@ -74,6 +77,9 @@ cx_half x_half 0 0.1p
 .save i(vbias_supply) i(vref_supply) i(vprobe)
 .save v(xbias.trip) v(xbias.g_rep)
 .save @m.xhalf_shunt.msky130_fd_pr__nfet_01v8[id] @m.xbias.xrep_shunt.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xtrim_copy.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xvbp_diode1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xvbp_diode2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xvbp_diode3.msky130_fd_pr__pfet_01v8[id] @m.xbias.xvbp_diode4.msky130_fd_pr__pfet_01v8[id]
 .save @m.xfvf_follower.msky130_fd_pr__nfet_01v8[vds] @m.xfvf_follower.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfvf_shunt.msky130_fd_pr__nfet_01v8[vds] @m.xfvf_shunt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfvf_cascode.msky130_fd_pr__nfet_01v8[vds] @m.xfvf_cascode.msky130_fd_pr__nfet_01v8[vdsat]
@@ -83,6 +89,16 @@ cx_half x_half 0 0.1p
 set num_threads=1
 * A failed measure leaves this value behind, and is then printed as failed.
 let none = -1e30
+
+* The sweep's tables are made before the first analysis, so that they live in the
+* constant plot and stay in reach from every later run.
+let i0_code = vector(16)
+let drift_code = vector(16)
+let x_code = vector(16)
+let ptrim_code = vector(16)
+let dac_code = vector(16)
+let failures = 0
+let k = 0
 
 * wake run at code 7: pd falls at 1 us, rises at 6 us and falls again at 8 us
 tran 2n 11u
@@ -219,71 +235,90 @@ else
   echo replica_timing_ratio = failed
 end
 
-* code sweep: pd falls at 0.5 us with code 0, then codes 0 to 15 from 2 us on
-alterparam code=0
-alterparam sweep=1
+* code sweep, one run a code
+* Each code starts from power-down, released at 0.5 us, because a step from one code
+* to the next is still far from settled 0.15 us later. The DAC is read from 2.5 to 3 us,
+* and its drift from the half microsecond before shows that it has settled.
 alterparam t_wake=0.5u
 alterparam t_sleep=20u
 alterparam t_rewake=21u
-reset
-tran 2n 6u
-let t_pd = 0.505u
-let vbp_final = none
-let vcasc_final = none
-meas tran vbp_final avg v(vbp) from=1.8u to=2u
-meas tran vcasc_final avg v(vcasc) from=1.8u to=2u
-let vbp_error = abs(v(vbp) - vbp_final)/abs(vbp_final)
-let vcasc_error = abs(v(vcasc) - vcasc_final)/abs(vcasc_final)
-let t_vbp = none
-let t_vcasc = none
-meas tran t_vbp when vbp_error=0.02 cross=last from=0.5u to=2u
-meas tran t_vcasc when vcasc_error=0.02 cross=last from=0.5u to=2u
-let startup_vbp_code0_us = 1e6*(t_vbp - t_pd)
-let startup_vcasc_code0_us = 1e6*(t_vcasc - t_pd)
-foreach name startup_vbp_code0_us startup_vcasc_code0_us
-  let value = none
-  let value = $name
-  if value > -1e20
-    echo $name = $&value
-  else
-    echo $name = failed
-  end
-end
-let i0_code = vector(16)
-let x_code = vector(16)
 let k = 0
-let failures = 0
 while k < 16
-  let t_start = 2u + k*0.25u + 0.15u
-  let t_stop = 2u + (k + 1)*0.25u - 0.01u
+  alterparam code=$&k
+  reset
+  tran 5n 3u
   let i0_step = none
+  let i0_early = none
   let x_step = none
-  meas tran i0_step avg i(vprobe) from=$&t_start to=$&t_stop
-  meas tran x_step avg v(x_fvf) from=$&t_start to=$&t_stop
-  if (i0_step < -1e20) | (x_step < -1e20)
+  let ptrim_step = none
+  let dac_step = none
+  meas tran i0_step avg i(vprobe) from=2.5u to=3u
+  meas tran i0_early avg i(vprobe) from=2u to=2.5u
+  meas tran x_step avg v(x_fvf) from=2.5u to=3u
+  let ptrim_current = abs(@m.xbias.xtrim_copy.msky130_fd_pr__pfet_01v8[id])
+  meas tran ptrim_step avg ptrim_current from=2.5u to=3u
+  let dac_current = abs(@m.xbias.xvbp_diode1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xvbp_diode2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xvbp_diode3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xvbp_diode4.msky130_fd_pr__pfet_01v8[id])
+  meas tran dac_step avg dac_current from=2.5u to=3u
+  if (i0_step < -1e20) | (i0_early < -1e20) | (x_step < -1e20) | (ptrim_step < -1e20) | (dac_step < -1e20)
     let failures = failures + 1
+  else
+    let i0_code[k] = 1e6*i0_step
+    let drift_code[k] = 100*abs(i0_step - i0_early)/i0_step
+    let x_code[k] = x_step
+    let ptrim_code[k] = 1e6*ptrim_step
+    let dac_code[k] = 1e6*dac_step/4
   end
-  let i0_code[k] = 1e6*i0_step
-  let x_code[k] = x_step
+
+  * start-up at code 0
+  if k = 0
+    let t_pd = 0.505u
+    let vbp_final = none
+    let vcasc_final = none
+    meas tran vbp_final avg v(vbp) from=2.5u to=3u
+    meas tran vcasc_final avg v(vcasc) from=2.5u to=3u
+    let vbp_error = abs(v(vbp) - vbp_final)/abs(vbp_final)
+    let vcasc_error = abs(v(vcasc) - vcasc_final)/abs(vcasc_final)
+    let t_vbp = none
+    let t_vcasc = none
+    meas tran t_vbp when vbp_error=0.02 cross=last from=0.5u to=3u
+    meas tran t_vcasc when vcasc_error=0.02 cross=last from=0.5u to=3u
+    let startup_vbp_code0_us = 1e6*(t_vbp - t_pd)
+    let startup_vcasc_code0_us = 1e6*(t_vcasc - t_pd)
+    foreach name startup_vbp_code0_us startup_vcasc_code0_us
+      let value = none
+      let value = $name
+      if value > -1e20
+        echo $name = $&value
+      else
+        echo $name = failed
+      end
+    end
+  end
   let k = k + 1
 end
+
+* the cell's law, I0 = ptrim (16 + 2.7 code) / 24, with ptrim as measured at each code
 if failures = 0
-  * the table's law, I0 = ntrim (16 + 2.7 code) / 24, taken against code 0
-  let nominal = i0_code[0]*(16 + 2.7*vector(16))/16
-  let error_pct = 100*(i0_code - nominal)/nominal
+  let law = ptrim_code*(16 + 2.7*vector(16))/24
+  let i0_law_error_pct = 100*(i0_code - law)/law
+  let dac_law_error_pct = 100*(dac_code - law)/law
   let i0_code0_ua = i0_code[0]
   let i0_code7_ua = i0_code[7]
   let i0_code15_ua = i0_code[15]
+  let ptrim_ua = mean(ptrim_code)
+  let ptrim_spread_pct = 100*(vecmax(ptrim_code) - vecmin(ptrim_code))/ptrim_ua
   let x_code0 = x_code[0]
   let x_code7 = x_code[7]
   let x_code15 = x_code[15]
   let x_min = vecmin(x_code)
   let x_max = vecmax(x_code)
-  let i0_error_max_pct = vecmax(abs(error_pct))
+  let i0_error_max_pct = vecmax(abs(i0_law_error_pct))
+  let dac_error_max_pct = vecmax(abs(dac_law_error_pct))
+  let i0_drift_max_pct = vecmax(drift_code)
   let steps = i0_code[1,15] - i0_code[0,14]
   let i0_step_min_ua = vecmin(steps)
-  foreach name i0_code0_ua i0_code7_ua i0_code15_ua i0_error_max_pct i0_step_min_ua x_code0 x_code7 x_code15 x_min x_max
-    let value = none
+  let i0_step_max_ua = vecmax(steps)
+  foreach name i0_code0_ua i0_code7_ua i0_code15_ua ptrim_ua ptrim_spread_pct i0_error_max_pct dac_error_max_pct i0_drift_max_pct i0_step_min_ua i0_step_max_ua x_code0 x_code7 x_code15 x_min x_max
     let value = $name
     echo $name = $&value
   end
@@ -291,17 +326,19 @@ if failures = 0
   while k < 16
     let value = i0_code[k]
     echo dac_ua_code$&k = $&value
+    let value = i0_law_error_pct[k]
+    echo law_error_pct_code$&k = $&value
     let k = k + 1
   end
 else
-  echo i0_code0_ua = failed
-  echo i0_code7_ua = failed
-  echo i0_code15_ua = failed
+  foreach name i0_code0_ua i0_code7_ua i0_code15_ua ptrim_ua ptrim_spread_pct i0_error_max_pct dac_error_max_pct i0_drift_max_pct i0_step_min_ua i0_step_max_ua x_code0 x_code7 x_code15 x_min x_max
+    echo $name = failed
+  end
 end
 
 * supply ramp: vdd from 0 to full in 10 us with pd held low, code 7
 alterparam code=7
-alterparam sweep=0
+alterparam t_ramp=10u
 alterparam vdd_start=0
 alterparam pd_high=0
 reset
