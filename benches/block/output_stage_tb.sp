@@ -1,28 +1,36 @@
 output_stage block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
+* Run from the project's root with ngspice -b benches/block/output_stage_tb.sp. The
+* corner is the section named on the .lib line (tt, ss_cold or ff_hot in corners.lib),
+* and the bias cell runs at the trim code that the filter's trim search picks there.
+.lib corners.lib tt
 .include ../../cells/output_stage.spice
+.include ../../cells/bias.spice
 
-* vcasc follows the corner, picked from the supply (0.98 V ss_cold, 0.89 V ff_hot)
-.param unit_current=2.49u
-.param vcasc_level={vdd < 1.7 ? 0.98 : (vdd > 1.9 ? 0.89 : 0.93)}
-.csparam unit_current={unit_current}
+.param code={trim_code}
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .csparam vdd={vdd}
-.csparam vcasc_level={vcasc_level}
+.csparam code={code}
 
-* supplies, cell apart from stand-ins
+* supplies, the cell apart from the bias and the stand-ins
 vsupply vdd 0 {vdd}
 vstandin vdd_standin 0 {vdd}
 
-* bias stand-ins, power-down stepped in only for the supply run
-xbias_diode vbp vbp vdd_standin vdd_standin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibias vbp 0 {unit_current}
-vcasc vcasc 0 pwl(0 {vcasc_level} 1 {vcasc_level} 1.01 0)
-vpd pd 0 pwl(0 0 1 0 1.01 {vdd})
-vpdb pdb 0 pwl(0 {vdd} 1 {vdd} 1.01 0)
-svbp vdd_standin vbp pd 0 powerdown_switch
-.model powerdown_switch sw vt={vdd/2} vh=0.01 ron=100 roff=1e13
+* bias cell, fed as in the fixture
+* The reference is 10 uA from the supply with 0.2 V of compliance, and pd and the
+* trim pins come through 1 kohm. pd is asserted only in the supply run.
+bref vdd_standin iref i=10u*min(1, max(0, (v(vdd_standin)-v(iref))/0.2))
+vpd pd_source 0 pwl(0 0 1 0 1.01 {vdd})
+rpd pd_source pd 1k
+vtrim0 trim_source0 0 {bit0*vdd}
+vtrim1 trim_source1 0 {bit1*vdd}
+vtrim2 trim_source2 0 {bit2*vdd}
+vtrim3 trim_source3 0 {bit3*vdd}
+rtrim0 trim_source0 trim0 1k
+rtrim1 trim_source1 trim1 1k
+rtrim2 trim_source2 trim2 1k
+rtrim3 trim_source3 trim3 1k
+xbias vdd_standin 0 iref pd trim0 trim1 trim2 trim3 vbp vcasc vbst pdb bias
 
 * integrator half stand-in, shunt current I0 + x sensed by vsense
 .subckt standin_half vdd g x vbp vcasc pd
@@ -31,7 +39,7 @@ xfollower g vcasc x 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps
 xshunt shunt g 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 vsense x shunt 0
 cg g 0 10p
-sgate g 0 pd 0 powerdown_switch
+xclamp g pd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends standin_half
 
 xhalf_ip vdd_standin g2_ip x_ip vbp vcasc pd standin_half
@@ -63,6 +71,11 @@ set num_threads=1
 
 * quiescent levels
 op
+let unit_current = i(v.xhalf_ip.vsense)
+set unit_current = "$&unit_current"
+let unit_current_ua = 1e6*unit_current
+echo "trim_code = $&code"
+echo "unit_current_ua = $&unit_current_ua"
 let out_dc_p_i = v(outp_i)
 let out_dc_n_i = v(outn_i)
 let out_dc_p_q = v(outp_q)
@@ -96,7 +109,7 @@ meas ac edge_high_q find db_q at=2.5meg
 meas ac shunt_at_tone find shunt_ratio at=2meg
 let tilt_i = edge_low_i - edge_high_i
 let tilt_q = edge_low_q - edge_high_q
-let amplitude_at_i0 = gain_i*unit_current
+let amplitude_at_i0 = gain_i*$unit_current
 print gain_i gain_q phase_deg_i phase_deg_q amplitude_at_i0 pole_i pole_q tilt_i tilt_q
 
 * transfer at the tone and its harmonics, kept for the distortion split
@@ -113,7 +126,7 @@ foreach k 1 2 3 4 5 6 7
 end
 
 * large tone, x = 0.5 I0 peak in every half
-let amplitude = 0.5*unit_current/shunt_at_tone
+let amplitude = 0.5*$unit_current/shunt_at_tone
 set amplitude = "$&amplitude"
 alter @isignal_ip[sin] = [ 0 $amplitude 2e6 0 0 0 ]
 alter @isignal_in[sin] = [ 0 $amplitude 2e6 0 0 180 ]
@@ -128,7 +141,7 @@ let sine = sin(2*pi*2e6*time)
 let cosine = cos(2*pi*2e6*time)
 let a = 2*mean(shunt_difference*sine*window)/mean(window)
 let b = 2*mean(shunt_difference*cosine*window)/mean(window)
-let amplitude = $amplitude*unit_current/sqrt(a^2 + b^2)
+let amplitude = $amplitude*$unit_current/sqrt(a^2 + b^2)
 set amplitude = "$&amplitude"
 
 * rerun at the corrected level
@@ -205,7 +218,7 @@ let thd_stage_2mhz_db = 10*log10(harmonics_stage) - 20*log10(fundamental_output)
 print x_peak output_peak thd_2mhz_db thd_shunt_2mhz_db thd_stage_2mhz_db
 
 * same swing at 1 kHz, where the shunt current follows the source without distortion
-let amplitude = 0.5*unit_current
+let amplitude = 0.5*$unit_current
 set amplitude = "$&amplitude"
 alter @isignal_ip[sin] = [ 0 $amplitude 1e3 0 0 0 ]
 alter @isignal_in[sin] = [ 0 $amplitude 1e3 0 0 180 ]
@@ -243,8 +256,6 @@ print x_peak_slow thd_db thd_shunt_db
 alter @isignal_ip[sin] = [ 0 0 2e6 0 0 0 ]
 alter @isignal_in[sin] = [ 0 0 2e6 0 0 180 ]
 alter @vpd[pwl] = [ 0 0 10e-6 0 10.01e-6 $&vdd ]
-alter @vpdb[pwl] = [ 0 $&vdd 10e-6 $&vdd 10.01e-6 0 ]
-alter @vcasc[pwl] = [ 0 $&vcasc_level 10e-6 $&vcasc_level 10.01e-6 0 ]
 save i(vsupply)
 tran 10n 16u
 meas tran supply_average avg i(vsupply) from=8u to=10u

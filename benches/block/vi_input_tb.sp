@@ -1,27 +1,38 @@
 vi_input block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
+* Run from the project's root with ngspice -b benches/block/vi_input_tb.sp. The corner is
+* the section named on the .lib line (tt, ss_cold or ff_hot in corners.lib), and the bias
+* cell runs at the trim code that the filter's trim search picks there.
+.lib corners.lib tt
 .include ../../cells/vi_input.spice
+.include ../../cells/bias.spice
 
 .options reltol=1e-4
 
-* I0 at code 7, tone in V peak differential
-.param i0=2.49u tone=0.2 powerdown=0
-* The vcasc stand-in is picked by the corner's supply (tt 1.8 V, ss_cold 1.62 V, ff_hot 1.98 V).
-.param vcasc_level={vdd < 1.7 ? 0.98 : vdd > 1.9 ? 0.89 : 0.93}
+* tone in V peak differential
+.param tone=0.2 powerdown=0
+.param code={trim_code}
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
-* supplies and control lines
+* supplies, the cell apart from the bias and the stand-ins
 vsupply vdd_cell 0 {vdd}
 vbench vdd_bench 0 {vdd}
-vpd pd 0 {powerdown*vdd}
-vpdb pdb 0 {(1-powerdown)*vdd}
-vvcasc vcasc 0 {(1-powerdown)*vcasc_level}
 
-* vbp stand-in
-xbias_diode vbp vbp vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_off vbp pdb vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibias vbp 0 {(1-powerdown)*i0}
+* bias cell, fed as in the fixture
+* The reference is 10 uA from the supply with 0.2 V of compliance, and pd and the
+* trim pins come through 1 kohm.
+bref vdd_bench iref i=10u*min(1, max(0, (v(vdd_bench)-v(iref))/0.2))
+vpd pd_source 0 {powerdown*vdd}
+rpd pd_source pd 1k
+vtrim0 trim_source0 0 {bit0*vdd}
+vtrim1 trim_source1 0 {bit1*vdd}
+vtrim2 trim_source2 0 {bit2*vdd}
+vtrim3 trim_source3 0 {bit3*vdd}
+rtrim0 trim_source0 trim0 1k
+rtrim1 trim_source1 trim1 1k
+rtrim2 trim_source2 trim2 1k
+rtrim3 trim_source3 trim3 1k
+xbias vdd_bench 0 iref pd trim0 trim1 trim2 trim3 vbp vcasc vbst pdb bias
 
 * mixer, 1 kohm per pin
 vcm cm 0 {vdd/2}
@@ -64,8 +75,11 @@ iprobe 0 g_loop dc 0 ac 0
 xloop_diode image_loop image_loop vdd_bench vdd_bench sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhalf_loop vdd_bench 0 hold_loop vbp vcasc pd integrator_half
 
+.csparam code={code}
+
 .control
 set num_threads=1
+echo "trim_code = $&code"
 
 * net DC into each G node, from the sense sources and from the stand-in shunt
 op
@@ -183,7 +197,7 @@ meas tran supply_a avg i(vsupply) from=0.5u to=1u
 let supply_ua = -1e6*supply_a
 echo "supply_ua = $&supply_ua"
 
-* power-down, bias lines at their off rails and the mixer still at vdd/2
+* power-down, with the bias cell asserted as well and the mixer still at vdd/2
 alterparam powerdown=1
 reset
 save i(vsupply) i(vsig_ip) xdut.xsensor_ip.x
