@@ -159,7 +159,7 @@ matching patterns and extracted figures are in `doc/layout.md`.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp_i, inn_i, inp_q, inn_q | in | mixer outputs through 1 kohm, common mode vdd/2 (0.8 and 1.0 V were run at tt); each pin takes about 6 uA into a 100 kohm res_high_po, and leakage only in power-down (vi_input block deck) |
-| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 61 mV DC at tt (output_stage block deck), differential gain set by 18 kohm loads |
+| outp_i, outn_i, outp_q, outn_q | out | each into 1 pF and 100 kohm to vss; about 65 mV DC at tt (output_stage block deck), differential gain set by 18 kohm loads |
 | pd | in | power-down, active high |
 | trim0 to trim3 | in | static trim code, trim3 the MSB |
 | iref | in | 10 uA from the bench's reference; the pin floats to that reference in power-down. Any error in iref moves ptrim by about twice as much, and the trim takes it up |

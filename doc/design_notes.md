@@ -144,6 +144,14 @@ less one Vgs dip about 17 mV after the ramp, 5.6 % of I0 in that probe, settling
 shunt-sized nfet held at a half's quiescent G, as the copies see vcasc, and its
 current stays within 2 % of I0 throughout. The dip's cause was not traced.
 
+### A .lib call inside a .lib section
+A first corner file for the block decks called the kit's combined library with
+`.lib $PDK_ROOT/...` inside its own sections. ngspice 45 loaded no models from it and
+every device was an unknown subcircuit, while the same call worked with the path
+written out or at the top of a deck. `.include` expands `$PDK_ROOT` inside a section,
+so each section of `benches/block/corners.lib` lists the kit's model files, the same
+ones that the sign-off header loads at that corner.
+
 ## Blocks
 
 ### vi_input
@@ -303,12 +311,88 @@ more cases); the diode fed from I0 through vbp units (X from 0.18 to 0.54 V with
 W = 0.5, L = 4, too steep); a 73 kohm resistor (-52.8 dB on the schematic, but X still
 moves 14 % with the resistor).
 
-The bias block deck (`benches/block/bias_tb.sp`, tt) lost its replica-margin lines
-with the replicas. Three of its figures were already wrong before this change and
-read the same after it. The supply-ramp run stops at 10 us with "Timestep too small"
-on `vtrim3_step`, so its ramp figures are not valid. `replica_q_us` fails. The DAC
-sweep reports a 24 % law error and a negative minimum step. These are faults of the
-block deck, not of the filter benches, and they are open.
+### The block decks on the bias cell
+The bias block deck (`benches/block/bias_tb.sp`) had three faults.
+- The first run, the wake run, stopped at 10 us of its 11 us with "Timestep too
+  small" on `vtrim3_step`. The code sweep's step sources sat in every run with zero
+  amplitude, and three of them had an edge at 10 us, computed from different sums
+  and a few 1e-21 s apart. Moving the supply's corner off 10 us in a scratch copy did
+  not help. The trim pins are now static sources through 1 kohm, and the supply's
+  corner lies at 1 s except in the ramp run.
+- `replica_q_us` failed because the deck's integrator half and FVF probe still had
+  the old W = 3 shunt. The half's quiescent G sat at 0.722 V at tt, 16 mV above a
+  W = 3.5 half, so 98 % of it (0.707 V) lay above the 0.699 V where the replica
+  stops. With the integrator's W = 3.5 shunt the replica reaches 98 % of the half's
+  G 2 to 5 ns ahead of the half at the three corners.
+- The code sweep held each code for 0.25 us and read it from 0.15 us after the step,
+  before it had settled (code 8 read 2.64 uA against 3.81 uA settled), and took its
+  law against code 0. Each code is now a run of its own from power-down, read from
+  2.5 to 3 us, where the reading has not moved from the half microsecond before. The
+  law is taken against ptrim as measured in the cell.
+
+The settled sweep is monotonic, but the cell does not follow its own law. I0 runs
+high by a share that grows with the code, to 11.9 % at code 15 at tt, and the DAC
+current in the vbp diode shows the same error, so the probe is not the cause. A
+step is 0.29 uA at tt where the law gives 0.25 uA, so each bit unit carries about
+3.1 base units instead of 2.7. In a scratch operating point at tt (not kept), a
+W = 4.05, L = 4 nfet carried 3.19 times a W = 1.5, L = 4 unit at the same gate and
+drain. The trim search picks its code by simulation, so the filter's figures stand,
+but the law written in the cell and under How it works reads I0 up to 14 % low at the
+top of the table. The cell is unchanged.
+
+The vi_input and output_stage decks ran on ideal stand-ins for the bias block. Both
+now run the bias cell, fed as the fixture feeds it: a 10 uA reference from the supply
+with 0.2 V of compliance, and pd and the trim pins through 1 kohm. They run at the
+code that the filter's trim picks at each corner (4, 5 and 4). The stand-in's fixed
+2.49 uA had been labelled code 7 of an older table, and code 4 now gives 2.64 uA at
+tt, with vcasc near 0.99 V against the stand-in's 0.93 V. At tt that moved X in
+vi_input from 0.280 to 0.325 V, its supply from 37.4 to 34.4 uA and its THD from
+-51.3 to -49.5 dB, and the output stage's DC level from 61.0 to 64.8 mV.
+
+Each deck was run with plain ngspice at the three corners (schematic, decks as
+committed).
+
+| bias_tb.sp, wake run at code 7 and sweep | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reference (uA) and its pin (V) | 10, 1.147 | 10, 1.263 | 10, 1.040 |
+| cell supply at code 7 (uA) | 30.8 | 28.5 | 32.5 |
+| power-down, cell and reference (uA) | 0.00021 | 0.00017 | 0.00094 |
+| vbp and vcasc start-up to 2 % (us) | 0.43, 0.49 | 0.45, 0.51 | 0.41, 0.48 |
+| boost end after pd falls (us) | 0.73 | 0.89 | 0.63 |
+| replica current at the boost end (% of I0) | 93.0 | 104.0 | 90.4 |
+| replica and half to 98 % of G (us) | 0.718, 0.721 | 0.874, 0.876 | 0.625, 0.629 |
+| ptrim (uA) | 2.215 | 1.901 | 2.467 |
+| I0 at codes 0, 7 and 15 (uA) | 1.478, 3.519, 5.833 | 1.231, 3.041, 5.086 | 1.679, 3.873, 6.362 |
+| smallest and largest step (uA) | 0.288, 0.293 | 0.254, 0.260 | 0.310, 0.315 |
+| worst law error, at code 15 (%) | 11.9 | 13.6 | 9.5 |
+| X level, codes 0 to 15 (V) | 0.303 to 0.236 | 0.272 to 0.213 | 0.322 to 0.249 |
+| half ready ahead of the ramp's end (us) | 2.23 | 0.45 | 3.35 |
+
+| vi_input_tb.sp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I0 in the sensor (uA) | 2.64 | 2.52 | 2.93 |
+| X level (V) | 0.325 | 0.286 | 0.349 |
+| least margin, shunt and copies (mV) | 128 | 126 | 107 |
+| gm at 2 MHz (uS) | 5.91 | 5.48 | 6.54 |
+| phase at 2 MHz (deg) | -1.43 | 1.63 | -3.38 |
+| flatness over 1 to 3 MHz (dB, deg) | 0.10, 1.53 | 0.28, 1.25 | 0.01, 3.34 |
+| sensor loop phase margin (deg) | 81.6 | 81.1 | 81.8 |
+| THD at a 0.2 V tone (dB) | -49.5 | -51.1 | -49.8 |
+| supply (uA) | 34.4 | 31.9 | 40.6 |
+| power-down (uA) | 0.00005 | 0.00004 | 0.0024 |
+
+| output_stage_tb.sp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I0 in the stand-in halves (uA) | 2.65 | 2.52 | 2.94 |
+| output DC level (mV) | 64.8 | 66.1 | 65.7 |
+| gain at 2 MHz (kohm) | 23.2 | 24.8 | 21.2 |
+| phase at 2 MHz (deg) | -14.9 | -15.0 | -14.3 |
+| pole (MHz) | 9.48 | 8.99 | 10.22 |
+| THD at 2 MHz, output and stage's share (dB) | -54.2, -66.9 | -54.9, -68.7 | -52.6, -66.2 |
+| least margin over the tone (mV, xcopy_qp) | 99.7 | 101.0 | 81.8 |
+| supply (uA) | 38.2 | 36.2 | 42.6 |
+| power-down (uA) | 0.00014 | 0.00003 | 0.027 |
+
 ## Integrator layout
 
 ### The layout script's own helper hid Magic's
