@@ -344,13 +344,13 @@ The vi_input and output_stage decks ran on ideal stand-ins for the bias block. B
 now run the bias cell, fed as the fixture feeds it: a 10 uA reference from the supply
 with 0.2 V of compliance, and pd and the trim pins through 1 kohm. They run at the
 code that the filter's trim picks at each corner (4, 5 and 4). The stand-in's fixed
-2.49 uA had been labelled code 7 of an older table, and code 4 now gives 2.64 uA at
-tt, with vcasc near 0.99 V against the stand-in's 0.93 V. At tt that moved X in
+2.49 uA was labelled code 7, which gives 3.52 uA in the cell now, while code 4 gives
+2.64 uA at tt, with vcasc near 0.99 V against the stand-in's 0.93 V. At tt that moved X in
 vi_input from 0.280 to 0.325 V, its supply from 37.4 to 34.4 uA and its THD from
 -51.3 to -49.5 dB, and the output stage's DC level from 61.0 to 64.8 mV.
 
-Each deck was run with plain ngspice at the three corners (schematic, decks as
-committed).
+Each deck was run with plain ngspice at the three corners (schematic, the decks as
+committed, with the section on the .lib line changed for ss_cold and ff_hot).
 
 | bias_tb.sp, wake run at code 7 and sweep | tt | ss_cold | ff_hot |
 |---|---|---|---|
