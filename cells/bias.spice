@@ -111,7 +111,9 @@ cbit3 bit3 vss 10f $ wire estimate
 
 * vbp DAC
 * The DAC sinks 4 I0 from the vbp diode in units of ntrim/6: a base of 16 units and
-* binary bits of 2.7 to 21.6 units (W = 4.05 devices), so I0 = ntrim x (16 + 2.7 code) / 24.
+* binary bits of 2.7 to 21.6 units by area (W = 4.05 devices), so I0 = ntrim x (16 + 2.7 code) / 24
+* by area. The kit's width bins make a W = 4.05 unit carry about 3.1 base units, so the
+* simulated law is nearer (16 + 3.1 code) / 24, and the trim search reads fc, not the law.
 * The table has to span the MIM corner and the resistor corner apart, because the
 * Vbe/R share follows the resistor while fc follows the MIM. Over the locked corners
 * and the crossings with the extracted pair the needed I0 spans 2.9 to 1, so steps

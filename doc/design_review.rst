@@ -74,7 +74,10 @@ First review of the plan
    * - 8
      - No headroom for cascoded copies into X near 0.2 V.
      - serious
-     - Copies drain into G nodes near 0.65 to 0.74 V; X sits at 0.25 to 0.29 V at code 7 (bias block deck).
+     - The k, leapfrog and loss-cancel copies drain into G nodes near 0.65 to 0.74 V. The
+       common-mode copies drain into their common-mode diode instead, a PMOS Vgs below
+       vdd, and their cascodes hold the least headroom of the signal path. X sits at 0.25
+       to 0.29 V at code 7 (bias block deck).
      - operating points in the block decks
    * - 9
      - Supply recount: 56.4 I0 in the integrators and about 290 uA in all.

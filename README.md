@@ -71,16 +71,20 @@ beside it). The other halves are within about 1 %.
 
 The unit current is set by a trim reference, ptrim, which is seven iref/16 units
 less a PNP's Vbe across a res_high_po resistor. The subtracted share falls as the
-die heats, so ptrim rises where the shunts' gm/Id falls. The 4-bit table is
+die heats, so ptrim rises where the shunts' gm/Id falls. The 4-bit table is drawn as
 I0 = ptrim (16 + 2.7 code) / 24, with trim3 the MSB, and the code is chosen per part
-at its operating supply. The table spans 2.9 to 1 in I0 because the resistor and the
+at its operating supply. The bit units are W = 4.05 nfets against W = 1.5 base units,
+and the kit's width bins make each carry about 3.1 base units instead of 2.7, so the
+simulated law is nearer I0 = ptrim (16 + 3.1 code) / 24 (bias block deck, 11.9 % high
+at code 15 at tt). Nothing reads the law but this text, because every bench picks its
+code from the filter's own fc. The table spans 2.9 to 1 in I0 because the resistor and the
 MIM have separate corners: the share follows the resistor while fc follows the MIM.
 A step is about 10 % of I0 near the middle of the table, which moves fc by about 5 %.
 
 Because ptrim is a difference, an error in iref moves it by 4.4 uA / ptrim times as
-much (7/16 of 10 uA over ptrim). That is about 2 at tt, 2.2 at ss_cold and 3.6 at the
-1.2 uA least ptrim of the corners, so an iref about 27 % low would take ptrim to zero
-there. The trim takes up a few percent of iref error, and the datasheet gives fc and
+much (7/16 of 10 uA over ptrim). With ptrim at 2.22 uA at tt and 1.90 uA at ss_cold
+(bias block deck) that is 2.0 and 2.3 times, and at 1.2 uA, the least ptrim of the
+crossings, 3.6 times, so an iref about 27 % low would take ptrim to zero there. The trim takes up a few percent of iref error, and the datasheet gives fc and
 image rejection after trim with iref 10 % and 20 % either side (`make reference`) and
 the usable range. A code chosen at one temperature and supply drifts by about 3 %
 each way over temperature and 2 % more at low supply, so the datasheet's drift table

@@ -193,8 +193,10 @@ and two copy units the cold crossings read 51.0 and 50.9 dB. Four things failed 
 - The long shunt's Vdsat met x. At W = 1, L = 6 it was 0.23 V at 1.1 uA, about x
   itself. Three follower units raise x to about 0.32 V at tt, and the sink is 97 kohm
   to keep the shunt's current. At ff, 85 C, 1.98 V L = 6 still left 21 mV, so the
-  units are L = 5, which leaves about 46 mV at ff_hot in the filter. That is the
-  thinnest margin in the block.
+  units are L = 5, which left about 46 mV at ff_hot in the filter then, the thinnest
+  margin in the block. Since vcasc comes from a fixed current into an nfet diode the
+  shunt's Vds less Vdsat reads 106.5 mV at ff_hot, code 4 (an operating point of the
+  whole filter through signoff sim, extracted pair, not kept as a bench).
 - A regular pfet mirror at low gm/Id needs 1.34 V of Vsg at ss, -40 C, which leaves
   the image cascode nothing at 1.62 V, so the mirror is lvt.
 - The sink loaded the mixer in power-down: 5.4 uA a pin through the input resistor
