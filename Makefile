@@ -109,8 +109,10 @@ drift: layout
 	done
 	python3 -m dhavala_iq.records drift build/drift
 
+# At the ends of the iref range a trim search can find no code, which fails that run
+# and signoff sim. The record then reads each run's log and fails on anything else.
 reference: layout
-	signoff sim runs/drift.toml ac --corner tt,ss_cold --samples 0 -j $(JOBS) --at iref_ua=8,9,10,11,12 --out build/reference
+	-signoff sim runs/drift.toml ac --corner tt,ss_cold --samples 0 -j $(JOBS) --at iref_ua=7,8,9,10,11,12,13 --out build/reference
 	python3 -m dhavala_iq.records reference build/reference
 
 # datasheet: the crossings, then runs/datasheet.toml at the specification's corners,

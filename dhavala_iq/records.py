@@ -273,12 +273,21 @@ def _conditions(name):
     return values
 
 
-def _ac_rows(run, corner):
+NO_CODE = "trim search: no code has both edges in the sweep"
+
+
+def _ac_rows(run, corner, untrimmed=False):
+    """Figures of each ac run at a corner. With untrimmed, a run whose trim search found no
+    code with a passband in its sweep gives a row without figures instead of an error."""
     rows = []
     for folder in run_folders(run, "ac"):
         if not folder.name.startswith(f"{corner}_"):
             continue
         values = _conditions(folder.name)
+        log = folder / "run.log"
+        if untrimmed and not (folder / "positive.txt").is_file() and log.is_file() and NO_CODE in log.read_text():
+            rows.append(dict(values, corner=corner, trim_code=None))
+            continue
         figures = ac_figures(folder)
         rows.append(dict(values, corner=corner, **figures))
     if not rows:
@@ -308,11 +317,14 @@ def drift(out, processes=("tt", "ss", "ff")):
 def reference(out, corners=("tt", "ss_cold")):
     """The trimmed filter against the reference current at each corner."""
     out = Path(out)
-    rows = [row for corner in corners for row in _ac_rows(out, corner)]
+    rows = [row for corner in corners for row in _ac_rows(out, corner, untrimmed=True)]
     with open(out / "reference.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "iref_ua", "code", "fc_mhz", "bandwidth_mhz", "image_rejection_db"])
         for row in sorted(rows, key=lambda row: (corners.index(row["corner"]), row["iref_ua"])):
+            if row["trim_code"] is None:
+                writer.writerow([row["corner"], f"{row['iref_ua']:g}", "none", "", "", ""])
+                continue
             writer.writerow([row["corner"], f"{row['iref_ua']:g}", row["trim_code"], f"{row['fc_mhz']:.4f}",
                              f"{row['bandwidth_mhz']:.4f}", f"{row['image_rejection_db']:.2f}"])
     print((out / "reference.csv").read_text(), end="")
