@@ -311,3 +311,139 @@ Fourth set: corners, mismatch and the drawn pair
      - none
      - No change.
      - bias block deck; extracted netlist
+
+Fifth set: the signed-off filter, its benches and a new user's path
+-------------------------------------------------------------------
+
+A design review of the signed-off filter, an audit of the benches and the measurement
+code, and a run through the project as a new user would make it found the cases
+below. The tuning rows that came with them stand in ``signoff/pending`` until the
+tuning is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 32 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fixture fed iref from a fixed 1.8 V rail whatever vdd was. At ss_cold the pin
+       sits 0.36 V under a 1.62 V supply, and in the ramp cases iref flowed while vdd
+       was still 0 V.
+     - moderate
+     - iref comes from vdd through a source whose current falls to zero over its last
+       0.2 V, as a PMOS mirror's would, so it ramps with vdd. The supply bench prints
+       the pin's headroom (``iref_headroom_v``), and the README and datasheet give the
+       compliance that a reference needs.
+     - ``supply`` bench at every corner; ``wake`` and ``startup`` ramp cases
+   * - 2
+     - The README said an iref error moves ptrim about twice as much. It is 4.4 uA over
+       ptrim: 2.0 at tt, 2.3 at ss_cold and 3.6 at the least ptrim of the crossings, so
+       about 27 % low takes ptrim to zero there.
+     - moderate
+     - Corrected, and the trimmed filter was run at iref 7 to 13 uA at tt and ss_cold.
+       The datasheet gives the usable range.
+     - ``make reference``; bias block deck for ptrim
+   * - 3
+     - At a fixed code fc moves from 2.027 MHz at -40 C to 1.905 MHz at 85 C and 1.865
+       MHz at 85 C and 1.62 V (tt, code 4), so a part trimmed once at room temperature
+       leaves the 1.9 to 2.1 MHz row hot at low supply.
+     - serious
+     - None in this filter. The datasheet's drift table gives fc at the code held from
+       27 C and 1.8 V over temperature and supply at tt, ss and ff, with the rule for
+       choosing the code again. Automatic frequency tuning will re-choose it on chip.
+     - ``make drift``
+   * - 4
+     - A mutation run of 74 single slips in the measurement code left 25 alive.
+     - moderate
+     - A case for each group, with known answers: the model's tone level and noise
+       density against closed forms, an ac table off quadrature with unequal I and Q
+       and its peak away from 2 MHz, an image at the wrong frequency, a wake envelope
+       with offset and overshoot, a fifth harmonic, a loop crossing unity twice, a lossy
+       top, unequal fits, a tie in the trim pick and the garbled files.
+     - ``make test``
+   * - 5
+     - The model fitted the second integrator's noise only and gave it to both.
+     - moderate
+     - The first integrator's G noise is fitted from its own .noise run.
+     - ``model`` bench
+   * - 6
+     - Two trim searches each stepped all 16 codes, so every sample of every bench paid
+       for 16 AC sweeps.
+     - moderate
+     - One search: a bisection over the monotonic code table and a last check of the
+       neighbours, in ngspice, that every bench includes. It took 4 or 5 sweeps and
+       kept the same code as the old search at the three corners and over the 20 seeds
+       (24 of 24 cases, the same image rejection to every printed digit).
+     - ``ac`` bench over the corners and 20 seeds, against the previous commit
+   * - 7
+     - The supply bench left out the current that the input resistors draw from the
+       mixer's common mode (22.7 uA at tt, 28.4 uA at ff_hot).
+     - minor
+     - Printed as ``mixer_cm_ua`` and given as a requirement on the mixer in the README
+       and the datasheet.
+     - ``supply`` bench
+   * - 8
+     - The THD and noise benches read the I channel only, while the rows' texts name no
+       channel.
+     - moderate
+     - Both benches measure I and Q and keep the worse. Wake reads the complex envelope,
+       which the row names.
+     - ``thd`` and ``noise`` benches; tests with each channel the worse
+   * - 9
+     - The trim search printed ``peak_db``, ``edge_low`` and ``edge_high`` without units,
+       and ``wake.sp`` printed two G levels that nothing read.
+     - minor
+     - ``search_peak_db``, ``search_peak_hz``, ``search_edge_low_hz``,
+       ``search_edge_high_hz``, ``trim_code`` and ``trim_sweeps``; the G probes went.
+     - every bench's printout
+   * - 10
+     - The bias block deck stopped on a timestep error, its ``replica_q_us`` failed and
+       its DAC law error read 24 %; the vi_input and output_stage decks ran on ideal
+       stand-ins for the bias block.
+     - moderate
+     - Causes and fixes in the design notes. Every block deck runs the bias cell, fed as
+       the fixture feeds it.
+     - block decks at tt, ss_cold and ff_hot
+   * - 11
+     - Found by the mended bias deck: a W = 4.05 bit unit carries about 3.1 base units
+       against the 2.7 it is drawn for, so I0 runs up to 11.9 % over the drawn law at
+       code 15 (tt).
+     - minor
+     - The law as simulated is written beside the drawn one in the cell and the README.
+       No row reads the law, because the trim search reads fc.
+     - bias block deck
+   * - 12
+     - Documents had gone stale: the layout notes' fc, two output levels (61 and 63.9
+       mV), a 46 mV margin that now reads 106.5 mV, and this review's row 8 on where
+       the copies drain.
+     - moderate
+     - Every table of figures is written from its run by ``doc/results.py`` (README,
+       layout notes) or ``doc/datasheet.py`` (datasheet), each figure in one place. The
+       notes and row 8 are corrected.
+     - ``make results``, ``make datasheet``
+   * - 13
+     - ``make bench BENCH=wake CORNER=typ`` emptied the last wake results and then
+       failed; ``make render`` needed PYTHON_EXE set.
+     - minor
+     - ``make bench`` checks its names first and writes to ``build/bench/BENCH/CORNER``;
+       PYTHON_EXE has a default.
+     - ``make bench`` with a wrong corner
+   * - 14
+     - A new user could not find the datasheet, read "kind models has no other word for
+       them", and did not learn that the decks run through signoff or what to include
+       in a deck of their own.
+     - minor
+     - The README links the datasheet at its top, explains the wording, and gives the
+       include list, which ran here in plain ngspice.
+     - the README's include list, run in plain ngspice
+   * - 15
+     - The layout picture's pin labels overlapped and covered the scale bar; the wake plot
+       clipped its first 2 us and showed one case of three; the spread plot's labels were
+       terse; group delay, supply rejection and THD against level were missing.
+     - minor
+     - Redrawn, and the three curves added to the datasheet's runs.
+     - ``make datasheet``, ``make render``

@@ -639,6 +639,27 @@ pair) and were mended there.
   run one code), the datasheet deck stopped with "codes: no such variable". It now
   sets the codes as the ac bench does.
 
+### One trim search
+The ac bench stepped all 16 codes in a deck and picked in Python, and the other
+benches stepped all 16 in ngspice, so every sample of every bench paid for 16 AC
+sweeps. `benches/trim_search.spice` is now the only search: a bisection for the lowest
+code whose centre reaches 2 MHz, then the neighbours of the nearer code until neither
+is nearer, bounded by a count. A code whose lower -3 dB edge lies below the sweep
+counts as low and one whose upper edge lies above it as high. Against the previous
+commit it kept the same code at tt, ss_cold and ff_hot and in all 20 CI seeds at tt,
+with the same image rejection to every printed digit, in 4 or 5 sweeps (4.4 on
+average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
+machine). ngspice's `let vec[$&index]` assignment and `break` in `repeat` serve the
+loop; a binary `max()` does not exist in control expressions.
+
+### A reference that runs out of range
+With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`make
+reference`, table in the datasheet). At 13 uA at tt no code has a passband inside
+0.5 to 3.5 MHz, and fc no longer follows the code: the search's sweeps put the lower
+edge at 2.09 MHz at code 7 and 2.52 MHz at code 0. At 7 uA ss_cold reaches code 15 at
+1.749 MHz. Both ends lie outside the range that the datasheet gives, and they are not
+mended, because the reference is the radio's and 20 % either side trims cleanly.
+
 ### String tests in ngspice loops
 
 `if $drive eq i` inside a `foreach` reads `i` and `q` as vector names and warns that
