@@ -649,8 +649,8 @@ counts as low and one whose upper edge lies above it as high. Against the previo
 commit it kept the same code at tt, ss_cold and ff_hot and in all 20 CI seeds at tt,
 with the same image rejection to every printed digit, in 4 or 5 sweeps (4.4 on
 average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
-machine). ngspice's `let vec[$&index]` assignment and `break` in `repeat` serve the
-loop; a binary `max()` does not exist in control expressions.
+machine). The loop uses ngspice's `let vec[$&index]` assignment and `break` inside
+`repeat`.
 
 ### A reference that runs out of range
 With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`make
