@@ -97,6 +97,19 @@ model_trim: layout
 	signoff sim runs/crossings.toml trim_table --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_table
 	python3 -m dhavala_iq.records trim $(TRIM) $(TRIM)/corners_model $(TRIM)/corners_table $(TRIM)/crossings_model $(TRIM)/crossings_table
 
+# each block's own deck at the three corners, outside CI, each run in a folder of its own
+# with the corner's section on its .lib line; the figures go into doc/design_notes.md
+BLOCK_DECKS := bias vi_input output_stage
+.PHONY: blocks
+blocks:
+	for deck in $(BLOCK_DECKS); do for corner in $(CORNERS); do \
+	  mkdir -p build/block/$$deck/$$corner; \
+	  sed -e "s|^\.lib corners\.lib tt|.lib $(CURDIR)/benches/block/corners.lib $$corner|" \
+	      -e "s|\.\./\.\./cells/|$(CURDIR)/cells/|" benches/block/$${deck}_tb.sp > build/block/$$deck/$$corner/deck.sp; \
+	  echo build/block/$$deck/$$corner; \
+	done; done | xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b deck.sp > run.log 2>&1 || echo "{}: ngspice failed"'
+	python3 -m dhavala_iq.records blocks build/block
+
 # fc at the code that each process keeps at 27 C and 1.8 V, over temperature and supply,
 # and the trimmed filter against the reference current, outside CI
 .PHONY: drift reference

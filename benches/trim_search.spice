@@ -50,13 +50,25 @@ repeat 16
   let search_edge_high_hz = 0
   meas ac search_edge_low_hz when power_db=edge_db rise=1
   meas ac search_edge_high_hz when power_db=edge_db fall=last
-  if (search_edge_low_hz > 0) & (search_edge_high_hz > search_edge_low_hz)
+  * Only the edges inside the sweep tell where the passband lies. With neither, the
+  * peak does.
+  let low_found = 0
+  let high_found = 0
+  if search_edge_low_hz > 0
+    let low_found = 1
+  end
+  if search_edge_high_hz > search_edge_low_hz
+    let high_found = 1
+  end
+  if low_found + high_found = 2
     let centre[$&next] = (search_edge_low_hz + search_edge_high_hz) / 2
   else
-    if (search_edge_high_hz > 0) | ((search_edge_low_hz = 0) & (search_peak_hz > target))
+    let centre[$&next] = 0
+    if low_found = 1
       let centre[$&next] = 1e9
-    else
-      let centre[$&next] = 0
+    end
+    if (low_found + high_found = 0) & (search_peak_hz > target)
+      let centre[$&next] = 1e9
     end
   end
 

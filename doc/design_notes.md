@@ -652,13 +652,14 @@ average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
 machine). The loop uses ngspice's `let vec[$&index]` assignment and `break` inside
 `repeat`.
 
-### A reference that runs out of range
-With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`make
-reference`, table in the datasheet). At 13 uA at tt no code has a passband inside
-0.5 to 3.5 MHz, and fc no longer follows the code: the search's sweeps put the lower
-edge at 2.09 MHz at code 7 and 2.52 MHz at code 0. At 7 uA ss_cold reaches code 15 at
-1.749 MHz. Both ends lie outside the range that the datasheet gives, and they are not
-mended, because the reference is the radio's and 20 % either side trims cleanly.
+### A comparison in let is a redirection
+The first cut of the bisection classed a code by `let low_found = search_edge_low_hz >
+0`. ngspice reads the `>` of a control line outside `if` and `while` as output
+redirection, so the line wrote a file named `0` and left the vector unset, and a code
+whose upper edge lay beyond the sweep was classed as low. At ff, -40 C, 1.98 V with the
+resistor high and the MIM low the search then walked up the table to code 15 and failed
+(make crossings). The tests are now `if` blocks, and that crossing keeps code 1 at
+2.049 MHz as before.
 
 ### String tests in ngspice loops
 
