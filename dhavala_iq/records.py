@@ -5,6 +5,7 @@
     python3 -m dhavala_iq.records code AC_RUN_FOLDER
     python3 -m dhavala_iq.records drift OUT
     python3 -m dhavala_iq.records reference OUT
+    python3 -m dhavala_iq.records blocks OUT
 
 Each RUN is an --out folder of signoff sim. The mismatch record takes the per-half
 spread of every fitted coefficient from the model bench's seeds, draws that many
@@ -24,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, response, wrdata
+from . import document, model, post, response, wrdata
 from .datasheet_figures import ac_figures
 from .model_bench import model_figures
 from .response import MeasureError
@@ -330,6 +331,83 @@ def reference(out, corners=("tt", "ss_cold")):
     print((out / "reference.csv").read_text(), end="")
 
 
+# block decks
+
+BLOCK_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# (label, names, scale, digits) a row of each deck's table
+BLOCK_ROWS = {
+    "bias_tb.sp, wake run at code 7 and sweep": [
+        ("reference (uA) and its pin (V)", ("iref_ua", "iref_pin_v"), 1, 4),
+        ("cell supply at code 7 (uA)", ("supply_ua",), 1, 3),
+        ("power-down, cell and reference (uA)", ("powerdown_ua",), 1, 2),
+        ("vbp and vcasc start-up to 2 % (us)", ("startup_vbp_us", "startup_vcasc_us"), 1, 2),
+        ("boost end after pd falls (us)", ("boost_end_us",), 1, 2),
+        ("replica current at the boost end (% of I0)", ("replica_i_end_pct",), 1, 3),
+        ("replica and half to 98 % of G (us)", ("replica_q_us", "half_q_us"), 1, 3),
+        ("ptrim (uA)", ("ptrim_ua",), 1, 4),
+        ("I0 at codes 0, 7 and 15 (uA)", ("i0_code0_ua", "i0_code7_ua", "i0_code15_ua"), 1, 4),
+        ("smallest and largest step (uA)", ("i0_step_min_ua", "i0_step_max_ua"), 1, 3),
+        ("worst law error (%)", ("i0_error_max_pct",), 1, 3),
+        ("X level, codes 15 and 0 (V)", ("x_min", "x_max"), 1, 3),
+        ("half ready ahead of the ramp's end (us)", ("ramp_half_ready_us",), -1, 3),
+    ],
+    "vi_input_tb.sp": [
+        ("I0 from the sensor's source, and the shunt's current (uA)", ("source_ua", "shunt_ua"), 1, 3),
+        ("X level (V)", ("x_ip_v",), 1, 3),
+        ("shunt's Vds less Vdsat (mV)", ("margin_xshunt_1_v",), 1e3, 3),
+        ("gm at 2 MHz (uS)", ("gm_us",), 1, 3),
+        ("phase at 2 MHz (deg)", ("phase_2mhz_deg",), 1, 3),
+        ("flatness over 1 to 3 MHz (dB, deg)", ("flat_db", "flat_deg"), 1, 3),
+        ("sensor loop phase margin (deg)", ("pm_deg",), 1, 3),
+        ("THD at a 0.2 V tone (dB)", ("thd_db",), 1, 3),
+        ("supply (uA)", ("supply_ua",), 1, 3),
+        ("power-down (uA)", ("powerdown_ua",), 1, 2),
+    ],
+    "output_stage_tb.sp": [
+        ("I0 in the stand-in halves (uA)", ("unit_current_ua",), 1, 3),
+        ("output DC level (mV)", ("out_dc_p_i",), 1e3, 3),
+        ("gain at 2 MHz (kohm)", ("gain_i",), 1e-3, 3),
+        ("phase at 2 MHz (deg)", ("phase_deg_i",), 1, 3),
+        ("pole (MHz)", ("pole_i",), 1e-6, 3),
+        ("THD at 2 MHz, output and the stage's share (dB)", ("thd_2mhz_db", "thd_stage_2mhz_db"), 1, 3),
+        ("least margin over the tone (mV)", ("least_margin",), 1e3, 3),
+        ("supply (uA)", ("supply_ua",), 1, 3),
+        ("power-down (uA)", ("powerdown_ua",), 1, 2),
+    ],
+}
+BLOCK_LOGS = {"bias_tb.sp, wake run at code 7 and sweep": "bias", "vi_input_tb.sp": "vi_input",
+              "output_stage_tb.sp": "output_stage"}
+
+
+def block_figures(log):
+    """{name: value} of a block deck's log, which must hold no ngspice error."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no log (make blocks runs the decks)")
+    text = log.read_text(errors="replace")
+    if "Simulation executed from .control section" not in text.splitlines()[-1]:
+        raise MeasureError(f"{log}: the run did not finish")
+    for line in text.splitlines():
+        if line.startswith("Error") or "failed!" in line or "Timestep too small" in line:
+            raise MeasureError(f"{log}: {line.strip()}")
+    return document.printed_figures(log)
+
+
+def blocks(out, notes=Path(__file__).resolve().parent.parent / "doc" / "design_notes.md"):
+    lines = []
+    for title, rows in BLOCK_ROWS.items():
+        figures = {corner: block_figures(Path(out) / BLOCK_LOGS[title] / corner / "run.log")
+                   for corner in BLOCK_CORNERS}
+        cells = []
+        for label, names, scale, digits in rows:
+            cells.append([label] + [", ".join(f"{figures[corner][name] * scale:.{digits}g}" for name in names)
+                                    for corner in BLOCK_CORNERS])
+        lines += document.table([title, *BLOCK_CORNERS], cells) + [""]
+    document.replace_block(notes, "block deck figures", "make blocks (dhavala_iq/records.py)", lines[:-1])
+    print("\n".join(lines))
+
+
 def main(argv):
     try:
         if len(argv) in (6, 7) and argv[1] == "mismatch":
@@ -342,6 +420,8 @@ def main(argv):
             drift(argv[2])
         elif len(argv) == 3 and argv[1] == "reference":
             reference(argv[2])
+        elif len(argv) == 3 and argv[1] == "blocks":
+            blocks(argv[2])
         else:
             sys.exit(__doc__)
     except (MeasureError, OSError, KeyError, ValueError) as error:
