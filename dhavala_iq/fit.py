@@ -17,9 +17,12 @@ from .response import MeasureError
 
 DRIVES = ("i", "q")
 SIDES = ("p", "n")
-NOISE_TABLES = ("g_i", "g_q", "lf_i", "lf_q", "input_i", "input_q", "output_i", "output_q")
 # the first integrator's place is "a", the second's "b"
 PLACES = ("a", "b")
+# G and leapfrog noise tables of each place; the second place's kept their first names
+NOISE_PLACES = {"a": ("ga", "lfa"), "b": ("g", "lf")}
+NOISE_TABLES = ("ga_i", "ga_q", "lfa_i", "lfa_q", "g_i", "g_q", "lf_i", "lf_q",
+                "input_i", "input_q", "output_i", "output_q")
 BLOCK_TABLES = {"iin_a": ("va_i", "va_q", "ya_i", "ya_q"), "iin_b": ("vb_i", "vb_q", "yb_i", "yb_q"),
                 "vmix": ("um_i", "um_q"), "vo": ("out_i", "out_q")}
 
@@ -161,16 +164,32 @@ def _density(folder, name, code):
     values = table.get(f"noise_{name}")
     if values is None:
         raise MeasureError(f"noise_{name}_{code}: no noise_{name} column")
-    return table["frequency"], np.asarray(values, dtype=float) ** 2
+    values = np.asarray(values, dtype=float)
+    if np.any(values < 0):
+        raise MeasureError(f"noise_{name}_{code}: negative noise density")
+    return table["frequency"], values ** 2
+
+
+def _referred(impedance, voltage_i, voltage_q, known):
+    """Equal current density in both G halves that leaves the G voltage noise.
+
+    known holds the I and Q densities of sources on G that the model carries
+    elsewhere, and these are taken out first.
+    """
+    gain = abs(impedance) ** 2
+    carried = sum(np.sum(gain[:, :, column], axis=1) * known[column] for column in range(2))
+    return (voltage_i + voltage_q - carried) / np.sum(gain, axis=(1, 2))
 
 
 def add_noise(fit, folder, code, freq):
     """Block noise densities on the model, at the given frequencies.
 
-    The integrator's G noise is referred to an equal current density in its I and Q
+    Each integrator's G noise is referred to an equal current density in its I and Q
     halves, because near the passband one half's noise reaches both G voltages
-    almost equally and the two cannot be told apart. The leapfrog output's own noise
-    is what its current carries beyond the copy of the G noise.
+    almost equally and the two cannot be told apart. The first place also carries
+    the input converter's noise on G, which the model adds on its own, so it is
+    taken out. The leapfrog output's own noise is what its current carries beyond
+    the copy of the G noise.
     """
     densities = {}
     for name in NOISE_TABLES:
@@ -180,26 +199,25 @@ def add_noise(fit, folder, code, freq):
         densities[name] = np.interp(freq, sweep, power)
 
     filt = fit.filter
-    second = filt.second
     s = 2j * np.pi * np.asarray(freq)
-    alone = Filter(second, second)
-    system, _ = alone.descriptor(s)
-    # the second integrator alone: its own G rows, no leapfrog in
-    block = system[:, 2:4, 2:4]
-    impedance = np.linalg.inv(block)
-    gain_sum = np.sum(abs(impedance) ** 2, axis=(1, 2))
-    g_noise = (densities["g_i"] + densities["g_q"]) / gain_sum
-
-    copies = []
-    for side, half in enumerate((second.i, second.q)):
-        copy = half.g * half.gm * (1 - s * half.g_lag)
-        copies.append(np.maximum(densities[f"lf_{'iq'[side]}"] - abs(copy) ** 2 * densities[f"g_{'iq'[side]}"], 0))
+    system, _ = filt.descriptor(s)
+    silent = np.zeros(len(s))
+    known = {"a": (densities["input_i"], densities["input_q"]), "b": (silent, silent)}
 
     band = lambda values: float(np.mean(values))
-    for integ in (filt.first, filt.second):
+    for place, row, integ in (("a", 0, filt.first), ("b", 2, filt.second)):
+        g_name, lf_name = NOISE_PLACES[place]
+        # the integrator's own G rows, no leapfrog in
+        impedance = np.linalg.inv(system[:, row:row + 2, row:row + 2])
+        g_noise = band(_referred(impedance, densities[f"{g_name}_i"], densities[f"{g_name}_q"], known[place]))
+        if g_noise <= 0:
+            raise MeasureError(f"integrator {place}: no G noise left beyond the input converter's")
         for side, half in enumerate((integ.i, integ.q)):
-            half.noise = band(g_noise)
-            half.g_noise = band(copies[side])
+            name = "iq"[side]
+            copy = half.g * half.gm * (1 - s * half.g_lag)
+            own = densities[f"{lf_name}_{name}"] - abs(copy) ** 2 * densities[f"{g_name}_{name}"]
+            half.noise = g_noise
+            half.g_noise = band(np.maximum(own, 0))
     filt.input.noise = (band(densities["input_i"]), band(densities["input_q"]))
     filt.output.noise = (band(densities["output_i"]), band(densities["output_q"]))
     return fit

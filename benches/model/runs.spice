@@ -98,6 +98,22 @@ foreach code $codes
 
   * noise of each block on its own, 1.5 to 2.5 MHz
   if $?with_noise
+    noise v(a_ip, a_in) iin_a_ip lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_ga_i = onoise_spectrum
+    wrdata noise_ga_i_{$code}.txt noise_ga_i
+    noise v(a_qp, a_qn) iin_a_qp lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_ga_q = onoise_spectrum
+    wrdata noise_ga_q_{$code}.txt noise_ga_q
+    noise v(ya_i) iin_a_ip lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_lfa_i = onoise_spectrum
+    wrdata noise_lfa_i_{$code}.txt noise_lfa_i
+    noise v(ya_q) iin_a_qp lin 21 1.5e6 2.5e6
+    setplot previous
+    let noise_lfa_q = onoise_spectrum
+    wrdata noise_lfa_q_{$code}.txt noise_lfa_q
     noise v(b_ip, b_in) iin_b_ip lin 21 1.5e6 2.5e6
     setplot previous
     let noise_g_i = onoise_spectrum

@@ -4,6 +4,8 @@ Run from the project root: python3 -m tests.cases.make_cases
 Every file it writes starts with a line saying that it was generated here.
 """
 
+import json
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -339,6 +341,199 @@ def loop_run(folder):
         wrdata.write(folder / f"cm_{pair}.txt", columns, NOTE)
 
 
+# the first place's noise tables for model_run, with the input converter on G
+def first_place_noise(folder, filt, code):
+    freq = np.linspace(1.5e6, 2.5e6, 21)
+    s = 2j * np.pi * freq
+    system, _ = filt.descriptor(s)
+    impedance = np.linalg.inv(system[:, 0:2, 0:2])
+    halves = (filt.first.i, filt.first.q)
+    sources = [half.noise + filt.input.noise[column] for column, half in enumerate(halves)]
+    for row, half in enumerate(halves):
+        voltage = sum(abs(impedance[:, row, column]) ** 2 * sources[column] for column in range(2))
+        current = abs(half.g * half.gm * (1 - s * half.g_lag)) ** 2 * voltage + half.g_noise
+        name = "iq"[row]
+        wrdata.write(folder / f"noise_ga_{name}_{code}.txt", {"frequency": freq, f"noise_ga_{name}": np.sqrt(voltage)}, NOTE)
+        wrdata.write(folder / f"noise_lfa_{name}_{code}.txt", {"frequency": freq, f"noise_lfa_{name}": np.sqrt(current)}, NOTE)
+
+
+def model_run_first_noise(folder):
+    first_place_noise(folder, model_filter(), MODEL_CODE)
+
+
+# architecture filter with copy lags, unequal I0 and unequal noise, for closed forms
+CLOSED_FORM_LAGS = dict(k_lag=1.6e-9, g_lag=2.4e-9)
+CLOSED_FORM_QUIESCENT = {"first_widest": (1.0, 1.1, 1.3, 1.2), "second_widest": (4.2, 4.0, 1.1, 1.0)}
+CLOSED_FORM_NOISE = {"first": (1.0, 0.1), "second": (0.25, 0.05)}
+CLOSED_FORM_INPUT_NOISE = (0.3, 0.5)
+CLOSED_FORM_OUTPUT_NOISE = (0.02, 0.03)
+
+
+def closed_form_filters(path):
+    filters = {}
+    for name, quiescent in CLOSED_FORM_QUIESCENT.items():
+        filt = model.architecture_filter()
+        halves = (filt.first.i, filt.first.q, filt.second.i, filt.second.q)
+        for index, half in enumerate(halves):
+            place = ("first", "second")[index // 2]
+            half.quiescent = quiescent[index]
+            half.noise, half.g_noise = CLOSED_FORM_NOISE[place]
+            half.k_lag, half.g_lag = CLOSED_FORM_LAGS["k_lag"], CLOSED_FORM_LAGS["g_lag"]
+        filt.input.noise = CLOSED_FORM_INPUT_NOISE
+        filt.output.noise = CLOSED_FORM_OUTPUT_NOISE
+        filters[name] = asdict(filt)
+    path.write_text(json.dumps({"note": NOTE, "filters": filters}, indent=1) + "\n")
+
+
+# a wake envelope that rises past its final level and decays back onto it
+WAKE_OVERSHOOT = {"release": 1e-6, "peak_time": 1.6e-6, "peak": 1.3, "tau": 0.4e-6, "offset": (0.6, -0.5)}
+
+
+def wake_overshoot(path):
+    """Linear rise to 1.3 at 1.6 us, then 1 + 0.3 exp(-(t - 1.6 us)/0.4 us), on a large offset."""
+    values = WAKE_OVERSHOOT
+    time = np.arange(0, 6e-6, 5e-9)
+    rise = (time - values["release"]) / (values["peak_time"] - values["release"]) * values["peak"]
+    decay = 1 + (values["peak"] - 1) * np.exp(-(time - values["peak_time"]) / values["tau"])
+    amplitude = np.where(time < values["release"], 0.0, np.where(time < values["peak_time"], rise, decay))
+    omega = 2 * np.pi * TONE_HZ
+    offset_i, offset_q = values["offset"]
+    wrdata.write(path, {"time": time, "vi": offset_i + amplitude * np.cos(omega * time),
+                        "vq": offset_q + amplitude * np.sin(omega * time)}, NOTE)
+
+
+# harmonics of a tone with a fifth and a ninth, in amplitude of the fundamental
+FIFTH_HARMONICS = {5: 0.01, 9: 0.002}
+
+
+def tone_fifth(path):
+    """2 MHz tone on 0.05 V of DC: THD 10 log10(1e-4 + 4e-6) = -39.829 dB."""
+    time = np.arange(0, 5e-6, 1e-9)
+    omega = 2 * np.pi * TONE_HZ
+    signal = 0.05 + np.cos(omega * time)
+    for order, amplitude in FIFTH_HARMONICS.items():
+        signal += amplitude * np.cos(order * omega * time + 0.1 * order)
+    wrdata.write(path, {"time": time, "vi": signal}, NOTE)
+
+
+# a loop that falls through unity, peaks above it near f0 and falls again
+LOOP_TWICE = {"unity": 1e6, "pole": 3e6, "f0": 8e6, "q_pole": 20.0, "q_zero": 0.5}
+LOOP_TWICE_SWEEP = np.logspace(4, 10, 601)
+LOSSY_TOP_TANGENT = 0.03
+
+
+def loop_twice_gain(freq):
+    values = LOOP_TWICE
+    x = freq / values["f0"]
+    peak = (1 - x ** 2 + 1j * x / values["q_zero"]) / (1 - x ** 2 + 1j * x / values["q_pole"])
+    return values["unity"] / (1j * freq) / (1 + 1j * freq / values["pole"]) * peak
+
+
+def loop_edge_run(folder):
+    """The loop above at a 10.7 pF node, and the same node with a loss tangent of 0.03."""
+    folder.mkdir(exist_ok=True)
+    freq = LOOP_TWICE_SWEEP
+    admittance = 2j * np.pi * freq * LOOP_CAPACITANCE * (1 + loop_twice_gain(freq))
+    wrdata.write(folder / "loop_twice.txt", {"frequency": freq, "z": 1 / admittance}, NOTE)
+    lossy = admittance * (1 - 1j * LOSSY_TOP_TANGENT)
+    wrdata.write(folder / "lossy_top.txt", {"frequency": freq, "z": 1 / lossy}, NOTE)
+
+
+# block runs with unequal p and n halves and unequal I and Q noise
+UNEQUAL_SPLIT = {"gm": 0.05, "id": 0.08}
+UNEQUAL_NOISE = {"a": {"i": (2e-24, 1e-24), "q": (6e-24, 2.5e-24)},
+                 "b": {"i": (5e-24, 2e-24), "q": (3e-24, 0.8e-24)}}
+UNEQUAL_INPUT_NOISE = (2e-23, 3.5e-23)
+UNEQUAL_OUTPUT_NOISE = (3e-16, 5e-16)
+
+
+def unequal_filter():
+    filt = model_filter()
+    for place, integ in (("a", filt.first), ("b", filt.second)):
+        for name in ("i", "q"):
+            half = getattr(integ, name)
+            half.noise, half.g_noise = UNEQUAL_NOISE[place][name]
+    filt.input.noise = UNEQUAL_INPUT_NOISE
+    filt.output.noise = UNEQUAL_OUTPUT_NOISE
+    return filt
+
+
+def model_run_unequal(folder):
+    """model_run's block tables, its p halves above and n halves below the half's mean."""
+    model_run(folder)
+    op = {}
+    for place in ("a", "b"):
+        for half in ("i", "q"):
+            values = MODEL_HALVES[place][half]
+            for side, sign in (("p", 1), ("n", -1)):
+                op[f"gm_{place}_{half}{side}"] = np.array([values["gm"] * (1 + sign * UNEQUAL_SPLIT["gm"])])
+                op[f"id_{place}_{half}{side}"] = np.array([values["quiescent"] * (1 + sign * UNEQUAL_SPLIT["id"])])
+    wrdata.write(folder / f"op_{MODEL_CODE}.txt", op, NOTE)
+
+    filt = unequal_filter()
+    first_place_noise(folder, filt, MODEL_CODE)
+    freq = np.linspace(1.5e6, 2.5e6, 21)
+    s = 2j * np.pi * freq
+    system, _ = filt.descriptor(s)
+    impedance = np.linalg.inv(system[:, 2:4, 2:4])
+    halves = (filt.second.i, filt.second.q)
+    for row, half in enumerate(halves):
+        voltage = sum(abs(impedance[:, row, column]) ** 2 * halves[column].noise for column in range(2))
+        current = abs(half.g * half.gm * (1 - s * half.g_lag)) ** 2 * voltage + half.g_noise
+        tables = {"g": voltage, "lf": current, "input": np.full(len(freq), filt.input.noise[row]),
+                  "output": np.full(len(freq), filt.output.noise[row])}
+        name = "iq"[row]
+        for table, power in tables.items():
+            wrdata.write(folder / f"noise_{table}_{name}_{MODEL_CODE}.txt",
+                         {"frequency": freq, f"noise_{table}_{name}": np.sqrt(power)}, NOTE)
+
+
+# two codes exactly 100 kHz either side of 2 MHz
+TRIM_TIE_HZ = {3: 1.85e6, 5: 1.9e6, 6: 2.1e6, 9: 2.2e6}
+
+
+def trim_tie(path):
+    codes = sorted(TRIM_TIE_HZ)
+    wrdata.write(path, {"code": np.array(codes, dtype=float),
+                        "centre": np.array([TRIM_TIE_HZ[code] for code in codes])}, NOTE)
+
+
+def garbled_values(folder):
+    """One fault a file: a dead output, a negative density, a repeated name, a bare header."""
+    folder.mkdir(exist_ok=True)
+    positive = wrdata.read(HERE / "trim_run" / "positive_7.txt")
+    positive["vi"][30] = positive["vq"][30] = 0
+    wrdata.write(folder / "zero_power.txt", positive, NOTE)
+    wrdata.write(folder / "zero_image.txt", {"frequency": np.array([TONE_HZ]), "vi": np.zeros(1, dtype=complex),
+                                             "vq": np.zeros(1, dtype=complex)}, NOTE)
+    spectrum = wrdata.read(HERE / "flat_noise.txt")
+    spectrum["onoise_spectrum"][20] = -1e-6
+    wrdata.write(folder / "negative_density.txt", spectrum, NOTE)
+    lines = (HERE / "trim_run" / "positive_7.txt").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    (folder / "repeated_name.txt").write_text(lines[0] + "\n" + "".join(" ".join(row + row[1:3]) + "\n" for row in rows))
+    (folder / "header_only.txt").write_text("\n".join(lines[:2]) + "\n")
+
+
+def model_garbled(folder):
+    """model_run with a negative density in one noise table, and with its Q sweep moved 10 kHz."""
+    negative = folder / "model_negative_noise"
+    negative.mkdir(parents=True, exist_ok=True)
+    model_run(negative)
+    model_run_first_noise(negative)
+    table = wrdata.read(negative / f"noise_ga_q_{MODEL_CODE}.txt")
+    table["noise_ga_q"][10] *= -1
+    wrdata.write(negative / f"noise_ga_q_{MODEL_CODE}.txt", table, NOTE)
+
+    moved = folder / "model_sweeps_differ"
+    moved.mkdir(parents=True, exist_ok=True)
+    model_run(moved)
+    for path in moved.glob(f"block_{MODEL_CODE}_q_*.txt"):
+        table = wrdata.read(path)
+        table["frequency"] = table["frequency"] + 1e4
+        wrdata.write(path, table, NOTE)
+
+
 if __name__ == "__main__":
     trim_run(HERE / "trim_run")
     trim_run(HERE / "trim_run_flipped", flip=True)
@@ -355,3 +550,12 @@ if __name__ == "__main__":
     loop_run(HERE / "loop_run")
     model_run(HERE / "model_run")
     model_run_broken(HERE / "model_run_broken")
+    model_run_first_noise(HERE / "model_run")
+    closed_form_filters(HERE / "model_closed_form.json")
+    wake_overshoot(HERE / "wake_overshoot.txt")
+    tone_fifth(HERE / "tone_fifth.txt")
+    loop_edge_run(HERE / "loop_edge_run")
+    model_run_unequal(HERE / "model_run_unequal")
+    trim_tie(HERE / "trim_tie.txt")
+    garbled_values(HERE / "garbled")
+    model_garbled(HERE / "garbled")
