@@ -51,7 +51,8 @@ def image_rejection_db(power_positive, power_image):
 
 
 def pick_trim(centres, target):
-    """Code whose centre is nearest the target; codes that gave no centre are skipped."""
+    """Code whose centre is nearest the target, the lower code on a tie; codes that gave no
+    centre are skipped."""
     measured = {code: fc for code, fc in centres.items() if fc is not None}
     if not measured:
         raise MeasureError("no trim code gave a centre frequency")

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dhavala_iq import corners, model, noise, post, response, settle, spectrum, wrdata
+from dhavala_iq import corners, loop, model, noise, post, response, settle, spectrum, wrdata
 from dhavala_iq.response import MeasureError
+from tests.cases import make_cases
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
@@ -175,3 +176,107 @@ def test_post_fails_on_a_garbled_table(tmp_path):
     code, figures, _ = run_post("ac", tmp_path)
     assert code != 0
     assert "image_rejection_db" not in figures
+
+
+# envelope with an offset and an overshoot
+
+def test_wake_settling_of_an_overshoot_on_an_offset():
+    table = wrdata.read(CASES / "wake_overshoot.txt")
+    values = make_cases.WAKE_OVERSHOOT
+    period = 0.5e-6
+    # a one-period average scales an exponential by sinh(x)/x, x = period / (2 tau)
+    x = period / (2 * values["tau"])
+    excess = (values["peak"] - 1) * np.sinh(x) / x
+    expected = values["peak_time"] - values["release"] + values["tau"] * np.log(excess / 0.01)
+    time = settle.settling_time(table["time"], table["vi"], table["vq"], release=values["release"], period=period)
+    assert time == pytest.approx(expected, abs=15e-9)
+
+
+# THD with a fifth and a ninth harmonic
+
+def test_thd_of_a_tone_with_a_fifth_harmonic():
+    table = wrdata.read(CASES / "tone_fifth.txt")
+    expected = 10 * np.log10(sum(level ** 2 for level in make_cases.FIFTH_HARMONICS.values()))
+    assert expected == pytest.approx(-39.8297, abs=1e-4)
+    assert spectrum.thd_db(table["time"], table["vi"], 2e6, cycles=8) == pytest.approx(expected, abs=0.01)
+
+
+# loop gain edge cases
+
+def loop_twice_crossing():
+    """First fall of the closed-form |T| through 1, by bisection in log f, and its margin."""
+    low, high = 1e5, 2e6
+    assert abs(make_cases.loop_twice_gain(low)) > 1 > abs(make_cases.loop_twice_gain(high))
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if abs(make_cases.loop_twice_gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + np.degrees(np.angle(make_cases.loop_twice_gain(low))), low
+
+
+def test_phase_margin_at_the_first_of_two_falls():
+    table = wrdata.read(CASES / "loop_edge_run" / "loop_twice.txt")
+    gain = loop.return_ratio(table["frequency"], table["z"])
+    magnitude = np.abs(gain)
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    assert len(falls) == 2
+    margin, crossing = loop_twice_crossing()
+    measured, at = loop.phase_margin_deg(table["frequency"], gain)
+    assert measured == pytest.approx(margin, abs=0.2)
+    assert at == pytest.approx(crossing, rel=0.01)
+
+
+def test_lossy_top_that_passes_the_spread_check_fails():
+    table = wrdata.read(CASES / "loop_edge_run" / "lossy_top.txt")
+    admittance = 1 / table["z"]
+    apparent = admittance / (2j * np.pi * table["frequency"])
+    top = table["frequency"] >= table["frequency"][-1] / 2
+    assert np.max(np.abs(apparent[top] / apparent[-1] - 1)) < 0.01
+    with pytest.raises(MeasureError, match="loss 3.00%"):
+        loop.return_ratio(table["frequency"], table["z"])
+
+
+# trim pick on a tie
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_trim_tie_goes_to_the_lower_code(reverse):
+    table = wrdata.read(CASES / "trim_tie.txt")
+    pairs = list(zip(table["code"].astype(int), table["centre"]))
+    if reverse:
+        pairs.reverse()
+    centres = dict(pairs)
+    assert abs(centres[5] - 2e6) == abs(centres[6] - 2e6)
+    assert response.pick_trim(centres, 2e6) == 5
+
+
+# garbled values
+
+def test_zero_or_negative_power_fails():
+    table = wrdata.read(CASES / "garbled" / "zero_power.txt")
+    power = response.output_power(table["vi"], table["vq"])
+    negative = np.where(power == 0, -np.max(power), power)
+    for values in (power, negative):
+        with pytest.raises(MeasureError, match="positive"):
+            response.passband(table["frequency"], values)
+
+
+def test_zero_or_negative_image_power_fails():
+    image = wrdata.read(CASES / "garbled" / "zero_image.txt")
+    power = response.output_power(image["vi"], image["vq"])[0]
+    for positive, negative in ((1.0, power), (power, 1.0), (1.0, -1.0), (-1.0, 1.0)):
+        with pytest.raises(MeasureError):
+            response.image_rejection_db(positive, negative)
+
+
+def test_negative_noise_density_fails():
+    table = wrdata.read(CASES / "garbled" / "negative_density.txt")
+    with pytest.raises(MeasureError, match="negative"):
+        noise.integrated_rms(table["frequency"], table["onoise_spectrum"], 1.5e6, 2.5e6)
+
+
+@pytest.mark.parametrize("name", ["repeated_name", "header_only"])
+def test_garbled_headers_fail(name):
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.read(CASES / "garbled" / f"{name}.txt")
