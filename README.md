@@ -137,8 +137,13 @@ falls under 22 dB.
 
 The model's dynamic range integrates its output noise density over 1.5 to 2.5 MHz
 and takes the tone that swings the most driven shunt to half its I0, as the noise
-bench does. The integrator's G noise is referred to equal densities in its I and Q
-halves, because near the passband either half's noise reaches both G voltages.
+bench does. Each integrator's G and leapfrog noise come from a .noise run at its own
+place, and the first place's G noise is taken without the input converter's, which the
+model adds on its own. The G noise is referred to equal densities in the I and Q
+halves, because near the passband either half's noise reaches both G voltages. The
+dynamic range row above was made before the first integrator had a density of its own
+(it then carried the second's). `signoff sim` of the model bench since reads 52.8,
+53.2 and 52.5 dB at tt, ss_cold and ff_hot, within 0.04 dB of the noise bench.
 
 ## Layout
 

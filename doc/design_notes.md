@@ -628,3 +628,33 @@ ss_cold with the input common mode at 0.71 V, the sink's worst case.
 The input common mode moves nothing measurable, because pair 1 only sees the
 difference of the two sensors, and the sink keeps the shunt in its range down to
 0.71 V.
+
+## Model noise of the first integrator
+
+The model bench used to run .noise at the second integrator's place only and gave
+that density to both integrators. The first place differs from the second, because
+its G carries the input converter instead of the output stage and its leapfrog copies
+land on the second G. The noise runs of `benches/model/runs.spice` now also take the
+G and leapfrog noise at the first place (`noise_ga_*` and `noise_lfa_*`). The input
+converter's current noise is taken out of the first place's G noise before it is
+referred to the halves, because the model adds it on its own, and each integrator
+then carries its own G and leapfrog densities.
+
+The two integrators turned out almost alike, so the shortcut had cost little. The
+table gives the fitted densities and the dynamic range from `signoff sim
+signoff/dhavala_iq.toml model` and `noise` at each corner (extracted pair, `--samples
+0`). The model's tt figure before the change was 52.83 dB in the same state.
+
+| corner | G noise, first / second (A^2/Hz) | leapfrog own noise, first / second (A^2/Hz) | dynamic range, model / noise bench (dB) |
+|---|---|---|---|
+| tt | 1.88e-23 / 1.88e-23 | 2.57e-24 / 2.55e-24 | 52.82 / 52.86 |
+| ss_cold | 1.65e-23 / 1.63e-23 | 1.92e-24 / 2.00e-24 | 53.23 / 53.22 |
+| ff_hot | 2.09e-23 / 2.13e-23 | 3.34e-24 / 3.17e-24 | 52.55 / 52.56 |
+
+### Noise checks that any density passed
+
+`pytest.approx` adds an absolute tolerance of 1e-12 to its relative one. The model's
+noise densities are near 1e-24 A^2/Hz and its capacitances near 1e-11 F, so the fit's
+noise test passed whatever density came back, and the capacitance check allowed about
+9 %. A slip that left the input converter's noise in the first integrator's
+density passed them. Those checks now set `abs=0`.
