@@ -181,6 +181,9 @@ def _referred(impedance, voltage_i, voltage_q, known):
     return (voltage_i + voltage_q - carried) / np.sum(gain, axis=(1, 2))
 
 
+LEFTOVER_TOLERANCE = 0.05
+
+
 def add_noise(fit, folder, code, freq):
     """Block noise densities on the model, at the given frequencies.
 
@@ -215,7 +218,13 @@ def add_noise(fit, folder, code, freq):
         for side, half in enumerate((integ.i, integ.q)):
             name = "iq"[side]
             copy = half.g * half.gm * (1 - s * half.g_lag)
-            own = densities[f"{lf_name}_{name}"] - abs(copy) ** 2 * densities[f"{g_name}_{name}"]
+            measured = densities[f"{lf_name}_{name}"]
+            own = measured - abs(copy) ** 2 * densities[f"{g_name}_{name}"]
+            # Small negative leftovers are the fit's rounding; a large one means that the
+            # leapfrog table and the G table do not belong together.
+            if band(own) < -LEFTOVER_TOLERANCE * band(measured):
+                raise MeasureError(f"integrator {place}, {name} half: the leapfrog output carries less noise "
+                                   "than its copy of the G noise")
             half.noise = g_noise
             half.g_noise = band(np.maximum(own, 0))
     filt.input.noise = (band(densities["input_i"]), band(densities["input_q"]))

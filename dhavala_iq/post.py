@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, noise, response, settle, spectrum, wrdata
-from .response import MeasureError
+from .response import EdgeOutside, MeasureError
 
 CENTRE_TARGET_HZ = 2.0e6
 CODES = range(16)
@@ -43,7 +43,7 @@ def trim_table(folder):
         power = response.output_power(table["vi"], table["vq"])
         try:
             fc, bw, _, _ = response.passband(table["frequency"], power)
-        except MeasureError:
+        except EdgeOutside:
             fc = bw = None
         centres[code], widths[code] = fc, bw
     return centres, widths
@@ -79,7 +79,7 @@ def ac(folder):
         try:
             fc, bandwidth, _, _ = response.passband(table["frequency"],
                                                     response.output_power(table["vi"], table["vq"]))
-        except MeasureError as error:
+        except EdgeOutside as error:
             print(f"code {end}: {error}, so no centre or bandwidth is printed for it")
             continue
         _print(f"fc_code{end}_mhz", fc / 1e6)

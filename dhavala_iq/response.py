@@ -7,6 +7,10 @@ class MeasureError(ValueError):
     pass
 
 
+class EdgeOutside(MeasureError):
+    """A -3 dB edge of a passband lies beyond the sweep."""
+
+
 def output_power(vi, vq):
     """Total output power of the I and Q outputs (any common scale)."""
     return np.abs(vi) ** 2 + np.abs(vq) ** 2
@@ -40,7 +44,7 @@ def passband(freq, power):
     low = _crossing(freq, level_db, target, peak, -1)
     high = _crossing(freq, level_db, target, peak, +1)
     if low is None or high is None:
-        raise MeasureError("a -3 dB edge lies outside the sweep")
+        raise EdgeOutside("a -3 dB edge lies outside the sweep")
     return (low + high) / 2, high - low, low, high
 
 

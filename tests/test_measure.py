@@ -320,3 +320,13 @@ def test_negative_noise_density_fails():
 def test_garbled_headers_fail(name):
     with pytest.raises(wrdata.WrdataError):
         wrdata.read(CASES / "garbled" / f"{name}.txt")
+
+
+def test_trim_table_fails_on_a_code_with_no_power(tmp_path):
+    for source in (CASES / "trim_run").iterdir():
+        (tmp_path / source.name).write_text(source.read_text())
+    table = wrdata.read(tmp_path / "positive_9.txt")
+    wrdata.write(tmp_path / "positive_9.txt", {"frequency": table["frequency"], "vi": table["vi"] * 0,
+                                              "vq": table["vq"] * 0})
+    with pytest.raises(MeasureError, match="power must be positive"):
+        post.trim_table(tmp_path)

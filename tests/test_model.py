@@ -348,3 +348,15 @@ def test_first_place_noise_under_the_input_converters_fails(tmp_path):
     result = fit.fit_code(tmp_path, make_cases.MODEL_CODE)
     with pytest.raises(MeasureError, match="input converter"):
         fit.add_noise(result, tmp_path, make_cases.MODEL_CODE, np.linspace(1.5e6, 2.5e6, 21))
+
+
+def test_leapfrog_noise_under_its_copy_of_the_g_noise_fails(tmp_path):
+    for path in (CASES / "model_run").iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    name = f"noise_lf_q_{make_cases.MODEL_CODE}.txt"
+    table = wrdata.read(tmp_path / name)
+    table["noise_lf_q"] = table["noise_lf_q"] * 0.1
+    wrdata.write(tmp_path / name, table)
+    result = fit.fit_code(tmp_path, make_cases.MODEL_CODE)
+    with pytest.raises(MeasureError, match="leapfrog output carries less noise"):
+        fit.add_noise(result, tmp_path, make_cases.MODEL_CODE, np.linspace(1.5e6, 2.5e6, 21))
