@@ -92,7 +92,7 @@ def dynamic_range(folder):
     for channel, suffix in (("i", ""), ("q", "_q")):
         spectrum_table = wrdata.read(folder / f"noise_spectrum{suffix}.txt")
         tone = wrdata.read(folder / f"tone{suffix}.txt")
-        tone_rms = _scalar(tone, "tone_rms")
+        tone_rms = _constant(tone, "tone_rms")
         noise_rms = noise.integrated_rms(spectrum_table["frequency"], spectrum_table["onoise_spectrum"],
                                          1.5e6, 2.5e6)
         figures[f"noise_rms_{channel}_uv"] = noise_rms * 1e6
@@ -163,6 +163,14 @@ def _margin(name, freq, gain, margins):
     _print(f"phase_margin_{name}_deg", margin)
     _print(f"unity_{name}_mhz", crossing / 1e6)
     margins[name] = margin
+
+
+def _constant(table, name):
+    """The one value of a vector that wrdata repeats along its plot's scale."""
+    values = np.ravel(table[name])
+    if len(values) == 0 or np.ptp(values) > 1e-12 * abs(values[0]):
+        raise MeasureError(f"{name} should hold one value")
+    return float(values[0])
 
 
 def _scalar(table, name):

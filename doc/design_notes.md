@@ -655,6 +655,13 @@ average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
 machine). The loop uses ngspice's `let vec[$&index]` assignment and `break` inside
 `repeat`.
 
+### A reference that runs out of range
+With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`make
+reference`, table in the datasheet). Every case trims to within 1.95 to 2.04 MHz
+except 7 uA at ss_cold, where code 15 reaches only 1.749 MHz, because ptrim falls
+about 2.3 times as fast as iref there. That end is not mended: the reference is the
+radio's, and 20 % either side trims at both corners.
+
 ### A comparison in let is a redirection
 The first cut of the bisection classed a code by `let low_found = search_edge_low_hz >
 0`. ngspice reads the `>` of a control line outside `if` and `while` as output
