@@ -35,7 +35,8 @@ layout:
 	grep "^iq_integrator:" build/layout/magic.log
 	test -s build/layout/iq_integrator.gds || { tail -20 build/layout/magic.log; exit 1; }
 
-# picture of the drawn cell for the docs, from the GDS
+# picture of the drawn cell for the docs, from the GDS, with a Python that has KLayout's module
+PYTHON_EXE ?= /opt/eda/bin/python3
 render: layout
 	$(PYTHON_EXE) layout/render.py build/layout/iq_integrator.gds doc/iq_integrator_layout.png
 
