@@ -4,8 +4,9 @@ CORNER ?= tt
 
 .PHONY: setup test ac bench signoff cases layout render
 
+# matplotlib is for the tests of the datasheet's plots
 setup:
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 # measurement code tests
 test: setup
@@ -91,7 +92,7 @@ model_trim: layout
 # spread plot also reads make mismatch and the model's draws, which this target does
 # not run. The layout is drawn once, by make crossings, before any simulation starts.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
-DATASHEET_BENCHES := response noise_density thd wake supply
+DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level
 DATASHEET_SUPPLIES := 1.62,1.98
 # the ends of vdd/2 +- 0.1 V over the supply range
 DATASHEET_INPUT_CM := 0.71,1.09

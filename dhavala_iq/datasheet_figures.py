@@ -25,6 +25,12 @@ PINS = ("pin_ip", "pin_in", "pin_qp", "pin_qn")
 PIN_WINDOWS_S = {"active": (3e-6, 5e-6), "powerdown": (8e-6, 12e-6)}
 # the thd bench's post reads the last six cycles
 THD_CYCLES = 6
+# the thd_level deck's tone levels, in equal steps of dB from the reference level
+THD_LEVELS = 10
+THD_LIMIT_DB = -40.0
+COMPRESSION_DB = 1.0
+# ngspice hands the level over as a string of six digits
+SAME_STEP = 1e-4
 
 
 # measurements
@@ -112,6 +118,112 @@ def matching_code(table, code_tables):
     if best is None or error > SAME_TABLE:
         raise MeasureError("the kept response matches no code of the trim table")
     return best
+
+
+def positive_part(vi, vq):
+    """The part of the complex output vI + j vQ that turns at +f, for a positive tone at f.
+
+    A positive tone leaves vQ = -j vI in an ideal filter, so this is vI there, and the rest,
+    (vI - j vQ) / 2, is the image that I/Q errors leave.
+    """
+    return (np.asarray(vi) + 1j * np.asarray(vq)) / 2
+
+
+def group_delay(freq, vi, vq):
+    """Group delay (s) of the positive part of the complex output at each frequency."""
+    freq = np.asarray(freq, dtype=float)
+    if len(freq) < 3 or len(freq) != len(vi) or len(freq) != len(vq):
+        raise MeasureError("group delay needs matching frequency, vI and vQ vectors")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    positive = positive_part(vi, vq)
+    image = (np.asarray(vi) - 1j * np.asarray(vq)) / 2
+    if np.any(np.abs(positive) <= np.abs(image)):
+        raise MeasureError("the output turns the wrong way, so the tone is not positive")
+    phase = np.unwrap(np.angle(positive))
+    return -np.gradient(phase, 2 * np.pi * freq)
+
+
+def group_delay_figures(freq, vi, vq, low=CHANNEL_HZ[0], high=CHANNEL_HZ[1]):
+    """Group delay at 2 MHz and its least, greatest and spread over the channel."""
+    freq = np.asarray(freq, dtype=float)
+    # The end points of the sweep get one-sided differences, so each edge needs a point beyond it.
+    if len(freq) < 3 or freq[0] >= low or freq[-1] <= high:
+        raise MeasureError("the sweep must reach past both channel edges")
+    delay = group_delay(freq, vi, vq)
+    band = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[band], [high]))
+    level = np.interp(grid, freq, delay)
+    return {
+        "group_delay_2mhz_us": value_at(freq, delay, CENTRE_HZ) * 1e6,
+        "group_delay_least_us": level.min() * 1e6,
+        "group_delay_greatest_us": level.max() * 1e6,
+        "group_delay_spread_ns": (level.max() - level.min()) * 1e9,
+    }
+
+
+def supply_rejection(signal, supply):
+    """PSRR (dB) of one channel: its gain for the input tone over its gain from the supply."""
+    signal = np.abs(np.asarray(signal))
+    supply = np.abs(np.asarray(supply))
+    if np.any(signal <= 0):
+        raise MeasureError("no signal gain to refer the supply to")
+    if np.any(supply <= 0):
+        raise MeasureError("no supply ripple reaches the output")
+    return 20 * np.log10(signal / supply)
+
+
+def _single_point(table, at=CENTRE_HZ):
+    if len(table["frequency"]) != 1 or abs(table["frequency"][0] - at) > 1.0:
+        raise MeasureError(f"the table is not one point at {at:g} Hz")
+    return table
+
+
+def supply_rejection_figures(signal, supply, wide):
+    """PSRR at 2 MHz of each channel and the worse, and the curve's least over the wide sweep.
+
+    The signal gain is the 2 MHz tone's at every frequency of the wide sweep.
+    """
+    signal, supply = _single_point(signal), _single_point(supply)
+    result = {}
+    for channel in ("vi", "vq"):
+        result[f"psrr_{channel[1]}_db"] = float(supply_rejection(signal[channel], supply[channel])[0])
+        curve = supply_rejection(np.full(len(wide["frequency"]), signal[channel][0]), wide[channel])
+        result[f"psrr_{channel[1]}_least_db"] = float(curve.min())
+    result["psrr_db"] = min(result["psrr_i_db"], result["psrr_q_db"])
+    result["psrr_least_db"] = min(result["psrr_i_least_db"], result["psrr_q_least_db"])
+    value_at(wide["frequency"], wide["vi"], CENTRE_HZ)
+    return result
+
+
+def tone_at_levels(tables):
+    """Input levels (V peak differential), THD (dB) and fundamental amplitude (V) of the real I
+    output, one table a level."""
+    levels, distortion, fundamental = [], [], []
+    for table in tables:
+        levels.append(_constant(table, "level"))
+        distortion.append(spectrum.thd_db(table["time"], table["vi"], CENTRE_HZ, cycles=THD_CYCLES))
+        fundamental.append(spectrum.harmonic_amplitudes(table["time"], table["vi"], CENTRE_HZ, cycles=THD_CYCLES)[0])
+    return np.array(levels), np.array(distortion), np.array(fundamental)
+
+
+def first_crossing(levels, values, limit):
+    """The level where values first reach the limit from below, interpolated in dB of level."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(levels) < 2 or len(levels) != len(values):
+        raise MeasureError("a crossing needs two or more matching levels")
+    if np.any(levels <= 0) or np.any(np.diff(levels) <= 0):
+        raise MeasureError("the levels must be positive and rise")
+    if values[0] >= limit:
+        raise MeasureError(f"{values[0]:.2f} at the lowest level is already at the limit of {limit:g}")
+    above = np.nonzero(values >= limit)[0]
+    if len(above) == 0:
+        raise MeasureError(f"the curve stays under {limit:g} up to the highest level")
+    upper = above[0]
+    low, high = 20 * np.log10(levels[upper - 1:upper + 1])
+    fraction = (limit - values[upper - 1]) / (values[upper] - values[upper - 1])
+    return 10 ** ((low + fraction * (high - low)) / 20)
 
 
 # readers for the plots
@@ -307,6 +419,45 @@ def wake_figures(folder):
     return result
 
 
+def delay_figures(folder):
+    table = wrdata.read(Path(folder) / "delay.txt")
+    return group_delay_figures(table["frequency"], table["vi"], table["vq"])
+
+
+def psrr_figures(folder):
+    folder = Path(folder)
+    return supply_rejection_figures(wrdata.read(folder / "signal.txt"), wrdata.read(folder / "supply.txt"),
+                                    wrdata.read(folder / "supply_wide.txt"))
+
+
+def thd_level_tables(folder):
+    return [wrdata.read(Path(folder) / f"thd_level_{index}.txt") for index in range(THD_LEVELS)]
+
+
+def thd_level_figures(folder):
+    """THD and gain change at each level of a thd_level run, and its 1 dB compression point."""
+    levels, distortion, fundamental = tone_at_levels(thd_level_tables(folder))
+    steps = levels[1:] / levels[:-1]
+    if steps[0] <= 1 or np.any(np.abs(steps / steps[0] - 1) > SAME_STEP):
+        raise MeasureError("the levels do not rise in the deck's equal steps")
+    gain_change = 20 * np.log10(fundamental / levels / (fundamental[0] / levels[0]))
+    result = {}
+    for index in range(THD_LEVELS):
+        result[f"level{index}_v"] = levels[index]
+        result[f"thd_level{index}_db"] = distortion[index]
+        result[f"gain_change_level{index}_db"] = gain_change[index]
+    result["thd_reference_db"] = distortion[0]
+    result["thd_worst_db"] = distortion.max()
+    result["level_top_v"] = levels[-1]
+    try:
+        result["level_at_1db_compression_v"] = first_crossing(levels, -gain_change, COMPRESSION_DB)
+    except MeasureError as error:
+        raise MeasureError(f"gain compression: {error}") from None
+    result["level_at_1db_compression_over_reference_db"] = 20 * np.log10(result["level_at_1db_compression_v"]
+                                                                         / levels[0])
+    return result
+
+
 def _print_all(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -320,7 +471,20 @@ def noise_run(folder):
     _print_all(noise_figures(folder))
 
 
-COMMANDS = {"response": response_run, "noise": noise_run}
+def delay_run(folder):
+    _print_all(delay_figures(folder))
+
+
+def psrr_run(folder):
+    _print_all(psrr_figures(folder))
+
+
+def thd_level_run(folder):
+    _print_all(thd_level_figures(folder))
+
+
+COMMANDS = {"response": response_run, "noise": noise_run, "delay": delay_run, "psrr": psrr_run,
+            "thd_level": thd_level_run}
 
 
 def main(argv):

@@ -1,4 +1,6 @@
 
+import importlib.util
+
 import numpy as np
 import pytest
 
@@ -368,3 +370,274 @@ def test_column_refuses_a_garbled_csv(tmp_path, text):
 def test_column_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         figures.column(tmp_path / "draws.csv", "image_rejection_db")
+
+
+# group delay
+
+DELAY_SWEEP = np.round(np.linspace(1.4e6, 2.6e6, 241), 3)
+# the shifted prototype is a Butterworth of cutoff w_u, whose delay runs from sqrt(2) / w_u at
+# the centre and the edges to (1 + 1/sqrt(2)) / w_u at 0.64 of the half band
+CUTOFF = 2 * np.pi * 0.5e6
+
+
+def delay_run(folder, sweep=DELAY_SWEEP):
+    (vi, vq), _ = filter_tables(2e6, sweep)
+    wrdata.write(folder / "delay.txt", {"frequency": sweep, "vi": vi, "vq": vq})
+    return folder
+
+
+def test_group_delay_of_the_prototype(tmp_path):
+    code, printed, error = run("delay", delay_run(tmp_path))
+    assert code == 0, error
+    assert printed["group_delay_2mhz_us"] == pytest.approx(np.sqrt(2) / CUTOFF * 1e6, rel=1e-3)
+    assert printed["group_delay_least_us"] == pytest.approx(np.sqrt(2) / CUTOFF * 1e6, rel=1e-3)
+    assert printed["group_delay_greatest_us"] == pytest.approx((1 + np.sqrt(0.5)) / CUTOFF * 1e6, rel=1e-3)
+    assert printed["group_delay_spread_ns"] == pytest.approx((1 - np.sqrt(0.5)) / CUTOFF * 1e9, rel=1e-2)
+
+
+def test_group_delay_of_a_pure_delay():
+    delay = 0.37e-6
+    vi = 0.2 * np.exp(-2j * np.pi * DELAY_SWEEP * delay)
+    taken = figures.group_delay_figures(DELAY_SWEEP, vi, -1j * vi)
+    assert taken["group_delay_2mhz_us"] == pytest.approx(0.37, rel=1e-6)
+    assert taken["group_delay_spread_ns"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_group_delay_refuses_an_image_tone():
+    _, (image_i, image_q) = filter_tables(2e6, DELAY_SWEEP)
+    with pytest.raises(MeasureError, match="not positive"):
+        figures.group_delay_figures(DELAY_SWEEP, image_i, image_q)
+
+
+def test_group_delay_needs_a_point_past_each_edge(tmp_path):
+    inside = DELAY_SWEEP[(DELAY_SWEEP >= 1.5e6) & (DELAY_SWEEP <= 2.5e6)]
+    code, printed, error = run("delay", delay_run(tmp_path, inside))
+    assert code != 0
+    assert "past both channel edges" in error
+    assert "group_delay_2mhz_us" not in printed
+
+
+def test_delay_post_fails_on_a_garbled_table(tmp_path):
+    delay_run(tmp_path)
+    lines = (tmp_path / "delay.txt").read_text().splitlines()
+    (tmp_path / "delay.txt").write_text("\n".join(lines[:100] + [lines[100][:30]] + lines[101:]) + "\n")
+    code, printed, _ = run("delay", tmp_path)
+    assert code != 0
+    assert not printed
+
+
+# supply rejection
+
+def psrr_run(folder, supply_i=2e-4, supply_q=1e-3):
+    """0.2 V a channel of signal gain; 1 V of ripple gives supply_i and supply_q at 2 MHz."""
+    at = np.array([2e6])
+    wrdata.write(folder / "signal.txt", {"frequency": at, "vi": np.array([0.2 + 0j]), "vq": np.array([-0.2j])})
+    wrdata.write(folder / "supply.txt", {"frequency": at, "vi": np.array([supply_i + 0j]),
+                                         "vq": np.array([1j * supply_q])})
+    # the ripple rises tenfold a decade above 100 kHz, so the least PSRR is at the top
+    wide = np.logspace(4, np.log10(2e7), 67)
+    scale = np.maximum(1.0, wide / 1e5)
+    wrdata.write(folder / "supply_wide.txt", {"frequency": wide, "vi": supply_i * scale + 0j,
+                                              "vq": 1j * supply_q * scale})
+    return folder
+
+
+def test_supply_rejection_takes_the_worse_channel(tmp_path):
+    code, printed, error = run("psrr", psrr_run(tmp_path))
+    assert code == 0, error
+    assert printed["psrr_i_db"] == pytest.approx(60.0, abs=1e-6)
+    assert printed["psrr_q_db"] == pytest.approx(20 * np.log10(200), abs=1e-6)
+    assert printed["psrr_db"] == pytest.approx(20 * np.log10(200), abs=1e-6)
+    assert printed["psrr_least_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_rejection_takes_the_worse_channel_either_way(tmp_path):
+    code, printed, error = run("psrr", psrr_run(tmp_path, supply_i=1e-3, supply_q=2e-4))
+    assert code == 0, error
+    assert printed["psrr_i_db"] == pytest.approx(20 * np.log10(200), abs=1e-6)
+    assert printed["psrr_db"] == pytest.approx(20 * np.log10(200), abs=1e-6)
+
+
+def test_supply_rejection_refuses_a_quiet_supply(tmp_path):
+    code, printed, error = run("psrr", psrr_run(tmp_path, supply_q=0.0))
+    assert code != 0
+    assert "no supply ripple" in error
+    assert "psrr_db" not in printed
+
+
+def test_supply_rejection_needs_the_2mhz_point(tmp_path):
+    psrr_run(tmp_path)
+    wrdata.write(tmp_path / "supply.txt", {"frequency": np.array([1e6]), "vi": np.array([2e-4 + 0j]),
+                                           "vq": np.array([1e-3j])})
+    code, _, error = run("psrr", tmp_path)
+    assert code != 0
+    assert "2e+06" in error
+
+
+def test_supply_rejection_fails_without_the_wide_sweep(tmp_path):
+    psrr_run(tmp_path)
+    (tmp_path / "supply_wide.txt").unlink()
+    code, _, error = run("psrr", tmp_path)
+    assert code != 0
+    assert "supply_wide.txt" in error
+
+
+# THD and compression against level
+
+THD_REFERENCE_V = 0.25
+THD_TOP_V = 1.0
+# The third harmonic is THD_SLOPE A^2 of the tone, so THD is 40 log10(A) + 20 log10(THD_SLOPE) dB.
+THD_SLOPE = 0.01 / 0.36
+# The gain falls by a quarter of the level's rise in dB, so it is 1 dB down at 4 dB over the reference.
+COMPRESSION_SLOPE = 0.25
+
+
+def thd_levels(reference=THD_REFERENCE_V, top=THD_TOP_V):
+    return reference * (top / reference) ** (np.arange(figures.THD_LEVELS) / (figures.THD_LEVELS - 1))
+
+
+def thd_level_run(folder, levels=None, slope=THD_SLOPE, compression=COMPRESSION_SLOPE):
+    levels = thd_levels() if levels is None else levels
+    time = np.arange(0, 6e-6 + 1e-12, 2e-9)
+    phase = 2 * np.pi * 2e6 * time
+    for index, level in enumerate(levels):
+        gain = 0.2 * (level / levels[0]) ** -compression
+        vi = gain * level * (np.cos(phase) + slope * level ** 2 * np.cos(3 * phase))
+        wrdata.write(folder / f"thd_level_{index}.txt", {"time": time, "vi": vi, "level": np.full_like(time, level)})
+    return folder
+
+
+def test_thd_level_of_a_known_tone(tmp_path):
+    code, printed, error = run("thd_level", thd_level_run(tmp_path))
+    assert code == 0, error
+    # the 64 points a cycle of the THD reader leave a few parts in 10^4 on the figures
+    assert printed["level_at_1db_compression_v"] == pytest.approx(0.25 * 10 ** (4 / 20), rel=5e-4)
+    assert printed["level_at_1db_compression_over_reference_db"] == pytest.approx(4.0, abs=5e-3)
+    assert printed["thd_reference_db"] == pytest.approx(20 * np.log10(THD_SLOPE * 0.25 ** 2), abs=0.01)
+    assert printed["thd_worst_db"] == pytest.approx(20 * np.log10(THD_SLOPE), abs=0.01)
+    assert printed["level_top_v"] == pytest.approx(1.0)
+    assert printed["level9_v"] == pytest.approx(1.0)
+    assert printed["gain_change_level9_db"] == pytest.approx(-0.25 * 20 * np.log10(4), abs=0.01)
+    assert printed["gain_change_level0_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_first_crossing_takes_the_first():
+    levels = [0.2, 0.3, 0.4, 0.5, 0.6]
+    assert figures.first_crossing(levels, [-50, -30, -45, -50, -20], -40) == pytest.approx(
+        10 ** ((20 * np.log10(0.2) + 0.5 * 20 * np.log10(1.5)) / 20))
+    assert figures.first_crossing(levels, [-50, -45, -45, -50, -30], -40) == pytest.approx(
+        10 ** ((20 * np.log10(0.5) + 0.5 * 20 * np.log10(1.2)) / 20))
+
+
+@pytest.mark.parametrize("values, message", [([-35, -30, -20], "lowest level"), ([-60, -50, -45], "stays under")])
+def test_first_crossing_refuses_a_curve_without_one(values, message):
+    with pytest.raises(MeasureError, match=message):
+        figures.first_crossing([0.2, 0.3, 0.4], values, -40)
+
+
+def test_first_crossing_refuses_falling_levels():
+    with pytest.raises(MeasureError, match="rise"):
+        figures.first_crossing([0.3, 0.2, 0.4], [-50, -45, -30], -40)
+
+
+def test_thd_level_fails_without_compression(tmp_path):
+    code, printed, error = run("thd_level", thd_level_run(tmp_path, compression=0.0))
+    assert code != 0
+    assert "gain compression" in error
+    assert not printed
+
+
+def test_thd_level_refuses_levels_out_of_order(tmp_path):
+    levels = thd_levels()
+    levels[[3, 4]] = levels[[4, 3]]
+    code, printed, error = run("thd_level", thd_level_run(tmp_path, levels))
+    assert code != 0
+    assert "equal steps" in error
+    assert not printed
+
+
+def test_thd_level_refuses_a_level_that_varies(tmp_path):
+    thd_level_run(tmp_path)
+    table = wrdata.read(tmp_path / "thd_level_2.txt")
+    table["level"][-1] *= 1.01
+    wrdata.write(tmp_path / "thd_level_2.txt", table)
+    code, _, error = run("thd_level", tmp_path)
+    assert code != 0
+    assert "level" in error
+
+
+def test_thd_level_fails_on_a_missing_level(tmp_path):
+    thd_level_run(tmp_path)
+    (tmp_path / "thd_level_3.txt").unlink()
+    code, printed, error = run("thd_level", tmp_path)
+    assert code != 0
+    assert "thd_level_3.txt" in error
+    assert not printed
+
+
+# plots of doc/datasheet.py on generated runs
+
+def datasheet_script():
+    location = CASES.parent.parent / "doc" / "datasheet.py"
+    spec = importlib.util.spec_from_file_location("datasheet_script", location)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+def corner_runs(root, script):
+    makers = {"group_delay": delay_run, "supply_rejection": psrr_run, "thd_level": thd_level_run}
+    for corner in script.CORNERS:
+        folder = root / "wake" / "spec" / "wake" / corner
+        folder.mkdir(parents=True)
+        for table in (CASES / "wake_run").iterdir():
+            (folder / table.name).write_text(table.read_text())
+        for bench, maker in makers.items():
+            folder = root / bench / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            maker(folder)
+    return root
+
+
+def is_png(path):
+    return path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+NEW_PLOTS = ("wake", "group_delay", "supply_rejection", "thd_level")
+
+
+def test_plots_are_drawn_from_generated_runs(tmp_path, monkeypatch):
+    script = datasheet_script()
+    monkeypatch.setattr(script, "RUNS", corner_runs(tmp_path / "runs", script))
+    assert script.main([*NEW_PLOTS, "--out", str(tmp_path / "out")]) == 0
+    for plot in NEW_PLOTS:
+        assert is_png(tmp_path / "out" / f"{plot}.png"), plot
+
+
+def test_plots_fail_without_a_corner(tmp_path, monkeypatch, capsys):
+    script = datasheet_script()
+    runs = corner_runs(tmp_path / "runs", script)
+    (runs / "thd_level" / "spec" / "thd_level" / "ff_hot" / "thd_level_2.txt").unlink()
+    monkeypatch.setattr(script, "RUNS", runs)
+    assert script.main(["thd_level", "--out", str(tmp_path / "out")]) == 1
+    assert "thd_level_2.txt" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "thd_level.png").exists()
+
+
+def spread_inputs(folder, draws="seed,image_rejection_db\n1,31.5\n2,28.25\n3,21.7\n4,34.0\n"):
+    (folder / "values.csv").write_text(VALUES)
+    (folder / "draws.csv").write_text(draws)
+    return ["spread", "--mismatch", str(folder / "values.csv"), "--model-draws", str(folder / "draws.csv"),
+            "--out", str(folder / "out")]
+
+
+def test_spread_plot_from_generated_records(tmp_path):
+    assert datasheet_script().main(spread_inputs(tmp_path)) == 0
+    assert is_png(tmp_path / "out" / "image_rejection_spread.png")
+
+
+def test_spread_plot_fails_on_a_garbled_draw(tmp_path, capsys):
+    arguments = spread_inputs(tmp_path, "seed,image_rejection_db\n1,31.5\n2,abc\n")
+    assert datasheet_script().main(arguments) == 1
+    assert "not a number" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "image_rejection_spread.png").exists()
