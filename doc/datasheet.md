@@ -70,7 +70,7 @@ mismatch spread plot uses them.
 
 | run | what | cases |
 |---|---|---|
-| D | `signoff sim runs/datasheet.toml` (the response, noise_density, thd, wake and supply benches), `make datasheet` | tt, ss_cold, ff_hot |
+| D | `signoff sim runs/datasheet.toml` (the response, noise_density, thd, wake, supply, group_delay, supply_rejection and thd_level benches), `make datasheet` | tt, ss_cold, ff_hot |
 | X | `signoff sim runs/crossings.toml` (the ac, noise, thd and wake benches), `make crossings` | the eight crossings |
 | M | `signoff sim runs/mismatch.toml ac --samples 100`, `make mismatch` | tt, seeds 1 to 100 |
 | S | `signoff run signoff/dhavala_iq.toml --release`, as recorded under Results in the readme | tt, ss_cold, ff_hot |
@@ -202,6 +202,14 @@ low edge (1.5 MHz), where the passband is 3 dB down and the image response is
 highest. Over -2.5 to -1.5 MHz it is at least 29.9 dB at the three corners,
 against 35.5 dB or more at -2 MHz. The crossings were not run with the image swept.
 
+The group delay is taken from the phase of the positive part of the complex output,
+(vI + j vQ)/2, against the complex input tone, which is the delay that a receiver
+sees when it demodulates I and Q together. At 2 MHz it is 0.45 to 0.48 us, and over
+1.5 to 2.5 MHz it spreads by 117 to 148 ns, with a peak on either side of the centre
+as a Butterworth's has (run D).
+
+![group delay over the channel](datasheet/group_delay.png)
+
 ## Input
 
 Each input pin sees a 100 kohm res_high_po resistor into an FVF sensor whose input
@@ -230,6 +238,16 @@ level is the tone that swings the most driven integrator half to half its quiesc
 current. THD and dynamic range are specified there, and the level follows I0, so it
 moves with the corner and the code (23.8 to 71.5 mV rms at the output).
 
+The plot steps a positive 2 MHz tone from the reference level in ten equal steps of
+dB up to the level at which the pins reach vss or vdd (vdd peak differential at a
+vdd/2 common mode). The gain at 2 MHz is 1 dB down at 0.63 V peak differential at
+tt, 0.73 V at ss_cold and 0.68 V at ff_hot, 6.1 to 7.3 dB over the reference level,
+which makes this the compression point. THD stays at -41.7 dB or less up to the
+rails at every corner (run D), because the integrators limit first and the filter
+takes their harmonics down, so it never reaches -40 dB in the input range.
+
+![THD and gain compression against input level](datasheet/thd_level.png)
+
 ## Noise
 
 The dynamic range is the reference level over the output noise integrated from 1.5 to
@@ -242,19 +260,32 @@ code (run D).
 
 ![output noise density](datasheet/noise.png)
 
+## Supply rejection
+
+The plot refers each channel's differential output for ac ripple on vdd, with the
+mixer sources quiet, to that channel's gain for a 2 MHz complex input tone. The
+ripple takes the channel's shape on its way to the outputs, so the rejection is least
+at 2 MHz, where the worse channel reads 38.4 to 40.1 dB at the three corners, and
+about 100 dB at 10 kHz (run D). It comes from the drawn pair's unequal coupling of
+vdd into its p and n halves, because the schematic pair reads no differential ripple
+at all (design notes, Supply ripple reaches the outputs through the drawn pair). The
+trim and pd drivers are held still, so ripple on those pins is not counted.
+
+![supply rejection](datasheet/supply_rejection.png)
+
 ## Wake-up and power-down
 
 In power-down every current source is off, the G nodes are held at vss and the iref
 path is opened. When pd falls, a boost charges the eight G nodes until a replica half
 reaches its quiescent current, then latches off, and the filter's envelope settles
-as the Butterworth's does. The plot gives the envelope of the half-quiescent 2 MHz
-tone after pd falls at each corner (run D), with the 1 % band that the wake-up time
-is taken from.
+as the Butterworth's does. A supply ramp with pd held low runs the same boost. The
+plot gives the envelope of the 2 MHz tone at each corner (run D) for the three cases
+of the wake bench: pd falling under a 50 mV tone and under the reference tone, timed
+from pd's release, and a 1 us supply ramp with pd low and the reference tone, timed
+from vdd reaching 1.62 V. The lower row repeats the upper one near the final value,
+with the 1 % band that the wake-up time is taken from.
 
 ![wake-up envelope](datasheet/wake.png)
-
-A supply ramp with pd held low runs the same boost. The wake-up figures are in the
-table above.
 
 ## Mismatch
 
@@ -286,7 +317,8 @@ no area is given for them or for the whole filter.
 
 - The figures that only run D gives (image rejection across the channel, input
   impedance and pin current, output level, the common-mode shifts, supply and
-  power-down current) were run at the three corners only, because
+  power-down current, group delay, supply rejection, THD against level) were run at
+  the three corners only, because
   `runs/datasheet.toml` holds the specification's corners. They are not known at the
   crossings.
 

@@ -628,3 +628,33 @@ ss_cold with the input common mode at 0.71 V, the sink's worst case.
 The input common mode moves nothing measurable, because pair 1 only sees the
 difference of the two sensors, and the sink keeps the shunt in its range down to
 0.71 V.
+
+### Supply ripple reaches the outputs through the drawn pair
+
+The datasheet's supply_rejection bench (`signoff sim runs/datasheet.toml`, extracted
+pair) puts 1 V of ac ripple on vdd with the mixer sources quiet and refers each
+channel's differential output to its gain for a 2 MHz complex tone. It reads 38.4,
+39.5 and 40.1 dB at 2 MHz at ss_cold, tt and ff_hot (the Q channel, the worse of the
+two), rising to about 100 dB at 10 kHz. The same bench with `--schematic` at tt reads
+232 dB, which is only the solver's noise, because the schematic's p and n halves are
+equal. The ripple's response has the channel's shape, so it most likely enters as a
+difference between the p and n G nodes and is filtered from there. In the extracted
+netlist g_in has 14.8 fF to vdd against 12.6 fF on g_ip, and cm_i, the gate of a
+PMOS diode that follows vdd, has 5.0 fF to g_in against 2.1 fF to g_ip. Which of
+these unequal couplings sets the figure was not traced, and nothing was changed. The
+lever is a layout whose p and n halves see the same coupling to vdd and to the
+common-mode lines. The specification has no supply rejection row.
+
+### THD does not reach -40 dB before the rails
+
+The thd_level bench was first meant to raise the tone from the reference level until
+THD reached -40 dB and to give that level as a compression point. At tt it never got
+there. From 1 to 4 times the reference level THD went from -58.0 to -44.7 dB while
+the output's peaks grew 6 dB less than the input, and a scratch copy of the deck (not
+kept) at 5, 6, 8 and 10 times read -45.1, -44.6, -41.6 and -42.6 dB, with the gain
+about 13 dB down at 10 times (3.1 V peak differential, the pins far beyond the
+rails). The integrators
+limit, and the filter takes their harmonics down before the output, so THD is a poor
+measure of overload here. The bench now steps the tone in ten equal steps of dB up to
+the level at which the pins reach vss or vdd, reports THD at each level and takes the
+input level at 1 dB of gain compression as the compression point.
