@@ -7,7 +7,7 @@
 set wr_singlescale
 set wr_vecnames
 
-* 5 kHz steps, one step past each channel edge for the central differences
+* 5 kHz steps, reaching past both channel edges for the central differences
 ac lin 241 1.4e6 2.6e6
 let vi = v(outp_i) - v(outn_i)
 let vq = v(outp_q) - v(outn_q)

@@ -182,7 +182,7 @@ matching patterns and extracted figures are in `doc/layout.md`.
 The project needs the `signoff` command, which is its sign-off: only a last line of
 SIGNOFF PASS is signed off. It also needs ngspice 45, Magic (with netgen and KLayout,
 which signoff runs for DRC and LVS), the SKY130 kit under `$PDK_ROOT`, and Python 3.11
-with numpy and pytest, which the make targets install.
+with numpy, pytest and matplotlib, which the make targets install.
 
 ```
 make layout  # draws the integrator pair into build/layout/
