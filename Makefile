@@ -4,8 +4,9 @@ CORNER ?= tt
 
 .PHONY: setup test ac bench bench_names signoff cases layout render
 
+# matplotlib is for the tests of the datasheet's plots
 setup:
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 bench_names:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "BENCH must be one of: $(BENCHES)"; exit 1 ;; esac
@@ -47,7 +48,8 @@ results: setup
 	signoff extract signoff/iq_integrator.toml iq_integrator
 	python3 doc/results.py
 
-# picture of the drawn cell for the docs, from the GDS
+# picture of the drawn cell for the docs, from the GDS, with a Python that has KLayout's module
+PYTHON_EXE ?= /opt/eda/bin/python3
 render: layout
 	$(PYTHON_EXE) layout/render.py build/layout/iq_integrator.gds doc/iq_integrator_layout.png
 
@@ -133,7 +135,7 @@ reference: layout
 # spread plot also reads make mismatch and the model's draws, which this target does
 # not run. The layout is drawn once, by make crossings, before any simulation starts.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
-DATASHEET_BENCHES := response noise_density thd wake supply
+DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level
 DATASHEET_SUPPLIES := 1.62,1.98
 # the ends of vdd/2 +- 0.1 V over the supply range
 DATASHEET_INPUT_CM := 0.71,1.09
