@@ -136,7 +136,6 @@ reference: layout
 # not run. The layout is drawn once, by make crossings, before any simulation starts.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level
-DATASHEET_SUPPLIES := 1.62,1.98
 # the ends of vdd/2 +- 0.1 V over the supply range
 DATASHEET_INPUT_CM := 0.71,1.09
 DATASHEET_JOBS ?= 2
@@ -147,7 +146,6 @@ datasheet: datasheet_setup
 	for bench in $(DATASHEET_BENCHES); do \
 	  signoff sim runs/datasheet.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
 	done
-	signoff sim runs/datasheet.toml response --corner tt --at vdd=$(DATASHEET_SUPPLIES) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/response_supply
 	signoff sim runs/datasheet.toml thd --corner $(DATASHEET_CORNERS) --at input_cm=$(DATASHEET_INPUT_CM) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/thd_common_mode
 	python3 doc/datasheet.py
 

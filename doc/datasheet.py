@@ -6,6 +6,7 @@ wrdata tables and values.csv files that signoff sim leaves, and the model's draw
 """
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -20,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dhavala_iq import datasheet_figures as figures  # noqa: E402
-from dhavala_iq import post, settle, wrdata  # noqa: E402
+from dhavala_iq import document, post, settle, wrdata  # noqa: E402
 from dhavala_iq.response import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -36,7 +37,6 @@ CROSSINGS = {
 }
 CROSSING_RUNS = ROOT / "build" / "crossings"
 INPUT_COMMON_MODES = ("0.71", "1.09")
-SUPPLY_RUNS = {"tt_vdd_1.62": 1.62, "tt": 1.8, "tt_vdd_1.98": 1.98}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RUNS = ROOT / "build" / "datasheet"
 MISMATCH = ROOT / "build" / "mismatch" / "ac" / "spec" / "values.csv"
@@ -75,7 +75,19 @@ def corner_figures():
     for name, row in (("supply_ua", "supply_current"), ("powerdown_ua", "powerdown_current")):
         for corner, value in figures.row_values(supply, row).items():
             table[corner][name] = value
+    for corner in CORNERS:
+        table[corner].update(printed(run_folder("supply", corner), ("mixer_cm_ua", "iref_headroom_v", "iref_pin_v")))
+        table[corner].update(printed(run_folder("thd", corner), ("tone_amplitude_v",)))
     return table
+
+
+def printed(folder, names):
+    """Figures that a deck printed in its run.log, each of which must be there."""
+    found = document.printed_figures(Path(folder) / "run.log")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{folder}/run.log: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def crossing_figures():
@@ -91,6 +103,7 @@ def crossing_figures():
         table[crossing].update(figures.dynamic_range_figures(folders["noise"]))
         table[crossing].update(figures.thd_figures(folders["thd"]))
         table[crossing].update(figures.wake_figures(folders["wake"]))
+        table[crossing].update(printed(folders["thd"], ("tone_amplitude_v",)))
     return table
 
 
@@ -305,12 +318,12 @@ def plot_thd_level():
 
 # generated table
 
-def write_table(table, crossings, mismatch):
+def write_table(table, crossings):
     lines = [f"<!-- {STAMP} from the runs of make datasheet; edit the script, not this file -->", "",
              "# Datasheet figures", "",
-             "The figures of each corner, crossing and seed, computed by `dhavala_iq/datasheet_figures.py`",
+             "The figures of each corner and crossing, computed by `dhavala_iq/datasheet_figures.py`",
              "from the tables of `signoff sim runs/datasheet.toml` at the corners, `runs/crossings.toml` at",
-             "the crossings and `runs/mismatch.toml` over the seeds. Supply and power-down current are the",
+             "the crossings. Supply and power-down current are the",
              "supply bench's values.csv rows. In every run the integrator pair is the extracted layout and",
              "the other blocks are schematic.", "",
              "## Corners", "",
@@ -320,19 +333,6 @@ def write_table(table, crossings, mismatch):
     for name in names:
         cells = [f"{table[corner][name]:.4g}" if name in table[corner] else "" for corner in CORNERS]
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
-    lines += ["", "## Trim table, fc (MHz) at each code", "",
-              "| code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for code in range(16):
-        cells = [f"{table[corner][f'fc_code{code}_mhz']:.3f}" if f"fc_code{code}_mhz" in table[corner]
-                 else "no passband in the sweep" for corner in CORNERS]
-        lines.append(f"| {code} | " + " | ".join(cells) + " |")
-    lines += ["", "## Trim against supply at tt", "",
-              f"The code kept at 1.8 V is {table['tt']['trim_code']}.", "",
-              "| vdd (V) | code kept | fc at that code (MHz) | fc at the 1.8 V code (MHz) |", "|---|---|---|---|"]
-    kept = f"fc_code{table['tt']['trim_code']}_mhz"
-    for name, supply in SUPPLY_RUNS.items():
-        run = table["tt"] if name == "tt" else figures.response_figures(run_folder("response", name, "response_supply"))
-        lines.append(f"| {supply:.2f} | {run['trim_code']} | {run['fc_mhz']:.3f} | {run[kept]:.3f} |")
     lines += ["", "## THD at the ends of the input common mode", "",
               "The thd bench with `--at input_cm`, each run trimmed at its own common mode.", "",
               "| input common mode (V) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -351,30 +351,224 @@ def write_table(table, crossings, mismatch):
                      f"{run['thd_db']:.1f} | {run['tone_output_rms_mv']:.1f} | {run['noise_rms_uv']:.1f} | "
                      f"{run['dynamic_range_db']:.1f} | {run['wake_us']:.2f} | "
                      f"{run['wake_ramp_us']:.2f} |")
-    lines += ["", "## Image rejection over mismatch at tt (make mismatch)", ""]
-    missing = None
-    try:
-        samples = figures.row_values(mismatch, "image_rejection_100")
-        seeds = np.array(list(samples.values()))
-        worst = min(samples, key=samples.get)
-        first = [value for where, value in samples.items() if int(where.split()[-1]) <= 20]
-        # The mean is taken over the image power, because a mean of dB figures hides the
-        # poor seeds.
-        power_mean = -10 * np.log10(np.mean(10 ** (-seeds / 10)))
-        lines += ["| samples | least (dB) | where | least of samples 1 to 20 (dB) | median (dB) | "
-                  "mean over image power (dB) | greatest (dB) |", "|---|---|---|---|---|---|---|",
-                  f"| {len(seeds)} | {seeds.min():.2f} | {worst} | {min(first):.2f} | {np.median(seeds):.2f} | "
-                  f"{power_mean:.2f} | {seeds.max():.2f} |"]
-    except MeasureError as error:
-        missing = error
-        lines.append(f"Not read: {error}")
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "figures.md").write_text("\n".join(lines) + "\n")
-    if missing is not None:
-        raise missing
 
 
-PLOTS = ("table", "response", "trim", "wake", "noise", "spread", "group_delay", "supply_rejection", "thd_level")
+# generated blocks of the datasheet
+
+DATASHEET = ROOT / "doc" / "datasheet.md"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "dhavala_iq" / "spec"
+DRIFT = ROOT / "build" / "drift" / "drift.csv"
+REFERENCE = ROOT / "build" / "reference" / "reference.csv"
+CENTRE_AIM_MHZ = (1.94, 2.06)
+IMAGE_LIMIT_DB = 25.0
+
+# parameter, conditions, figure, unit, format, runs; D is the corners of make datasheet and
+# X the crossings of make crossings
+CHARACTERISTICS = [
+    ("Response",),
+    ("centre frequency after trim", "midpoint of the -3 dB edges", "fc_mhz", "MHz", "{:.3f}", "DX"),
+    ("-3 dB bandwidth", "positive passband", "bandwidth_mhz", "MHz", "{:.3f}", "DX"),
+    ("image rejection at -2 MHz", "", "image_rejection_db", "dB", "{:.1f}", "DX"),
+    ("image rejection over the image channel", "worst of -2.5 to -1.5 MHz", "image_rejection_channel_db", "dB",
+     "{:.1f}", "D"),
+    ("differential gain at 2 MHz", "complex tone, 1 V differential a channel", "gain_2mhz_db", "dB", "{:.2f}", "DX"),
+    ("peak differential gain", "", "gain_peak_db", "dB", "{:.2f}", "D"),
+    ("group delay at 2 MHz", "positive part of the complex output", "group_delay_2mhz_us", "us", "{:.3f}", "D"),
+    ("group delay spread over the channel", "1.5 to 2.5 MHz", "group_delay_spread_ns", "ns", "{:.0f}", "D"),
+    ("trim code kept", "", "trim_code", "", "{:.0f}", "DX"),
+    ("Input",),
+    ("input resistance, each pin", "1 kHz", "input_resistance_low_kohm", "kohm", "{:.1f}", "D"),
+    ("input impedance, each pin", "magnitude at 2 MHz", "input_impedance_2mhz_kohm", "kohm", "{:.1f}", "D"),
+    ("DC current into each input pin", "common mode vdd/2", "pin_current_ua", "uA", "{:.2f}", "D"),
+    ("current from the mixer's common mode", "all four pins, to be sourced by the mixer", "mixer_cm_ua", "uA",
+     "{:.1f}", "D"),
+    ("input pin current in power-down", "pd high, worst pin", "pin_current_powerdown_na", "nA", "{:.2g}", "D"),
+    ("reference level at the input", "half-quiescent tone, peak differential a channel", "tone_amplitude_v", "V",
+     "{:.3f}", "DX"),
+    ("input level at 1 dB gain compression", "peak differential a channel", "level_at_1db_compression_v", "V",
+     "{:.2f}", "D"),
+    ("iref pin below vdd", "10 uA, the compliance a reference needs", "iref_headroom_v", "V", "{:.3f}", "D"),
+    ("Output",),
+    ("DC level of each output pin", "", "output_cm_mv", "mV", "{:.1f}", "D"),
+    ("reference level at the output", "rms, outp_i to outn_i", "tone_output_rms_mv", "mV", "{:.1f}", "DX"),
+    ("THD at the reference level", "worse of I and Q", "thd_db", "dB", "{:.1f}", "DX"),
+    ("worst THD up to the rails", "real I output, inputs up to the rails", "thd_worst_db", "dB", "{:.1f}", "D"),
+    ("output noise, 1.5 to 2.5 MHz", "rms, the worse channel", "noise_rms_uv", "uV", "{:.1f}", "DX"),
+    ("output noise density at 2 MHz", "outp_i to outn_i", "noise_density_2mhz_nv", "nV/rtHz", "{:.1f}", "D"),
+    ("dynamic range, an estimate from .noise", "reference level over the noise, worse channel", "dynamic_range_db",
+     "dB", "{:.1f}", "DX"),
+    ("supply rejection at 2 MHz", "worse channel, referred to the 2 MHz gain", "psrr_db", "dB", "{:.1f}", "D"),
+    ("Timing",),
+    ("wake-up after pd falls", "envelope within 1 %, worse of a 50 mV and the reference tone", "wake_us", "us",
+     "{:.2f}", "DX"),
+    ("wake-up after a 1 us supply ramp, pd low", "from vdd reaching 1.62 V", "wake_ramp_us", "us", "{:.2f}", "DX"),
+    ("Supply",),
+    ("supply current", "trimmed code, iref included", "supply_ua", "uA", "{:.1f}", "D"),
+    ("power-down current", "pd high, vdd and iref", "powerdown_ua", "uA", "{:.2g}", "D"),
+]
+
+
+def characteristics(table, crossings):
+    rows = []
+    for entry in CHARACTERISTICS:
+        if len(entry) == 1:
+            rows.append([f"**{entry[0]}**", "", "", "", "", "", ""])
+            continue
+        parameter, conditions, name, unit, form, runs = entry
+        values = [table[corner][name] for corner in CORNERS]
+        if "X" in runs:
+            values += [crossings[crossing][name] for crossing in CROSSINGS]
+        cells = [form.format(min(values)), form.format(table["tt"][name]), form.format(max(values))]
+        rows.append([parameter, conditions, *cells, unit, ", ".join(runs)])
+    return document.table(["parameter", "conditions", "min", "typ", "max", "unit", "run"], rows)
+
+
+def common_mode_decay():
+    """The integrators' common-mode decay from the loop bench of the sign-off run."""
+    rows = []
+    for corner in CORNERS:
+        found = document.printed_figures(SIGNOFF_RUN / "loop" / corner / "post.log")
+        worst = [found[f"cm_decay_int{number}_us"] for number in (1, 2)]
+        rows.append(max(worst))
+    return rows
+
+
+def trim_block(table):
+    rows = []
+    for code in range(16):
+        cells = []
+        for corner in CORNERS:
+            name = f"fc_code{code}_mhz"
+            if name not in table[corner]:
+                cells.append("edge beyond 3.5 MHz" if code > 7 else "edge below 0.5 MHz")
+                continue
+            text = f"{table[corner][name]:.3f}"
+            cells.append(f"**{text}**" if table[corner]["trim_code"] == code else text)
+        rows.append([code, *cells])
+    return document.table(["code", *(f"{corner} (MHz)" for corner in CORNERS)], rows)
+
+
+def _csv(path, what):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no table ({what} writes it)")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def drift_block():
+    rows = _csv(DRIFT, "make drift")
+    processes = list(dict.fromkeys(row["process"] for row in rows))
+    codes = {row["process"]: row["code"] for row in rows}
+    points = sorted({(float(row["temp"]), float(row["vdd"])) for row in rows})
+    fc = {(row["process"], float(row["temp"]), float(row["vdd"])): float(row["fc_mhz"]) for row in rows}
+    lines = document.table(["temperature (C)", "vdd (V)",
+                            *(f"{process}, code {codes[process]} (MHz)" for process in processes)],
+                           [[f"{temp:g}", f"{vdd:g}", *(f"{fc[(process, temp, vdd)]:.3f}" for process in processes)]
+                            for temp, vdd in points])
+
+    # the drift per degree and per volt, each about the trim point and averaged over the processes
+    temp_slope = np.mean([(fc[(process, 85.0, 1.8)] - fc[(process, -40.0, 1.8)]) / 125 / fc[(process, 27.0, 1.8)]
+                          for process in processes]) * 100
+    vdd_slope = np.mean([(fc[(process, 27.0, 1.98)] - fc[(process, 27.0, 1.62)]) / 0.36 / fc[(process, 27.0, 1.8)]
+                         for process in processes]) * 100
+    outside = [f"{process} at {temp:g} C and {vdd:g} V ({fc[(process, temp, vdd)]:.3f} MHz)"
+               for process in processes for temp, vdd in points
+               if not CENTRE_LIMITS_MHZ[0] <= fc[(process, temp, vdd)] <= CENTRE_LIMITS_MHZ[1]]
+    lines += ["", f"Held at its code, fc moves by {temp_slope:+.3f} % a degree and {vdd_slope:+.2f} % a volt "
+              f"about 27 C and 1.8 V (the mean of the three processes). "
+              + (f"It leaves 1.9 to 2.1 MHz at {', '.join(outside)}." if outside
+                 else "It stays within 1.9 to 2.1 MHz at every point of the table.")]
+    return lines, temp_slope, vdd_slope
+
+
+def trim_residual(table, crossings):
+    """The largest distance of a trimmed fc from 2 MHz over corners and crossings (%)."""
+    values = [table[corner]["fc_mhz"] for corner in CORNERS] + [run["fc_mhz"] for run in crossings.values()]
+    return max(abs(value - 2.0) / 2.0 * 100 for value in values)
+
+
+def rule_block(table, crossings, temp_slope, vdd_slope):
+    residual = trim_residual(table, crossings)
+    room = 5.0 - residual
+    degrees = room / abs(temp_slope)
+    volts = room / abs(vdd_slope)
+    return [f"The trim leaves fc up to {residual:.1f} % from 2 MHz over the corners and crossings, so a held code "
+            f"has {room:.1f} % of room to the 1.9 to 2.1 MHz row. That is {degrees:.0f} C of temperature or "
+            f"{volts:.2f} V of supply at the rates above. A code must therefore be chosen at the supply that the part "
+            f"runs from, and chosen again whenever the die temperature has moved by more than {degrees:.0f} C, or "
+            f"less when the supply has moved too, since the code was chosen."]
+
+
+def reference_block():
+    rows = _csv(REFERENCE, "make reference")
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    currents = sorted({float(row["iref_ua"]) for row in rows})
+    found = {(row["corner"], float(row["iref_ua"])): row for row in rows}
+    body = []
+    usable = []
+    for current in currents:
+        cells, good = [], True
+        for corner in corners:
+            row = found[(corner, current)]
+            if row["code"] == "none":
+                cells.append("no code")
+                good = False
+                continue
+            fc, image = float(row["fc_mhz"]), float(row["image_rejection_db"])
+            good &= CENTRE_LIMITS_MHZ[0] <= fc <= CENTRE_LIMITS_MHZ[1] and image >= IMAGE_LIMIT_DB
+            cells.append(f"{row['code']}, {fc:.3f}, {image:.1f}")
+        if good:
+            usable.append(current)
+        body.append([f"{current:g} ({(current / 10 - 1) * 100:+.0f} %)", *cells])
+    lines = document.table(["iref (uA)", *(f"{corner}: code, fc (MHz), image rejection (dB)" for corner in corners)],
+                           body)
+    # the usable range is the run of good currents around 10 uA
+    low = high = 10.0
+    for current in currents:
+        if current < 10 and all(value in usable for value in currents if current <= value <= 10):
+            low = min(low, current)
+        if current > 10 and all(value in usable for value in currents if 10 <= value <= current):
+            high = max(high, current)
+    lines += ["", f"Every row of the specification that these figures judge holds from {low:g} to {high:g} uA "
+              f"({(low / 10 - 1) * 100:+.0f} to {(high / 10 - 1) * 100:+.0f} %) at both corners, with the code "
+              "chosen again at each current."]
+    return lines
+
+
+def mismatch_block(mismatch):
+    samples = figures.row_values(mismatch, "image_rejection_100")
+    seeds = np.array(list(samples.values()))
+    worst = min(samples, key=samples.get)
+    first = [value for where, value in samples.items() if int(where.split()[-1]) <= 20]
+    # The mean is taken over the image power, because a mean of dB figures hides the poor seeds.
+    power_mean = -10 * np.log10(np.mean(10 ** (-seeds / 10)))
+    return document.table(["samples", "least (dB)", "where", "least of seeds 1 to 20 (dB)", "median (dB)",
+                           "mean over image power (dB)", "greatest (dB)"],
+                          [[len(seeds), f"{seeds.min():.2f}", worst, f"{min(first):.2f}", f"{np.median(seeds):.2f}",
+                            f"{power_mean:.2f}", f"{seeds.max():.2f}"]])
+
+
+def write_document(table, crossings, mismatch):
+    """Every table of figures in doc/datasheet.md, each from its run."""
+    drift, temp_slope, vdd_slope = drift_block()
+    blocks = {
+        "characteristics": characteristics(table, crossings),
+        "common-mode decay": [f"The integrators' common mode decays to 1 % of a current step in "
+                              f"{min(common_mode_decay()):.2f} to {max(common_mode_decay()):.2f} us "
+                              "(loop bench of the sign-off run, tt, ss_cold and ff_hot)."],
+        "trim table": trim_block(table),
+        "drift": drift,
+        "drift rule": rule_block(table, crossings, temp_slope, vdd_slope),
+        "reference": reference_block(),
+        "mismatch": mismatch_block(mismatch),
+    }
+    for name, lines in blocks.items():
+        document.replace_block(DATASHEET, name, "doc/datasheet.py", lines)
+
+
+PLOTS = ("document", "table", "response", "trim", "wake", "noise", "spread", "group_delay", "supply_rejection", "thd_level")
 
 
 def main(argv):
@@ -396,10 +590,12 @@ def main(argv):
     table = None
     for plot in arguments.plots or PLOTS:
         try:
-            if plot in ("table", "response", "trim") and table is None:
+            if plot in ("document", "table", "response", "trim") and table is None:
                 table = corner_figures()
-            if plot == "table":
-                write_table(table, crossing_figures(), arguments.mismatch)
+            if plot == "document":
+                write_document(table, crossing_figures(), arguments.mismatch)
+            elif plot == "table":
+                write_table(table, crossing_figures())
             elif plot == "response":
                 plot_responses(table)
             elif plot == "trim":
