@@ -477,7 +477,7 @@ def drift_block():
                for process in processes for temp, vdd in points
                if not CENTRE_LIMITS_MHZ[0] <= fc[(process, temp, vdd)] <= CENTRE_LIMITS_MHZ[1]]
     lines += ["", f"Held at its code, fc moves by {temp_slope:+.3f} % a degree and {vdd_slope:+.2f} % a volt "
-              f"about 27 C and 1.8 V (the mean of the three processes). "
+              f"about 27 C and 1.8 V (the mean over the processes). "
               + (f"It leaves 1.9 to 2.1 MHz at {', '.join(outside)}." if outside
                  else "It stays within 1.9 to 2.1 MHz at every point of the table.")]
     return lines, temp_slope, vdd_slope

@@ -174,14 +174,15 @@ def layout_results():
     lvs = checks["lvs"]["items"][0]["text"] if checks["lvs"]["items"] else checks["lvs"]["status"]
     capacitance = g_capacitance()
     rows = [["cell size", f"{width:.1f} um x {height:.1f} um, {figures['iq_integrator.area_um2']:,.0f} um2"],
-            ["DRC, KLayout and Magic (full)", checks["drc"]["status"]],
+            ["DRC, KLayout and Magic (full)", "no error" if checks["drc"]["status"] == "pass" else checks["drc"]["status"]],
             ["LVS", f"{checks['lvs']['status']}, {lvs}"],
             ["extracted wiring capacitance, whole cell", f"{figures['iq_integrator.wiring_fF']:.0f} fF"],
             ["extracted capacitance on " + ", ".join(G_NODES) + " (`signoff extract`)",
              ", ".join(f"{capacitance[node]:.0f}" for node in G_NODES) + " fF"],
             ["image rejection at " + ", ".join(CORNERS),
              ", ".join(f"{values['image_rejection'][corner]:.1f}" for corner in CORNERS) + " dB"],
-            ["layout fault (one MIM unit of ip strapped to g_qp)", checks["faults"]["status"]]]
+            ["layout fault (one MIM unit of ip strapped to g_qp)",
+             "caught by LVS" if checks["faults"]["status"] == "pass" else f"faults check: {checks['faults']['status']}"]]
     return table(["item", "value"], rows)
 
 

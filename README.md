@@ -75,8 +75,8 @@ die heats, so ptrim rises where the shunts' gm/Id falls. The 4-bit table is draw
 I0 = ptrim (16 + 2.7 code) / 24, with trim3 the MSB, and the code is chosen per part
 at its operating supply. The bit units are W = 4.05 nfets against W = 1.5 base units,
 and the kit's width bins make each carry about 3.1 base units instead of 2.7, so the
-simulated law is nearer I0 = ptrim (16 + 3.1 code) / 24 (bias block deck, 11.9 % high
-at code 15 at tt). Nothing reads the law but this text, because every bench picks its
+simulated law is nearer I0 = ptrim (16 + 3.1 code) / 24 (bias block deck, in the design
+notes). Nothing reads the law but this text, because every bench picks its
 code from the filter's own fc. The table spans 2.9 to 1 in I0 because the resistor and the
 MIM have separate corners: the share follows the resistor while fc follows the MIM.
 A step is about 10 % of I0 near the middle of the table, which moves fc by about 5 %.
