@@ -338,25 +338,24 @@ def test_block_sweeps_that_differ_between_i_and_q_fail():
         fit.fit_code(CASES / "garbled" / "model_sweeps_differ", make_cases.MODEL_CODE)
 
 
-def test_first_place_noise_under_the_input_converters_fails(tmp_path):
+def scaled_noise_fit(folder, name, scale):
+    """The model run's fit with one noise table scaled."""
     for path in (CASES / "model_run").iterdir():
-        (tmp_path / path.name).write_text(path.read_text())
-    name = f"noise_input_i_{make_cases.MODEL_CODE}.txt"
-    table = wrdata.read(tmp_path / name)
-    table["noise_input_i"] = table["noise_input_i"] * 10
-    wrdata.write(tmp_path / name, table)
-    result = fit.fit_code(tmp_path, make_cases.MODEL_CODE)
+        (folder / path.name).write_text(path.read_text())
+    path = folder / f"noise_{name}_{make_cases.MODEL_CODE}.txt"
+    table = wrdata.read(path)
+    table[f"noise_{name}"] = table[f"noise_{name}"] * scale
+    wrdata.write(path, table)
+    return fit.fit_code(folder, make_cases.MODEL_CODE)
+
+
+def test_first_place_noise_under_the_input_converters_fails(tmp_path):
+    result = scaled_noise_fit(tmp_path, "input_i", 10)
     with pytest.raises(MeasureError, match="input converter"):
         fit.add_noise(result, tmp_path, make_cases.MODEL_CODE, np.linspace(1.5e6, 2.5e6, 21))
 
 
 def test_leapfrog_noise_under_its_copy_of_the_g_noise_fails(tmp_path):
-    for path in (CASES / "model_run").iterdir():
-        (tmp_path / path.name).write_text(path.read_text())
-    name = f"noise_lf_q_{make_cases.MODEL_CODE}.txt"
-    table = wrdata.read(tmp_path / name)
-    table["noise_lf_q"] = table["noise_lf_q"] * 0.1
-    wrdata.write(tmp_path / name, table)
-    result = fit.fit_code(tmp_path, make_cases.MODEL_CODE)
+    result = scaled_noise_fit(tmp_path, "lf_q", 0.1)
     with pytest.raises(MeasureError, match="leapfrog output carries less noise"):
         fit.add_noise(result, tmp_path, make_cases.MODEL_CODE, np.linspace(1.5e6, 2.5e6, 21))
