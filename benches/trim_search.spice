@@ -5,6 +5,9 @@
 .csparam fixed_code = {fixed_code}
 
 .control
+* The search's vectors go in the constant plot, which every later plot still sees, so
+* that a deck may run analyses before the search.
+setplot const
 let supply = @vsupply[dc]
 let target = 2e6
 
