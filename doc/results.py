@@ -75,7 +75,7 @@ def spec_rows(config):
     rows = []
     for name, row in limits(config).items():
         found = values.get(name, {})
-        seeds = [value for where, value in found.items() if "seed" in where or "sample" in where]
+        seeds = [value for where, value in found.items() if " sample " in where]
         corners = [found.get(corner) for corner in CORNERS]
         if seeds:
             worse = min if "min" in row else max

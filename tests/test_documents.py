@@ -70,3 +70,34 @@ def test_drift_rates_of_a_known_table(tmp_path):
     assert vdd_slope == pytest.approx(10.0, rel=1e-3)
     assert "tt at 85 C and 1.62 V (1.848 MHz)" in lines[-1]
     assert "at 27 C and 1.8 V (" not in lines[-1]
+
+
+def results_script():
+    import importlib.util
+    from pathlib import Path
+    location = Path(__file__).resolve().parent.parent / "doc" / "results.py"
+    spec = importlib.util.spec_from_file_location("results_script", location)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+def test_results_table_takes_each_corner_the_worst_seed_and_the_status(tmp_path):
+    import json
+    script = results_script()
+    script.RUNS = tmp_path
+    spec = tmp_path / "dhavala_iq" / "spec"
+    spec.mkdir(parents=True)
+    (tmp_path / "dhavala_iq" / "report.json").write_text(json.dumps({
+        "verdict": "OPEN", "checks": {"spec": {"items": [{"name": "image_rejection", "status": "pass"},
+                                                         {"name": "image_rejection_mismatch", "status": "fail"}]}}}))
+    write_csv(spec / "values.csv", ["row", "where", "value", "unit", "netlist"],
+              [["image_rejection", "tt", 36.08, "dB", "schematic"], ["image_rejection", "ss_cold", 35.55, "dB", "x"],
+               ["image_rejection", "ff_hot", 35.83, "dB", "x"],
+               ["image_rejection_mismatch", "tt sample 1", 30.1, "dB", "x"],
+               ["image_rejection_mismatch", "tt sample 2", 21.5, "dB", "x"]])
+    rows = {row[0]: row for row in script.spec_rows("dhavala_iq")}
+    assert rows["image_rejection"][2:] == ["25 dB or more", "36.08", "35.55", "35.83", "pass"]
+    assert rows["image_rejection_mismatch"][1].endswith("worst of 2 seeds at tt")
+    assert rows["image_rejection_mismatch"][3:] == ["21.5", "", "", "fail"]
+    assert rows["wake_up"][-1] == "not run"
