@@ -678,31 +678,14 @@ vector q is not available. The drives now use `strcmp`.
 
 ## Runs outside CI
 
-The crossings below were run with the benches of `make crossings` (`signoff sim
-runs/crossings.toml` with the ac, noise, thd and wake benches) on the drawn pair,
-after the X level change in bias. The locked corners come from `signoff sim
-signoff/dhavala_iq.toml` with the same benches in the same state. Each bench finds
-its own trim code. The wake column is the worse of the 50 mV and the half-quiescent
-tone; the ramp column times a wake from a 1 us supply ramp with pd low, from vdd
-reaching 1.62 V.
+The crossings are run with the benches of `make crossings` (`signoff sim
+runs/crossings.toml` with the ac, noise, thd and wake benches) on the drawn pair, and
+their figures, with the locked corners', are in the datasheet's generated figure
+table (`doc/datasheet/figures.md`) and its electrical characteristics. Each bench
+finds its own trim code.
 
-| case | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | THD (dB) | wake, worse tone (us) | wake after a ramp (us) | dynamic range (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 1.964 | 0.989 | 36.1 | -58.0 | 3.91 | 3.60 | 52.9 |
-| ss_cold | 5 | 2.027 | 1.009 | 35.6 | -59.6 | 3.86 | 3.63 | 53.2 |
-| ff_hot | 4 | 2.059 | 1.044 | 35.8 | -56.0 | 3.43 | 3.06 | 52.6 |
-| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -55.3 | 4.29 | 4.03 | 50.9 |
-| ff, 1.62 V, 85 C, res and cap high | 7 | 1.987 | 1.012 | 36.1 | -51.3 | 3.60 | 3.18 | 54.8 |
-| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -53.8 | 4.10 | 3.76 | 51.0 |
-| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -52.7 | 3.49 | 3.11 | 55.2 |
-| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -54.3 | 4.06 | 3.72 | 51.2 |
-| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -52.3 | 3.51 | 3.14 | 55.1 |
-| tt, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -56.4 | 3.84 | 3.52 | 52.1 |
-| tt, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -57.2 | 3.78 | 3.49 | 54.0 |
-
-Every case lands within 1.964 to 2.059 MHz with codes 1 to 9, and codes 0 and 15
-are never chosen. Dynamic range is 50.9 dB or more everywhere, THD -51.3 dB or less
-and wake-up 4.3 us or less. Before the X level change the ss, 85 C, 1.62 V case with
+Every case lands in the centre-frequency row with codes 1 to 9, and codes 0 and 15
+are never chosen. Before the X level change the ss, 85 C, 1.62 V case with
 the resistor low and the MIM high took code 13 at 1.906 MHz with THD at -39.9 dB (see
 the bias entries), and the ff, 85 C, 1.62 V case with high passives read -54.0 dB of
 THD, 2.7 dB better than now. Before the vi_input changes the two cold,
