@@ -98,6 +98,19 @@ def readme_results():
     return lines
 
 
+def readme_requirements():
+    """The reference's compliance and the mixer's common-mode current from the sign-off run's supply bench."""
+    found = {corner: printed_figures(RUNS / "dhavala_iq" / "spec" / "supply" / corner / "run.log") for corner in CORNERS}
+    headroom = {corner: found[corner]["iref_headroom_v"] for corner in CORNERS}
+    current = {corner: found[corner]["mixer_cm_ua"] for corner in CORNERS}
+    least = min(headroom, key=headroom.get)
+    most = max(current, key=current.get)
+    return [f"At the three corners the iref pin sits {min(headroom.values()):.3f} to {max(headroom.values()):.3f} V "
+            f"below vdd, least at {least}, so a reference must hold its 10 uA with {headroom[least]:.2f} V across it. "
+            f"The four input pins draw {min(current.values()):.1f} to {max(current.values()):.1f} uA from the mixer's "
+            f"common mode, most at {most}, and the mixer must source it (supply bench of the sign-off run)."]
+
+
 def model_folder(corner):
     folder = RUNS / "dhavala_iq" / "spec" / "model" / corner
     if not (folder / "model.json").is_file():
@@ -186,7 +199,7 @@ def layout_results():
     return table(["item", "value"], rows)
 
 
-BLOCKS = {(README, "results"): readme_results, (README, "model figures"): readme_model,
+BLOCKS = {(README, "results"): readme_results, (README, "requirements"): readme_requirements, (README, "model figures"): readme_model,
           (README, "model coefficients"): readme_coefficients, (LAYOUT, "layout results"): layout_results}
 
 
