@@ -91,7 +91,7 @@ def block_runs(folder, header, netlist, root, codes, noise=False):
 def filter_run(folder, header, netlist, root, code):
     body = [f".include {root}/benches/fixture.spice"]
     text = _deck("whole filter ac at the model's code", header, netlist, body, [_codes([code])])
-    text = text.replace(".endc\n", f".endc\n.include {root}/benches/ac_sweep.spice\n.end\n")
+    text = text.replace(".endc\n", f".endc\n.include {root}/benches/trim_table.spice\n.end\n")
     simulate(folder, "filter", text)
 
 
