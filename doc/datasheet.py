@@ -468,16 +468,19 @@ def drift_block():
                            [[f"{temp:g}", f"{vdd:g}", *(f"{fc[(process, temp, vdd)]:.3f}" for process in processes)]
                             for temp, vdd in points])
 
-    # the drift per degree and per volt, each about the trim point and averaged over the processes
-    temp_slope = np.mean([(fc[(process, 85.0, 1.8)] - fc[(process, -40.0, 1.8)]) / 125 / fc[(process, 27.0, 1.8)]
-                          for process in processes]) * 100
-    vdd_slope = np.mean([(fc[(process, 27.0, 1.98)] - fc[(process, 27.0, 1.62)]) / 0.36 / fc[(process, 27.0, 1.8)]
-                         for process in processes]) * 100
+    # the drift per degree and per volt of each process about its trim point; the rule takes the steepest
+    temp_slopes = {process: (fc[(process, 85.0, 1.8)] - fc[(process, -40.0, 1.8)]) / 125 / fc[(process, 27.0, 1.8)] * 100
+                   for process in processes}
+    vdd_slopes = {process: (fc[(process, 27.0, 1.98)] - fc[(process, 27.0, 1.62)]) / 0.36 / fc[(process, 27.0, 1.8)] * 100
+                  for process in processes}
+    temp_slope = max(temp_slopes.values(), key=abs)
+    vdd_slope = max(vdd_slopes.values(), key=abs)
     outside = [f"{process} at {temp:g} C and {vdd:g} V ({fc[(process, temp, vdd)]:.3f} MHz)"
                for process in processes for temp, vdd in points
                if not CENTRE_LIMITS_MHZ[0] <= fc[(process, temp, vdd)] <= CENTRE_LIMITS_MHZ[1]]
-    lines += ["", f"Held at its code, fc moves by {temp_slope:+.3f} % a degree and {vdd_slope:+.2f} % a volt "
-              f"about 27 C and 1.8 V (the mean over the processes). "
+    rates = ", ".join(f"{process} {temp_slopes[process]:+.3f} % a degree and {vdd_slopes[process]:+.1f} % a volt"
+                      for process in processes)
+    lines += ["", f"Held at its code, fc moves about 27 C and 1.8 V at these rates: {rates}. "
               + (f"It leaves 1.9 to 2.1 MHz at {', '.join(outside)}." if outside
                  else "It stays within 1.9 to 2.1 MHz at every point of the table.")]
     return lines, temp_slope, vdd_slope
@@ -496,7 +499,7 @@ def rule_block(table, crossings, temp_slope, vdd_slope):
     volts = room / abs(vdd_slope)
     return [f"The trim leaves fc up to {residual:.1f} % from 2 MHz over the corners and crossings, so a held code "
             f"has {room:.1f} % of room to the 1.9 to 2.1 MHz row. That is {degrees:.0f} C of temperature or "
-            f"{volts:.2f} V of supply at the rates above. A code must therefore be chosen at the supply that the part "
+            f"{volts:.2f} V of supply at the steepest rates above. A code must therefore be chosen at the supply that the part "
             f"runs from, and chosen again whenever the die temperature has moved by more than {degrees:.0f} C, or "
             f"less when the supply has moved too, since the code was chosen."]
 

@@ -68,6 +68,7 @@ def test_drift_rates_of_a_known_table(tmp_path):
     lines, temp_slope, vdd_slope = script.drift_block()
     assert temp_slope == pytest.approx(-0.1, rel=1e-3)
     assert vdd_slope == pytest.approx(10.0, rel=1e-3)
+    assert "tt -0.100 % a degree and +10.0 % a volt" in lines[-1]
     assert "tt at 85 C and 1.62 V (1.848 MHz)" in lines[-1]
     assert "at 27 C and 1.8 V (" not in lines[-1]
 
