@@ -2,9 +2,9 @@
 
 # Datasheet figures
 
-The figures of each corner, crossing and seed, computed by `dhavala_iq/datasheet_figures.py`
+The figures of each corner and crossing, computed by `dhavala_iq/datasheet_figures.py`
 from the tables of `signoff sim runs/datasheet.toml` at the corners, `runs/crossings.toml` at
-the crossings and `runs/mismatch.toml` over the seeds. Supply and power-down current are the
+the crossings. Supply and power-down current are the
 supply bench's values.csv rows. In every run the integrator pair is the extracted layout and
 the other blocks are schematic.
 
@@ -58,47 +58,37 @@ the other blocks are schematic.
 | pin_current_active_na | 5685 | 4753 | 7091 |
 | pin_current_powerdown_na | 0.008875 | 0.007292 | 0.04923 |
 | tone_output_rms_mv | 42.34 | 42.49 | 41.7 |
-| noise_rms_uv | 96.37 | 92.8 | 98.16 |
-| dynamic_range_db | 52.86 | 53.22 | 52.56 |
+| noise_rms_uv | 96.34 | 92.78 | 98.13 |
+| dynamic_range_db | 52.86 | 53.21 | 52.56 |
 | noise_density_2mhz_nv | 94.68 | 91.17 | 95.37 |
-| thd_db | -58.01 | -59.56 | -56.02 |
-| wake_small_us | 3.74 | 3.63 | 3.13 |
-| wake_half_us | 3.91 | 3.86 | 3.43 |
-| wake_us | 3.91 | 3.86 | 3.43 |
-| wake_ramp_us | 3.6 | 3.631 | 3.062 |
+| thd_i_db | -58.01 | -59.56 | -56.02 |
+| thd_q_db | -57.85 | -59.47 | -55.86 |
+| thd_db | -57.85 | -59.47 | -55.86 |
+| wake_small_us | 3.74 | 3.62 | 3.13 |
+| wake_half_us | 3.91 | 3.85 | 3.43 |
+| wake_us | 3.91 | 3.85 | 3.43 |
+| wake_ramp_us | 3.6 | 3.611 | 3.052 |
+| group_delay_2mhz_us | 0.4805 | 0.4632 | 0.4525 |
+| group_delay_least_us | 0.443 | 0.4377 | 0.4374 |
+| group_delay_greatest_us | 0.5908 | 0.5548 | 0.584 |
+| group_delay_spread_ns | 147.8 | 117.1 | 146.7 |
+| psrr_i_db | 39.86 | 38.93 | 40.62 |
+| psrr_i_least_db | 39.55 | 38.47 | 39.87 |
+| psrr_q_db | 39.45 | 38.35 | 40.11 |
+| psrr_q_least_db | 39.45 | 38.3 | 39.7 |
+| psrr_db | 39.45 | 38.35 | 40.11 |
+| psrr_least_db | 39.45 | 38.3 | 39.7 |
+| thd_reference_db | -58.01 | -59.56 | -56.02 |
+| thd_worst_db | -44.7 | -44.15 | -41.69 |
+| level_top_v | 1.8 | 1.62 | 1.98 |
+| level_at_1db_compression_v | 0.6267 | 0.7337 | 0.6829 |
+| level_at_1db_compression_over_reference_db | 6.071 | 6.924 | 7.329 |
 | supply_ua | 254.5 | 247.3 | 277.2 |
-| powerdown_ua | 0.001297 | 0.0006554 | 0.03188 |
-
-## Trim table, fc (MHz) at each code
-
-| code | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0 | 1.417 | 1.375 | 1.496 |
-| 1 | 1.574 | 1.530 | 1.658 |
-| 2 | 1.716 | 1.671 | 1.804 |
-| 3 | 1.845 | 1.799 | 1.937 |
-| 4 | 1.964 | 1.918 | 2.059 |
-| 5 | 2.074 | 2.027 | 2.171 |
-| 6 | 2.175 | 2.129 | 2.274 |
-| 7 | 2.270 | 2.225 | 2.369 |
-| 8 | 2.357 | 2.314 | 2.456 |
-| 9 | 2.439 | 2.397 | 2.536 |
-| 10 | 2.515 | 2.475 | 2.609 |
-| 11 | 2.586 | 2.548 | 2.675 |
-| 12 | 2.652 | 2.617 | 2.735 |
-| 13 | 2.713 | 2.681 | 2.788 |
-| 14 | 2.769 | 2.741 | no passband in the sweep |
-| 15 | no passband in the sweep | 2.797 | no passband in the sweep |
-
-## Trim against supply at tt
-
-The code kept at 1.8 V is 4.
-
-| vdd (V) | code kept | fc at that code (MHz) | fc at the 1.8 V code (MHz) |
-|---|---|---|---|
-| 1.62 | 5 | 2.022 | 1.914 |
-| 1.80 | 4 | 1.964 | 1.964 |
-| 1.98 | 4 | 2.008 | 2.008 |
+| powerdown_ua | 0.001297 | 0.0006558 | 0.03188 |
+| mixer_cm_ua | 22.74 | 19.01 | 28.37 |
+| iref_headroom_v | 0.6534 | 0.3564 | 0.9417 |
+| iref_pin_v | 1.147 | 1.264 | 1.038 |
+| tone_amplitude_v | 0.3116 | 0.3306 | 0.2937 |
 
 ## THD at the ends of the input common mode
 
@@ -106,8 +96,8 @@ The thd bench with `--at input_cm`, each run trimmed at its own common mode.
 
 | input common mode (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.71 | -57.9 dB | -59.5 dB | -56.0 dB |
-| 1.09 | -58.0 dB | -59.7 dB | -56.0 dB |
+| 0.71 | -57.7 dB | -59.4 dB | -55.9 dB |
+| 1.09 | -57.9 dB | -59.6 dB | -55.9 dB |
 
 ## Crossings (make crossings)
 
@@ -115,17 +105,11 @@ The same figures from the ac, noise, thd and wake benches of `signoff sim runs/c
 
 | crossing | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | gain at 2 MHz (dB) | THD (dB) | reference tone (mV rms) | noise (uV rms) | dynamic range (dB) | wake, worse tone (us) | wake after a ramp (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -14.36 | -55.3 | 23.8 | 67.4 | 50.9 | 4.29 | 4.03 |
-| ff, 1.62 V, 85 C, res and cap high | 7 | 1.986 | 1.012 | 36.0 | -14.44 | -51.3 | 70.8 | 128.8 | 54.8 | 3.60 | 3.18 |
-| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -14.00 | -53.8 | 26.1 | 73.5 | 51.0 | 4.10 | 3.76 |
-| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -14.72 | -52.7 | 71.5 | 124.1 | 55.2 | 3.49 | 3.11 |
-| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -14.33 | -54.3 | 33.3 | 91.2 | 51.2 | 4.06 | 3.72 |
-| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -14.38 | -52.3 | 56.4 | 99.3 | 55.1 | 3.51 | 3.14 |
-| tt, 1.8 V, 27 C, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -14.50 | -56.4 | 41.4 | 102.9 | 52.1 | 3.84 | 3.52 |
-| tt, 1.8 V, 27 C, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -14.21 | -57.2 | 44.6 | 89.3 | 54.0 | 3.78 | 3.49 |
-
-## Image rejection over mismatch at tt (make mismatch)
-
-| samples | least (dB) | where | least of samples 1 to 20 (dB) | median (dB) | mean over image power (dB) | greatest (dB) |
-|---|---|---|---|---|---|---|
-| 100 | 26.79 | tt sample 90 | 29.67 | 34.06 | 32.47 | 36.07 |
+| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -14.36 | -55.1 | 23.8 | 67.4 | 50.9 | 4.29 | 3.97 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 1.986 | 1.012 | 36.0 | -14.44 | -51.3 | 70.8 | 128.8 | 54.8 | 3.60 | 3.20 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -14.00 | -53.7 | 26.1 | 73.5 | 51.0 | 4.10 | 3.74 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -14.72 | -52.7 | 71.5 | 124.1 | 55.2 | 3.49 | 3.12 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -14.33 | -54.2 | 33.3 | 91.2 | 51.2 | 4.06 | 3.71 |
+| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -14.38 | -52.3 | 56.4 | 99.2 | 55.1 | 3.51 | 3.15 |
+| tt, 1.8 V, 27 C, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -14.50 | -56.2 | 41.4 | 102.9 | 52.1 | 3.84 | 3.53 |
+| tt, 1.8 V, 27 C, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -14.21 | -57.2 | 44.6 | 89.3 | 54.0 | 3.78 | 3.46 |
