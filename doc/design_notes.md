@@ -655,6 +655,20 @@ average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
 machine). The loop uses ngspice's `let vec[$&index]` assignment and `break` inside
 `repeat`.
 
+### The search's vectors after an earlier analysis
+The datasheet's response deck runs the trim table's 16 sweeps before the trim
+search. Its first run stopped with "&next: no such variable": vectors made by `let`
+belong to the plot that is current, and the search's counters, made in the last
+table sweep's plot, were out of sight once the search's own `ac` made a new one. The
+search now runs `setplot const` first, so its vectors live in the constant plot,
+which every later plot sees.
+
+### The model bench leaned on the ac sweep's loop
+The model bench's whole-filter run included `benches/ac_sweep.spice` with its own
+code list, and read `positive_<code>.txt`. Once that file became the trimmed code's
+sweep it failed at the end of a 20-minute run (no trim_code variable). It includes
+the trim table now, which steps the codes it is given.
+
 ### A reference that runs out of range
 With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`make
 reference`, table in the datasheet). Every case trims to within 1.95 to 2.04 MHz
