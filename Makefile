@@ -130,10 +130,11 @@ reference: layout
 	-signoff sim runs/drift.toml ac --corner tt,ss_cold --samples 0 -j $(JOBS) --at iref_ua=7,8,9,10,11,12,13 --out build/reference
 	python3 -m dhavala_iq.records reference build/reference
 
-# datasheet: the crossings, then runs/datasheet.toml at the specification's corners,
-# outside CI, then the plots and the generated figure table in doc/datasheet/. The
-# spread plot also reads make mismatch and the model's draws, which this target does
-# not run. The layout is drawn once, by make crossings, before any simulation starts.
+# datasheet: the crossings, the drift and reference records, then runs/datasheet.toml at
+# the specification's corners, outside CI, then the plots, the generated figure table in
+# doc/datasheet/ and the tables of doc/datasheet.md. The mismatch section also reads
+# make mismatch, the model's draws and the sign-off run's loop bench, which this target
+# does not run. The layout is drawn by make crossings before any simulation starts.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level
 # the ends of vdd/2 +- 0.1 V over the supply range
@@ -143,6 +144,7 @@ DATASHEET_JOBS ?= 2
 .PHONY: datasheet datasheet_plots datasheet_setup
 datasheet: datasheet_setup
 	$(MAKE) crossings JOBS=$(DATASHEET_JOBS)
+	$(MAKE) drift reference JOBS=$(DATASHEET_JOBS)
 	for bench in $(DATASHEET_BENCHES); do \
 	  signoff sim runs/datasheet.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
 	done
