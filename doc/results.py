@@ -70,7 +70,14 @@ def _cell(value):
 def spec_rows(config):
     """One table row a locked row: limit, figure at each corner, the worst seed, and signoff's status."""
     checks = report(config)["checks"]
-    status = {item["name"]: item["status"] for item in checks.get("spec", {}).get("items", [])}
+    status = {}
+    for item in checks.get("spec", {}).get("items", []):
+        status[item["name"]] = f"{item['status']}, pending (not built)" if item.get("pending") else item["status"]
+    # stretch rows gate nothing and show only in the notes, as "stretch row NAME, met on ..."
+    for note in checks.get("spec", {}).get("notes", []):
+        words = note.split()
+        if note.startswith("stretch row ") and len(words) > 3:
+            status[words[2].rstrip(",")] = words[3]
     values = row_values(config)
     rows = []
     for name, row in limits(config).items():
@@ -119,7 +126,7 @@ def model_folder(corner):
 
 
 def readme_model():
-    figures = {corner: printed_figures(model_folder(corner) / "run.log") for corner in CORNERS}
+    figures = {corner: printed_figures(model_folder(corner) / "command.log") for corner in CORNERS}
     names = [("model_trim_code", "code", "{:.0f}"),
              (("model_fc_mhz", "transistor_fc_mhz"), "fc, model / transistors (MHz)", "{:.3f}"),
              (("model_bandwidth_mhz", "transistor_bandwidth_mhz"), "bandwidth, model / transistors (MHz)", "{:.3f}"),

@@ -91,7 +91,9 @@ def test_results_table_takes_each_corner_the_worst_seed_and_the_status(tmp_path)
     spec.mkdir(parents=True)
     (tmp_path / "dhavala_iq" / "report.json").write_text(json.dumps({
         "verdict": "OPEN", "checks": {"spec": {"items": [{"name": "image_rejection", "status": "pass"},
-                                                         {"name": "image_rejection_mismatch", "status": "fail"}]}}}))
+                                                         {"name": "image_rejection_mismatch", "status": "fail"},
+                                                         {"name": "wake_up", "status": "fail", "pending": "not built"}],
+                                               "notes": ["stretch row image_rejection_stretch, met on the schematic: 36 dB"]}}}))
     write_csv(spec / "values.csv", ["row", "where", "value", "unit", "netlist"],
               [["image_rejection", "tt", 36.08, "dB", "schematic"], ["image_rejection", "ss_cold", 35.55, "dB", "x"],
                ["image_rejection", "ff_hot", 35.83, "dB", "x"],
@@ -101,4 +103,6 @@ def test_results_table_takes_each_corner_the_worst_seed_and_the_status(tmp_path)
     assert rows["image_rejection"][2:] == ["25 dB or more", "36.08", "35.55", "35.83", "pass"]
     assert rows["image_rejection_mismatch"][1].endswith("worst of 2 seeds at tt")
     assert rows["image_rejection_mismatch"][3:] == ["21.5", "", "", "fail"]
-    assert rows["wake_up"][-1] == "not run"
+    assert rows["wake_up"][-1] == "fail, pending (not built)"
+    assert rows["image_rejection_stretch"][-1] == "stretch, met"
+    assert rows["thd"][-1] == "not run"
