@@ -363,6 +363,7 @@ DRIFT = ROOT / "build" / "drift" / "drift.csv"
 REFERENCE = ROOT / "build" / "reference" / "reference.csv"
 CENTRE_AIM_MHZ = (1.94, 2.06)
 IMAGE_LIMIT_DB = 25.0
+BANDWIDTH_LIMITS_MHZ = (0.9, 1.1)
 
 # parameter, conditions, figure, unit, format, runs; D is the corners of make datasheet and
 # X the crossings of make crossings
@@ -520,7 +521,9 @@ def reference_block():
                 good = False
                 continue
             fc, image = float(row["fc_mhz"]), float(row["image_rejection_db"])
-            good &= CENTRE_LIMITS_MHZ[0] <= fc <= CENTRE_LIMITS_MHZ[1] and image >= IMAGE_LIMIT_DB
+            width = float(row["bandwidth_mhz"])
+            good &= (CENTRE_LIMITS_MHZ[0] <= fc <= CENTRE_LIMITS_MHZ[1] and image >= IMAGE_LIMIT_DB
+                     and BANDWIDTH_LIMITS_MHZ[0] <= width <= BANDWIDTH_LIMITS_MHZ[1])
             cells.append(f"{row['code']}, {fc:.3f}, {image:.1f}")
         if good:
             usable.append(current)
@@ -534,7 +537,7 @@ def reference_block():
             low = min(low, current)
         if current > 10 and all(value in usable for value in currents if 10 <= value <= current):
             high = max(high, current)
-    lines += ["", f"Every row of the specification that these figures judge holds from {low:g} to {high:g} uA "
+    lines += ["", f"The centre frequency, bandwidth and image rejection rows hold from {low:g} to {high:g} uA "
               f"({(low / 10 - 1) * 100:+.0f} to {(high / 10 - 1) * 100:+.0f} %) at both corners, with the code "
               "chosen again at each current."]
     return lines

@@ -50,7 +50,7 @@ def test_reference_range_stops_at_the_first_case_out_of_the_rows(tmp_path):
     write_csv(script.REFERENCE, header, rows)
     lines = script.reference_block()
     # 7 uA misses fc at ss_cold, and 12 uA misses image rejection at tt
-    assert lines[-1].startswith("Every row of the specification that these figures judge holds from 8 to 10 uA")
+    assert lines[-1].startswith("The centre frequency, bandwidth and image rejection rows hold from 8 to 10 uA")
     assert "| 13 (+30 %) | no code | no code |" in lines
 
 

@@ -674,7 +674,7 @@ With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`
 reference`, table in the datasheet). Every case trims to within 1.95 to 2.04 MHz
 except 7 uA at ss_cold, where code 15 reaches only 1.749 MHz, because ptrim falls
 about 2.3 times as fast as iref there. That end is not mended: the reference is the
-radio's, and 20 % either side trims at both corners.
+radio's, and 20 % low to 30 % high trims at both corners.
 
 ### A comparison in let is a redirection
 The first cut of the bisection classed a code by `let low_found = search_edge_low_hz >
