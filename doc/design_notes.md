@@ -648,10 +648,11 @@ benches stepped all 16 in ngspice, so every sample of every bench paid for 16 AC
 sweeps. `benches/trim_search.spice` is now the only search: a bisection for the lowest
 code whose centre reaches 2 MHz, then the neighbours of the nearer code until neither
 is nearer, bounded by a count. A code whose lower -3 dB edge lies below the sweep
-counts as low and one whose upper edge lies above it as high. Against the previous
-commit it kept the same code at tt, ss_cold and ff_hot and in all 20 CI seeds at tt,
-with the same image rejection to every printed digit, in 4 or 5 sweeps (4.4 on
-average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
+counts as low and one whose upper edge lies above it as high. The ac bench of the
+sign-off run (`signoff run signoff/dhavala_iq.toml`, with the search as committed)
+kept the same code as the previous commit's ac bench at tt, ss_cold and ff_hot and in
+all 20 CI seeds at tt, with the same image rejection to every printed digit, in 4 or 5
+sweeps (4.4 on average). An ac run fell from about 40 s to 27 s of CPU at tt (signoff sim, this
 machine). The loop uses ngspice's `let vec[$&index]` assignment and `break` inside
 `repeat`.
 
