@@ -160,7 +160,8 @@ def summary_row(name, values):
             f"{np.median(values):.1f} | {values.mean():.1f} |")
 
 
-def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS):
+def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS, notes=None):
+    notes = notes or NOTES
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (nominal_folder,) = run_folders(nominal_run, "model")
@@ -206,6 +207,7 @@ def mismatch(nominal_run, seeds_run, transistor_run, out, draws=DRAWS):
         "integrator are drawn together, with the covariance of all four halves' coefficients.",
     ]
     (out / "summary.md").write_text("\n".join(lines) + "\n")
+    document.replace_block(notes, "model mismatch record", "make model_mismatch (dhavala_iq/records.py)", lines[2:8])
     print("\n".join(lines))
 
 
@@ -333,6 +335,8 @@ def reference(out, corners=("tt", "ss_cold")):
 
 # block decks
 
+NOTES = Path(__file__).resolve().parent.parent / "doc" / "design_notes.md"
+
 BLOCK_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # (label, names, scale, digits) a row of each deck's table
@@ -394,7 +398,8 @@ def block_figures(log):
     return document.printed_figures(log)
 
 
-def blocks(out, notes=Path(__file__).resolve().parent.parent / "doc" / "design_notes.md"):
+def blocks(out, notes=None):
+    notes = notes or NOTES
     lines = []
     for title, rows in BLOCK_ROWS.items():
         figures = {corner: block_figures(Path(out) / BLOCK_LOGS[title] / corner / "run.log")

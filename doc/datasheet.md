@@ -332,8 +332,10 @@ Image rejection at -2 MHz over 100 fixed mismatch seeds at tt, each sample trimm
 <!-- end of mismatch -->
 
 The specification asks for 22 dB over seeds 1 to 20, the set that the sign-off runs.
-The spread plot adds the model's draws (`make model_mismatch`), when that record has
-been run, to the transistor seeds.
+The plot adds the model's draws to the transistor seeds (`make model_mismatch`). The
+model takes the spread of its fitted coefficients from the model bench on seeds 1 to
+20 and draws 10,000 filters, each trimmed, so its tail reaches further than 100 seeds
+can (model figures, run on this commit; the record's table is in the design notes).
 
 ![image rejection over mismatch](datasheet/image_rejection_spread.png)
 
