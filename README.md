@@ -287,4 +287,6 @@ writes this file's tables from the last sign-off runs, and `make render` redraws
 layout picture.
 
 CI (`.ci/run`) runs the tests, draws the layout, prints `signoff/pending` and runs
-`signoff run` on every configuration in `signoff/`.
+`signoff run` on every configuration in `signoff/`. On a clean clone with an empty
+HOME it took 32 minutes on 8 cores here, most of it the model bench at ss_cold, whose
+block runs are one ngspice process of about 25 minutes.
