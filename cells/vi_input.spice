@@ -26,7 +26,8 @@ xshunt_5 x g vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=
 
 * resistor sink
 * About 3 uA of the input resistor's DC current leaves x through a resistor, so
-* that the shunt and its copies carry I0 plus about 3 uA instead of I0 plus 6 uA.
+* that the shunt and its copies carry I0 plus 2 to 3 uA instead of I0 plus 6 uA
+* (2.3 uA at tt in the block deck).
 * Their noise sets the dynamic range at the cold, low-capacitance crossings, where
 * the trim picks the lowest I0. A larger sink would starve the shunt at ss with the
 * input common mode 0.1 V low.
@@ -55,8 +56,8 @@ xcascode_4 out vcasc out_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0
 * phase lead
 * The sensor loop and the PMOS mirror lag about 11 degrees at 2 MHz, because the
 * long shunt units load g. This capacitor from the pin to g adds a zero at
-* 1/(2 pi R C) near 12 MHz that leaves under 1 degree at tt (block deck), and on g
-* it also damps the FVF loop.
+* 1/(2 pi R C) near 12 MHz. With the bias cell the block deck reads -1.4, +1.6 and
+* -3.4 degrees at 2 MHz at tt, ss_cold and ff_hot, and on g it also damps the FVF loop.
 xlead in g sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
 
 * power-down

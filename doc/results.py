@@ -115,7 +115,8 @@ def readme_requirements():
     return [f"At the three corners the iref pin sits {min(headroom.values()):.3f} to {max(headroom.values()):.3f} V "
             f"below vdd, least at {least}, so a reference must hold its 10 uA with {headroom[least]:.2f} V across it. "
             f"The four input pins draw {min(current.values()):.1f} to {max(current.values()):.1f} uA from the mixer's "
-            f"common mode, most at {most}, and the mixer must source it (supply bench of the sign-off run)."]
+            f"common mode, most at {most}, and the mixer must source it (supply bench of the sign-off run, extracted "
+            "pair)."]
 
 
 def model_folder(corner):

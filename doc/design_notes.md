@@ -672,6 +672,13 @@ code list, and read `positive_<code>.txt`. Once that file became the trimmed cod
 sweep it failed at the end of a 20-minute run (no trim_code variable). It includes
 the trim table now, which steps the codes it is given.
 
+### The noise post read the tone as one row
+The first cut of the two-channel noise post took the tone through a reader that wants
+exactly one value, and every crossing's noise run then failed in `make crossings`:
+wrdata writes a scalar once for each point of the noise plot's frequency scale, 101
+rows of the same value. The post now takes a vector that holds one repeated value and
+refuses one that varies.
+
 ### A reference that runs out of range
 With iref from vdd the trimmed filter was run at 7 to 13 uA at tt and ss_cold (`make
 reference`, table in the datasheet). Every case trims to within 1.95 to 2.04 MHz
@@ -758,16 +765,11 @@ converter's current noise is taken out of the first place's G noise before it is
 referred to the halves, because the model adds it on its own, and each integrator
 then carries its own G and leapfrog densities.
 
-The two integrators turned out almost alike, so the shortcut had cost little. The
-table gives the fitted densities and the dynamic range from `signoff sim
-signoff/dhavala_iq.toml model` and `noise` at each corner (extracted pair, `--samples
-0`). The model's tt figure before the change was 52.83 dB in the same state.
-
-| corner | G noise, first / second (A^2/Hz) | leapfrog own noise, first / second (A^2/Hz) | dynamic range, model / noise bench (dB) |
-|---|---|---|---|
-| tt | 1.88e-23 / 1.88e-23 | 2.57e-24 / 2.55e-24 | 52.82 / 52.86 |
-| ss_cold | 1.65e-23 / 1.63e-23 | 1.92e-24 / 2.00e-24 | 53.23 / 53.22 |
-| ff_hot | 2.09e-23 / 2.13e-23 | 3.34e-24 / 3.17e-24 | 52.55 / 52.56 |
+The two integrators turned out almost alike, so the shortcut had cost little: at tt
+the fitted G densities of the two places agree within 2 %, and the model's dynamic
+range stays within 0.04 dB of the noise bench at the three corners (`signoff sim
+signoff/dhavala_iq.toml model` and `noise`, extracted pair). Both figures of the
+sign-off run are in the README's generated tables.
 
 ### Noise checks that any density passed
 
