@@ -24,9 +24,9 @@ mismatch), each with the run that made it.
 
 ## Results
 
-The table below is the last `signoff run signoff/dhavala_iq.toml` on this commit. In
-it the drawn integrator pair is Magic's capacitance-only extraction, in both
-instances, and vi_input, output_stage and bias are schematics with junction areas
+The table below is the last `signoff run signoff/dhavala_iq.toml` with the cells and
+benches of this commit. In it the drawn integrator pair is Magic's capacitance-only
+extraction, in both instances, and vi_input, output_stage and bias are schematics with junction areas
 and estimated wire loads. signoff judges a configuration of kind "models" by whether
 any block in the run is still a schematic, and with three of them here it calls a
 passing row "met on the schematic" even though the core is the extracted layout.
