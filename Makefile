@@ -59,7 +59,7 @@ JOBS ?= 4
 
 .PHONY: crossings common_mode
 crossings: layout
-	for bench in ac noise thd wake; do \
+	for bench in ac noise thd wake supply; do \
 	  signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || exit 1; \
 	done
 
