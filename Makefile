@@ -4,12 +4,23 @@ CORNER ?= tt
 
 .PHONY: setup test ac bench bench_names signoff cases layout render
 
+# Python packages live in a virtual environment under build/, because a distribution's
+# own python3 refuses a plain pip install. Every target runs with it first on PATH, so
+# the benches' post steps that signoff starts use it too.
+VENV := build/venv
+SYSTEM_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(SYSTEM_PATH)
+
 # matplotlib is for the tests of the datasheet's plots
-setup:
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+setup: $(VENV)/installed
+
+$(VENV)/installed:
+	PATH="$(SYSTEM_PATH)" python3 -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+	touch $@
 
 bench_names:
-	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "BENCH must be one of: $(BENCHES)"; exit 1 ;; esac
+	@case " $(BENCHES) $(DATASHEET_ONLY) " in *" $(BENCH) "*) ;; *) echo "BENCH must be one of: $(BENCHES) $(DATASHEET_ONLY)"; exit 1 ;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS) (the crossings run through runs/crossings.toml)"; exit 1 ;; esac
 
 # measurement code tests
@@ -21,15 +32,17 @@ ac: setup layout
 	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
 
 # any one bench at one corner: make bench BENCH=thd CORNER=ss_cold, into a folder of its own
+# The datasheet's own benches run from runs/datasheet.toml.
 BENCHES := ac noise thd wake supply loop startup model
+DATASHEET_ONLY = $(filter-out $(BENCHES),$(DATASHEET_BENCHES) trim_table)
 CORNERS := tt ss_cold ff_hot
 bench: bench_names setup layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)/$(CORNER)
+	signoff sim $(if $(filter $(BENCH),$(BENCHES)),$(CONFIG),runs/datasheet.toml) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)/$(CORNER)
 
-signoff: layout
+signoff: setup layout
 	signoff run $(CONFIG)
 
-cases:
+cases: setup
 	python3 -m tests.cases.make_cases
 
 # the drawn integrator pair: build/layout/iq_integrator.mag and .gds
@@ -58,12 +71,12 @@ CROSSINGS := ss_cold_low,ff_hot_low_supply,ff_cold_low,ss_hot_high,ff_cold_rhigh
 JOBS ?= 4
 
 .PHONY: crossings common_mode
-crossings: layout
+crossings: setup layout
 	for bench in ac noise thd wake supply; do \
 	  signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || exit 1; \
 	done
 
-common_mode: layout
+common_mode: setup layout
 	for level in 0.8 1.0; do for bench in ac thd; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --at input_cm=$$level --out build/common_mode/$$bench.$$level || exit 1; \
 	done; done
@@ -71,10 +84,10 @@ common_mode: layout
 # mismatch records at tt: 100 seeds of the ac bench, and the 20 seeds of CI's ac run
 # for the transient benches
 .PHONY: mismatch mismatch_transient
-mismatch: layout
+mismatch: setup layout
 	signoff sim runs/mismatch.toml ac --corner tt --samples 100 -j $(JOBS) --out build/mismatch/ac
 
-mismatch_transient: layout
+mismatch_transient: setup layout
 	for bench in wake thd supply; do \
 	  signoff sim runs/mismatch.toml $$bench --corner tt --samples 20 -j $(JOBS) --out build/mismatch/$$bench || exit 1; \
 	done
@@ -83,16 +96,16 @@ mismatch_transient: layout
 # with spreads from 20 transistor seeds, against the 100 seeds of make mismatch; the
 # model's fc at every code against the ac bench at every corner and crossing
 .PHONY: model model_mismatch model_trim
-model: layout
+model: setup layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/model/corners
 
-model_mismatch: layout
+model_mismatch: setup layout
 	signoff sim runs/mismatch.toml model --corner tt --samples 0 --out build/model/nominal
 	signoff sim runs/mismatch.toml model --corner tt --samples 20 -j $(JOBS) --out build/model/seeds
 	python3 -m dhavala_iq.records mismatch build/model/nominal build/model/seeds build/mismatch/ac build/model/mismatch
 
 TRIM := build/model/trim
-model_trim: layout
+model_trim: setup layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_model
 	signoff sim runs/datasheet.toml trim_table --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_table
 	signoff sim runs/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_model
@@ -103,7 +116,7 @@ model_trim: layout
 # with the corner's section on its .lib line; the figures go into doc/design_notes.md
 BLOCK_DECKS := bias vi_input output_stage
 .PHONY: blocks
-blocks:
+blocks: setup
 	for deck in $(BLOCK_DECKS); do for corner in $(CORNERS); do \
 	  mkdir -p build/block/$$deck/$$corner; \
 	  sed -e "s|^\.lib corners\.lib tt|.lib $(CURDIR)/benches/block/corners.lib $$corner|" \
@@ -115,7 +128,7 @@ blocks:
 # fc at the code that each process keeps at 27 C and 1.8 V, over temperature and supply,
 # and the trimmed filter against the reference current, outside CI
 .PHONY: drift reference
-drift: layout
+drift: setup layout
 	signoff sim runs/drift.toml ac --corner tt,ss,ff --samples 0 -j $(JOBS) --out build/drift/chosen
 	for process in tt ss ff; do \
 	  code=$$(python3 -m dhavala_iq.records code build/drift/chosen/spec/ac/$$process) || exit 1; \
@@ -126,7 +139,7 @@ drift: layout
 
 # At the ends of the iref range a trim search can find no code, which fails that run
 # and signoff sim. The record then reads each run's log and fails on anything else.
-reference: layout
+reference: setup layout
 	-signoff sim runs/drift.toml ac --corner tt,ss_cold --samples 0 -j $(JOBS) --at iref_ua=7,8,9,10,11,12,13 --out build/reference
 	python3 -m dhavala_iq.records reference build/reference
 
@@ -154,5 +167,4 @@ datasheet: datasheet_setup
 datasheet_plots: datasheet_setup
 	python3 doc/datasheet.py
 
-datasheet_setup:
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib
+datasheet_setup: setup
