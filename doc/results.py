@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dhavala_iq.document import printed_figures, replace_block, table  # noqa: E402
+from dhavala_iq import records  # noqa: E402
 from dhavala_iq.response import MeasureError  # noqa: E402
 
 SCRIPT = "doc/results.py"
@@ -22,6 +23,7 @@ README = ROOT / "README.md"
 LAYOUT = ROOT / "doc" / "layout.md"
 MAGIC_LOG = ROOT / "build" / "layout" / "magic.log"
 EXTRACTED = ROOT / "build" / "extracted" / "iq_integrator.spice"
+BLOCK_RUNS = ROOT / "build" / "block" / "bias"
 G_NODES = ("g_ip", "g_in", "g_qp", "g_qn")
 MAGIC_UNIT_UM = 0.005
 
@@ -119,6 +121,21 @@ def readme_requirements():
             "pair)."]
 
 
+def readme_trim_span():
+    """The trim table's span and steps in I0 from the bias block deck (make blocks)."""
+    found = {corner: records.block_figures(BLOCK_RUNS / corner / "run.log") for corner in CORNERS}
+    spans = {corner: found[corner]["i0_code15_ua"] / found[corner]["i0_code0_ua"] for corner in CORNERS}
+    typical = found["tt"]
+    middle = typical["i0_code7_ua"]
+    return [f"The table spans {spans['tt']:.1f} to 1 in I0 at tt ({typical['i0_code0_ua']:.3f} to "
+            f"{typical['i0_code15_ua']:.3f} uA), {spans['ss_cold']:.1f} to 1 at ss_cold and {spans['ff_hot']:.1f} "
+            f"to 1 at ff_hot, because the resistor and the MIM have separate corners: the share follows the "
+            f"resistor while fc follows the MIM. Its steps are {typical['i0_step_min_ua']:.3f} to "
+            f"{typical['i0_step_max_ua']:.3f} uA at tt, about {100 * typical['i0_step_max_ua'] / middle:.0f} % of "
+            f"the {middle:.2f} uA at code 7 (bias block deck, `make blocks`). The datasheet's trim table gives "
+            "the step in fc."]
+
+
 def model_folder(corner):
     folder = RUNS / "dhavala_iq" / "spec" / "model" / corner
     if not (folder / "model.json").is_file():
@@ -207,7 +224,8 @@ def layout_results():
     return table(["item", "value"], rows)
 
 
-BLOCKS = {(README, "results"): readme_results, (README, "requirements"): readme_requirements, (README, "model figures"): readme_model,
+BLOCKS = {(README, "results"): readme_results, (README, "requirements"): readme_requirements,
+          (README, "trim span"): readme_trim_span, (README, "model figures"): readme_model,
           (README, "model coefficients"): readme_coefficients, (LAYOUT, "layout results"): layout_results}
 
 
