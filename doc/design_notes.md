@@ -808,3 +808,21 @@ limit, and the filter takes their harmonics down before the output, so THD is a 
 measure of overload here. The bench now steps the tone in ten equal steps of dB up to
 the level at which the pins reach vss or vdd, reports THD at each level and takes the
 input level at 1 dB of gain compression as the compression point.
+
+## Review repairs
+
+### The reference pin's compliance
+
+The iref pin reached nref through a standard pfet switch (W = 4, L = 0.5) whose gate
+sits at pd. With pd low the switch conducts only with the pin a Vsg above its gate,
+so the pin sat at 1.264 V at ss_cold while nref, the DAC's diode, was only at
+0.718 V (a scratch deck of the bias cell alone at 10 uA, not kept). That left 0.356 V
+under a 1.62 V supply, where a cascoded PMOS reference needs about 0.5 V. An lvt
+switch of W = 4, L = 0.5 took the pin to 0.855 V at ss_cold but leaked 94 nA at
+ff_hot in power-down, and W = 8, L = 1 reads 0.873 V at ss_cold with 9.6 nA of
+leakage (same scratch deck), so the cell now has that. The supply bench with the
+extracted pair reads `iref_headroom_v` of 0.747 V at ss_cold and at the crossing
+ss_cold_low, and a power-down current of 0.041 uA at ff_hot
+(`signoff sim signoff/dhavala_iq.toml supply` and `signoff sim runs/crossings.toml
+supply`). nref is not touched, so the trim reference and every code keep their
+currents.
