@@ -294,7 +294,7 @@ cx_rep x_rep vss 20f $ wire estimate
 
 * replica comparator
 * The copy is 1.4 times the shunt, so it trips statically at 71 % of I0. The
-* comparator and latch delay then end the boost at 90 to 104 % of I0 (bias block deck at
+* comparator and latch delay then end the boost at 89 to 103 % of I0 (bias block deck at
 * tt, ss_cold and ff_hot).
 xcmp_copy cmp g_rep vss vss sky130_fd_pr__nfet_01v8 w=4.9 l=3 ad=1.421 as=1.421 pd=10.38 ps=10.38
 xcmp_reference cmp vbp_rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
