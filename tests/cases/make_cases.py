@@ -625,3 +625,201 @@ if __name__ == "__main__":
     trim_tie(HERE / "trim_tie.txt")
     garbled_values(HERE / "garbled")
     model_garbled(HERE / "garbled")
+
+
+# cases for the worst picks, the replica's bias check, the trim record and the decks' own arithmetic
+
+# the replica's shunt current over I0, either side of the post's 5 % tolerance
+REPLICA_RATIOS = {"low_outside": 0.94, "low_inside": 0.96, "high_inside": 1.04, "high_outside": 1.06}
+
+
+def replica_bias(folder):
+    folder.mkdir(exist_ok=True)
+    for name, ratio in REPLICA_RATIOS.items():
+        wrdata.write(folder / f"{name}.txt", {"vdd": np.array([1.8]), "unit_current": np.array([UNIT_A]),
+                                              "shunt_current": np.array([ratio * UNIT_A]),
+                                              "boost_level": np.array([1.79]), "supply_level": np.array([1.8])}, NOTE)
+
+
+# loop_run with the least margin moved to the first loop the post reads, and to the last
+LOOP_WORST_SENSOR_CX = 150e-15
+LOOP_WORST_REPLICA = dict(REPLICA_LOOP, second=0.8e8)
+
+
+def loop_worst(folder):
+    """Tables to lay over a copy of loop_run: sensor_ip/ holds the ip sensor with 150 fF at X,
+    and replica/ the replica loop with its second pole at 80 MHz, each then the worst loop."""
+    sensor = folder / "sensor_ip"
+    sensor.mkdir(parents=True, exist_ok=True)
+    values = dict(SENSOR_LOOPS["ip"], cx=LOOP_WORST_SENSOR_CX)
+    (g_g, x_g), (g_x, x_x) = sensor_two_port(LOOP_SWEEP, **values)
+    wrdata.write(sensor / "loop_sensor_ip.txt", {"frequency": LOOP_SWEEP, "z": g_g, "zx": x_g}, NOTE)
+    wrdata.write(sensor / "loop_sensor_x_ip.txt", {"frequency": LOOP_SWEEP, "zg": g_x, "zx": x_x}, NOTE)
+    replica = folder / "replica"
+    replica.mkdir(exist_ok=True)
+    gain = two_pole_gain(LOOP_SWEEP, **LOOP_WORST_REPLICA)
+    impedance = 1 / (2j * np.pi * LOOP_SWEEP * LOOP_CAPACITANCE * (1 + gain))
+    wrdata.write(replica / "loop_replica.txt", {"frequency": LOOP_SWEEP, "z": impedance}, NOTE)
+
+
+# startup_run's ramp case with a slow vbp, so that the first line the post reads is the worst
+STARTUP_RAMP_WORST_VBP = (1.0, -0.8, 0.25e-6)
+
+
+def startup_ramp_worst(folder):
+    """startup_ramp.txt to lay over a copy of startup_run."""
+    folder.mkdir(exist_ok=True)
+    time = np.arange(0, 6e-6, 2e-9)
+    start = 1.62 / SUPPLY_TOP_V * 1e-6
+    columns = {"time": time, "supply_level": supply_ramp(time)}
+    for line, (final, deviation, tau) in dict(STARTUP["ramp"], vbp=STARTUP_RAMP_WORST_VBP).items():
+        settling = final + deviation * np.exp(-np.clip(time - start, 0, None) / tau)
+        columns[f"{line}_current"] = UNIT_A * np.where(time < start, 0.0, settling)
+    wrdata.write(folder / "startup_ramp.txt", columns, NOTE)
+
+
+# supply rejection: 0.2 V of signal gain a channel, ripple gain rising tenfold a decade above 100 kHz
+PSRR_SIGNAL = 0.2
+PSRR_RIPPLE = {"q_worse": (2e-4, 1e-3), "i_worse": (1e-3, 2e-4)}
+
+
+def psrr_run(folder, ripple):
+    folder.mkdir(exist_ok=True)
+    supply_i, supply_q = ripple
+    at = np.array([TONE_HZ])
+    wrdata.write(folder / "signal.txt", {"frequency": at, "vi": np.array([PSRR_SIGNAL + 0j]),
+                                         "vq": np.array([-1j * PSRR_SIGNAL])}, NOTE)
+    wrdata.write(folder / "supply.txt", {"frequency": at, "vi": np.array([supply_i + 0j]),
+                                         "vq": np.array([1j * supply_q])}, NOTE)
+    wide = np.logspace(4, np.log10(2e7), 67)
+    scale = np.maximum(1.0, wide / 1e5)
+    wrdata.write(folder / "supply_wide.txt", {"frequency": wide, "vi": supply_i * scale + 0j,
+                                              "vq": 1j * supply_q * scale}, NOTE)
+
+
+# input pin currents (nA, active and power-down) whose worst is the last pin active and the first in power-down
+PIN_CURRENTS_ENDS_NA = {"pin_ip": (5700.0, -0.030), "pin_in": (5750.0, 0.010), "pin_qp": (5760.0, 0.020),
+                        "pin_qn": (5810.0, 0.025)}
+
+
+def pin_currents_ends(path):
+    time = np.arange(0, 12e-6 + 1e-12, 50e-9)
+    columns = {"time": time}
+    for pin, (active, leak) in PIN_CURRENTS_ENDS_NA.items():
+        columns[pin] = np.where(time > 5e-6, leak, active)
+    wrdata.write(path, columns, NOTE)
+
+
+# Model records for the trim record against trim_run's table, whose code c is centred at
+# 2 (0.80 + 0.03 c) / 0.99 MHz. Each model is off that by its own error (%) at every code
+# but one, where it is further off.
+TRIM_RECORD = {"tt": {"error_pct": 1.0, "worst": (2, 4.0)},
+               "ff_hot": {"error_pct": -0.5, "worst": (13, -3.0)}}
+
+
+def trim_record(folder):
+    folder.mkdir(exist_ok=True)
+    for corner, values in TRIM_RECORD.items():
+        filters, centres = {}, {}
+        for code in range(16):
+            error = values["worst"][1] if code == values["worst"][0] else values["error_pct"]
+            centres[code] = 2e6 * (0.80 + 0.03 * code) / 0.99 * (1 + error / 100)
+            filters[str(code)] = asdict(model.architecture_filter(centre=centres[code]))
+        chosen = min(centres, key=lambda code: (abs(centres[code] - TONE_HZ), code))
+        record = {"note": NOTE, "code": chosen, "filters": filters}
+        (folder / f"model_{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+# Small decks around the benches' measurement includes, with the fixture's source and node
+# names. They need no PDK.
+SUPPLY_KNOWN = {"supply_v": 1.8, "leak_ua": 1.5, "core_ua": 200.0, "iref_ua": 10.0, "iref_pin_v": 1.2,
+                "common_mode_v": 0.9,
+                "pins_ua": {"ip": (5.5, 0.01), "in": (5.8, 0.02), "qp": (6.1, 0.03), "qn": (6.4, 0.04)}}
+
+
+def supply_known(path):
+    """vdd feeds a leak that stays in power-down, a core and a reference that pd turns off,
+    and vcm feeds four pins, each with its own active and power-down current."""
+    values = SUPPLY_KNOWN
+    supply = values["supply_v"]
+    off = f"(1 - v(pd) / {supply:g})"
+    pins = []
+    for pin, (active, down) in values["pins_ua"].items():
+        node = f"in{pin[1]}_{pin[0]}"
+        pins += [f"vsource_{pin} source_{pin} cm dc 0",
+                 f"rsource_{pin} source_{pin} {node} 1k",
+                 f"bpin_{pin} {node} 0 i = {active - down:g}u * {off} + {down:g}u"]
+    lines = [
+        f"* known currents around the supply measurement, {NOTE}",
+        "",
+        f"vsupply vdd 0 dc {supply:g} pwl(0 {supply:g} 1 {supply:g})",
+        f"rleak vdd 0 {supply / values['leak_ua']:g}meg",
+        f"bcore vdd 0 i = {values['core_ua']:g}u * {off}",
+        f"bref vdd ref_meter i = {values['iref_ua']:g}u * {off}",
+        "vref_meter ref_meter iref 0",
+        f"vpin_level iref 0 {values['iref_pin_v']:g}",
+        "",
+        "vpd pd_source 0 dc 0 pulse(0 0 1u 1n 1n 1 2)",
+        "rpd pd_source pd 1k",
+        "",
+        f"vcm cm 0 {values['common_mode_v']:g}",
+        *pins,
+        "",
+        "* the supply bench's own stimulus",
+        ".control",
+        "let supply = @vsupply[dc]",
+        "alter @vpd[pulse] = [ 0 $&supply 5u 1n 1n 1 2 ]",
+        "tran 10n 12u",
+        ".endc",
+        "",
+        ".include ../../benches/supply_measure.spice",
+        "",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# tone amplitudes (V peak) as tone_level.spice leaves them, and the output resistors
+NOISE_KNOWN = {"tone_output": 0.3, "tone_output_q": 0.2, "source_ohm": 1e3, "i_ohm": 9e3, "q_ohm": 39e3}
+
+
+def noise_known(path):
+    """vsource_ip reaches each channel's p output through 1 kohm, and every output has a
+    resistor to ground, so each channel's output noise is that of its resistors alone."""
+    values = NOISE_KNOWN
+    lines = [
+        f"* known tone and noise around the noise measurement, {NOTE}",
+        "",
+        "vsource_ip source_ip 0 dc 0 ac 1",
+        f"rsource_i source_ip outp_i {values['source_ohm']:g}",
+        f"rsource_q source_ip outp_q {values['source_ohm']:g}",
+        f"rp_i outp_i 0 {values['i_ohm']:g}",
+        f"rn_i outn_i 0 {values['i_ohm']:g}",
+        f"rp_q outp_q 0 {values['q_ohm']:g}",
+        f"rn_q outn_q 0 {values['q_ohm']:g}",
+        "",
+        "* The tone level deck ends on an ac plot, and the tone's vectors must not land in the",
+        "* constant plot, so an ac point runs first here too.",
+        ".control",
+        "ac lin 1 2e6 2e6",
+        f"set tone_output = \"{values['tone_output']:g}\"",
+        f"set tone_output_q = \"{values['tone_output_q']:g}\"",
+        ".endc",
+        "",
+        ".include ../../benches/noise_measure.spice",
+        "",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    replica_bias(HERE / "replica_bias")
+    loop_worst(HERE / "loop_worst")
+    startup_ramp_worst(HERE / "startup_ramp_worst")
+    psrr_run(HERE / "psrr_run", PSRR_RIPPLE["q_worse"])
+    psrr_run(HERE / "psrr_run_i_worse", PSRR_RIPPLE["i_worse"])
+    pin_currents_ends(HERE / "pin_currents_ends.txt")
+    trim_record(HERE / "trim_record")
+    supply_known(HERE / "supply_known.sp")
+    noise_known(HERE / "noise_known.sp")

@@ -808,3 +808,43 @@ limit, and the filter takes their harmonics down before the output, so THD is a 
 measure of overload here. The bench now steps the tone in ten equal steps of dB up to
 the level at which the pins reach vss or vdd, reports THD at each level and takes the
 input level at 1 dB of gain compression as the compression point.
+
+## Supply count and the benches' own arithmetic
+
+### The supply row left out the input pins
+
+The supply bench took `supply_ua` from vsupply alone, which feeds vdd and the
+reference. Each input pin's 100 kohm resistor also carries about 6 uA from the
+mixer's common mode (vcm in the fixture) into the filter, and that current leaves
+through vss, so the radio's battery pays for it like any other. The four pins draw
+22.7 uA at tt and 28.4 uA at ff_hot (the bench's `mixer_cm_ua`). `supply_ua` and
+`powerdown_ua` now add vcm's current to vsupply's in their own windows, and
+`mixer_cm_ua`, `iref_ua` and `iref_headroom_v` are still printed on their own.
+`signoff sim signoff/dhavala_iq.toml supply --corner tt --samples 0` (drawn pair
+extracted, the other blocks schematic) now reads 277.2 uA against the 300 uA limit,
+254.5 uA of it from vsupply, and 0.00133 uA in power-down, of which the pins leak
+0.000035 uA. The other corners were not rerun.
+
+### Measurement lines that no test reached
+
+The supply and noise decks did their own arithmetic (the sum and sign of the supply
+currents, a tone's r.m.s. from its peak amplitude) where no test could see it, so a
+factor of 2 in the supply would have passed the 300 uA row. Those lines now sit in
+`benches/supply_measure.spice` and `benches/noise_measure.spice`, which the benches
+include unchanged, and `tests/test_decks.py` runs the same files in plain ngspice
+around small generated decks with known currents, tone and resistor noise. Running
+the noise lines with no analysis ahead of them showed a hazard. The first `let
+tone_rms` then lands in the constant plot, every later `let` updates that vector
+instead of making one in the noise plot, and the tone table comes out as one row
+against `yes`. The test deck therefore runs an ac point first, as the bench does
+after the tone level.
+
+### Worst picks seen in one order only
+
+The start-up worst, the least phase margin, the trim record's worst code and the
+least supply rejection each had a test in which the worst entry sat in one place
+only, so taking the last entry, or one channel's value, passed. Every worst over
+corners, halves, channels, pins or codes in the posts and records now goes through
+`corners.worst`, which also refuses a nan (a nan compares false both ways, so min and
+max would keep whichever came first), and each has a case with the worst entry at
+either end.
