@@ -1,4 +1,6 @@
-"""Worst case of a figure over corners."""
+"""Worst case of a figure over corners, halves or channels."""
+
+import math
 
 from .response import MeasureError
 
@@ -9,9 +11,13 @@ def worst(values, sense):
         raise MeasureError(f"sense must be min or max, not {sense!r}")
     if not values:
         raise MeasureError("no corners to pick from")
-    missing = [corner for corner, value in values.items() if value is None]
+    missing = [str(corner) for corner, value in values.items() if value is None]
     if missing:
         raise MeasureError(f"no value at {', '.join(missing)}")
+    # a nan compares false both ways, so min and max would keep whatever came first
+    broken = [str(corner) for corner, value in values.items() if not math.isfinite(value)]
+    if broken:
+        raise MeasureError(f"no finite value at {', '.join(broken)}")
     pick = min if sense == "min" else max
     corner = pick(values, key=lambda name: (values[name], name))
     return corner, values[corner]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise, post, response, settle, spectrum, wrdata
+from . import corners, noise, post, response, settle, spectrum, wrdata
 from .response import MeasureError
 
 CENTRE_HZ = post.CENTRE_TARGET_HZ
@@ -190,8 +190,9 @@ def supply_rejection_figures(signal, supply, wide):
         result[f"psrr_{channel[1]}_db"] = float(supply_rejection(signal[channel], supply[channel])[0])
         curve = supply_rejection(np.full(len(wide["frequency"]), signal[channel][0]), wide[channel])
         result[f"psrr_{channel[1]}_least_db"] = float(curve.min())
-    result["psrr_db"] = min(result["psrr_i_db"], result["psrr_q_db"])
-    result["psrr_least_db"] = min(result["psrr_i_least_db"], result["psrr_q_least_db"])
+    result["psrr_db"] = corners.worst({"i": result["psrr_i_db"], "q": result["psrr_q_db"]}, "min")[1]
+    result["psrr_least_db"] = corners.worst({"i": result["psrr_i_least_db"], "q": result["psrr_q_least_db"]},
+                                            "min")[1]
     value_at(wide["frequency"], wide["vi"], CENTRE_HZ)
     return result
 
@@ -341,8 +342,9 @@ def pin_current_figures(table):
         # The trapezoidal method rings by about a nA from step to step on these currents,
         # with alternate signs, so we take the time average rather than the sample mean.
         span = time[window][-1] - time[window][0]
-        means = [np.trapezoid(table[pin][window], time[window]) / span for pin in PINS]
-        result[f"pin_current_{state}_na"] = means[int(np.argmax(np.abs(means)))]
+        means = {pin: np.trapezoid(table[pin][window], time[window]) / span for pin in PINS}
+        pin, _ = corners.worst({pin: abs(mean) for pin, mean in means.items()}, "max")
+        result[f"pin_current_{state}_na"] = means[pin]
     return result
 
 
@@ -377,7 +379,7 @@ def dynamic_range_figures(folder):
     channel's tone and density at 2 MHz."""
     folder = Path(folder)
     channels = post.dynamic_range(folder)
-    worse = "i" if channels["dynamic_range_i_db"] <= channels["dynamic_range_q_db"] else "q"
+    worse, _ = corners.worst({channel: channels[f"dynamic_range_{channel}_db"] for channel in ("i", "q")}, "min")
     table = wrdata.read(folder / "noise_spectrum.txt")
     tone = wrdata.read(folder / "tone.txt")
     return {
@@ -411,7 +413,7 @@ def wake_figures(folder):
         table = wrdata.read(folder / f"wake_{level}.txt")
         result[f"wake_{level}_us"] = 1e6 * settle.settling_time(table["time"], table["vi"], table["vq"],
                                                                 release=post.PD_RELEASE_S, period=period)
-    result["wake_us"] = max(result["wake_small_us"], result["wake_half_us"])
+    result["wake_us"] = corners.worst({level: result[f"wake_{level}_us"] for level in ("small", "half")}, "max")[1]
     table = wrdata.read(folder / "wake_ramp.txt")
     start = settle.supply_reached(table["time"], table["supply_level"], post.SUPPLY_ON_V)
     result["wake_ramp_us"] = 1e6 * settle.settling_time(table["time"], table["vi"], table["vq"],

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, noise, response, settle, spectrum, wrdata
+from . import corners, loop, noise, response, settle, spectrum, wrdata
 from .response import EdgeOutside, MeasureError
 
 CENTRE_TARGET_HZ = 2.0e6
@@ -97,7 +97,8 @@ def dynamic_range(folder):
                                          1.5e6, 2.5e6)
         figures[f"noise_rms_{channel}_uv"] = noise_rms * 1e6
         figures[f"dynamic_range_{channel}_db"] = noise.dynamic_range_db(tone_rms, noise_rms)
-    figures["dynamic_range_db"] = min(figures["dynamic_range_i_db"], figures["dynamic_range_q_db"])
+    channels = {channel: figures[f"dynamic_range_{channel}_db"] for channel in ("i", "q")}
+    figures["dynamic_range_db"] = corners.worst(channels, "min")[1]
     return figures
 
 
@@ -110,7 +111,7 @@ def thd_channels(folder):
     table = wrdata.read(folder / "thd.txt")
     figures = {f"thd_{channel}_db": spectrum.thd_db(table["time"], table[f"v{channel}"], CENTRE_TARGET_HZ, cycles=6)
                for channel in ("i", "q")}
-    figures["thd_db"] = max(figures.values())
+    figures["thd_db"] = corners.worst(figures, "max")[1]
     return figures
 
 
@@ -121,14 +122,13 @@ def thd(folder):
 
 def wake(folder):
     period = 1 / CENTRE_TARGET_HZ
-    worst = 0.0
+    times = {}
     for level in ("small", "half"):
         table = wrdata.read(folder / f"wake_{level}.txt")
-        seconds = settle.settling_time(table["time"], table["vi"], table["vq"],
-                                       release=PD_RELEASE_S, period=period)
-        _print(f"wake_{level}_us", seconds * 1e6)
-        worst = max(worst, seconds)
-    _print("wake_us", worst * 1e6)
+        times[level] = settle.settling_time(table["time"], table["vi"], table["vq"],
+                                            release=PD_RELEASE_S, period=period)
+        _print(f"wake_{level}_us", times[level] * 1e6)
+    _print("wake_us", corners.worst(times, "max")[1] * 1e6)
 
     table = wrdata.read(folder / "wake_ramp.txt")
     start = settle.supply_reached(table["time"], table["supply_level"], SUPPLY_ON_V)
@@ -141,7 +141,7 @@ def wake(folder):
 
 
 def startup(folder):
-    worst = 0.0
+    times = {}
     for case in ("ramp", "pd"):
         table = wrdata.read(folder / f"startup_{case}.txt")
         time = table["time"]
@@ -154,8 +154,8 @@ def startup(folder):
             seconds = settle.line_settling_time(time, table[f"{line}_current"], start,
                                                 tail=STARTUP_TAIL_S, scale=unit)
             _print(f"startup_{case}_{line}_us", seconds * 1e6)
-            worst = max(worst, seconds)
-    _print("startup_us", worst * 1e6)
+            times[f"{case}_{line}"] = seconds
+    _print("startup_us", corners.worst(times, "max")[1] * 1e6)
 
 
 def _margin(name, freq, gain, margins):
@@ -205,17 +205,16 @@ def loops(folder):
         raise MeasureError(f"the replica's shunt carried {shunt / unit:.3f} I0, not I0")
     table = wrdata.read(folder / "loop_replica.txt")
     _margin("replica", table["frequency"], loop.return_ratio(table["frequency"], table["z"]), margins)
-    _print("phase_margin_deg", min(margins.values()))
+    _print("phase_margin_deg", corners.worst(margins, "min")[1])
 
     for integrator, pairs in COMMON_MODE_PAIRS.items():
-        worst = 0.0
+        times = {}
         for pair, (positive, negative) in pairs.items():
             table = wrdata.read(folder / f"cm_{pair}.txt")
             common = (table[positive] + table[negative]) / 2
-            seconds = settle.step_settling_time(table["time"], common, STEP_S, tolerance=CM_TOLERANCE)
-            _print(f"cm_decay_{pair}_us", seconds * 1e6)
-            worst = max(worst, seconds)
-        _print(f"cm_decay_{integrator}_us", worst * 1e6)
+            times[pair] = settle.step_settling_time(table["time"], common, STEP_S, tolerance=CM_TOLERANCE)
+            _print(f"cm_decay_{pair}_us", times[pair] * 1e6)
+        _print(f"cm_decay_{integrator}_us", corners.worst(times, "max")[1] * 1e6)
 
 
 COMMANDS = {"ac": ac, "noise": noise_range, "thd": thd, "wake": wake, "startup": startup,

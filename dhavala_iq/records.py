@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import document, model, post, response, wrdata
+from . import corners, document, model, post, response, wrdata
 from .datasheet_figures import ac_figures
 from .model_bench import model_figures
 from .response import MeasureError
@@ -247,7 +247,7 @@ def trim(out, pairs):
     lines = ["| corner | model code | ac bench code | fc error at that code (%) | worst over codes (%) |",
              "|---|---|---|---|---|"]
     for corner, (model_code, code, error) in sorted(worst.items()):
-        spread_worst = max((abs(row[4]) for row in rows if row[0] == corner))
+        spread_worst = corners.worst({row[1]: abs(row[4]) for row in rows if row[0] == corner}, "max")[1]
         lines.append(f"| {corner} | {model_code} | {code} | {error:+.2f} | {spread_worst:.2f} |")
     (out / "summary.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -8,7 +8,7 @@ from dhavala_iq import datasheet_figures as figures
 from dhavala_iq import model, response, wrdata
 from dhavala_iq.response import MeasureError
 from tests.cases import make_cases as made
-from tests.test_bench_figures import smoothed_settling
+from tests.test_bench_figures import sloped_noise_rms, smoothed_settling
 from tests.test_measure import CASES, run_post
 
 SWEEP = np.round(np.linspace(0.5e6, 3.5e6, 301), 3)
@@ -645,3 +645,41 @@ def test_spread_plot_fails_on_a_garbled_draw(tmp_path, capsys):
     assert datasheet_script().main(arguments) == 1
     assert "not a number" in capsys.readouterr().err
     assert not (tmp_path / "out" / "image_rejection_spread.png").exists()
+
+
+# worst channel and pin in either order
+
+@pytest.mark.parametrize("case, worse", [("psrr_run", "q"), ("psrr_run_i_worse", "i")])
+def test_supply_rejection_keeps_the_worse_channel_in_either_order(case, worse):
+    code, printed, error = run("psrr", CASES / case)
+    assert code == 0, error
+    better = "i" if worse == "q" else "q"
+    # 0.2 V of signal over 1 mV and 0.2 mV of ripple at 2 MHz, and 200 times that ripple at 20 MHz
+    assert printed[f"psrr_{worse}_db"] == pytest.approx(46.021, abs=1e-3)
+    assert printed[f"psrr_{better}_db"] == pytest.approx(60.0, abs=1e-6)
+    assert printed[f"psrr_{worse}_least_db"] == pytest.approx(0.0, abs=1e-6)
+    assert printed[f"psrr_{better}_least_db"] == pytest.approx(13.979, abs=1e-3)
+    assert printed["psrr_db"] == pytest.approx(46.021, abs=1e-3)
+    assert printed["psrr_least_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pin_currents_take_the_worst_pin_at_either_end():
+    taken = figures.pin_current_figures(wrdata.read(CASES / "pin_currents_ends.txt"))
+    # the last pin draws the most while active, and the first leaks the most, negative, in power-down
+    assert taken["pin_current_active_na"] == pytest.approx(made.PIN_CURRENTS_ENDS_NA["pin_qn"][0])
+    assert taken["pin_current_powerdown_na"] == pytest.approx(made.PIN_CURRENTS_ENDS_NA["pin_ip"][1])
+    assert taken["pin_current_powerdown_na"] == pytest.approx(-0.030)
+
+
+@pytest.mark.parametrize("case, worse", [("noise_run", "q"), ("noise_run_i_worse", "i")])
+def test_dynamic_range_figures_take_the_worse_channel_in_either_order(case, worse):
+    taken = figures.dynamic_range_figures(CASES / case)
+    rms = sloped_noise_rms()
+    second = made.NOISE_SECOND
+    assert taken["noise_rms_uv"] == pytest.approx(second["scale"] * rms * 1e6, rel=1e-4)
+    assert taken["dynamic_range_db"] == pytest.approx(20 * np.log10(second["tone_rms"] / (second["scale"] * rms)),
+                                                      abs=1e-3)
+    # the tone and density are the I channel's, whichever channel is worse
+    i_scale, i_tone = (second["scale"], second["tone_rms"]) if worse == "i" else (1.0, made.NOISE_TONE_RMS)
+    assert taken["tone_output_rms_mv"] == pytest.approx(i_tone * 1e3)
+    assert taken["noise_density_2mhz_nv"] == pytest.approx(i_scale * 1e3, rel=1e-6)

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -330,3 +331,92 @@ def test_trim_table_fails_on_a_code_with_no_power(tmp_path):
                                               "vq": table["vq"] * 0})
     with pytest.raises(MeasureError, match="power must be positive"):
         post.trim_table(tmp_path)
+
+
+# replica bias either side of its tolerance
+
+def loop_run_with(tmp_path, *overlays):
+    folder = tmp_path / "loop_run"
+    shutil.copytree(CASES / "loop_run", folder)
+    for source in overlays:
+        shutil.copy(source, folder / source.name)
+    return folder
+
+
+@pytest.mark.parametrize("case, accepted", [("low_outside", False), ("low_inside", True),
+                                            ("high_inside", True), ("high_outside", False)])
+def test_replica_bias_tolerance_is_five_percent_either_way(tmp_path, case, accepted):
+    folder = loop_run_with(tmp_path)
+    shutil.copy(CASES / "replica_bias" / f"{case}.txt", folder / "replica_bias.txt")
+    code, figures, error = run_post("loop", folder)
+    ratio = make_cases.REPLICA_RATIOS[case]
+    assert abs(ratio - 1) == pytest.approx(0.05, abs=0.011)
+    if accepted:
+        assert code == 0, error
+        assert "phase_margin_deg" in figures
+    else:
+        assert code != 0
+        assert f"{ratio:.3f} I0" in error
+        assert "phase_margin_deg" not in figures
+
+
+# worst loop at either end of the post's order
+
+def test_least_phase_margin_when_the_first_loop_read_is_worst(tmp_path):
+    from tests.test_bench_figures import expected_loop_margins, sensor_margin
+    folder = loop_run_with(tmp_path, *(CASES / "loop_worst" / "sensor_ip").iterdir())
+    code, figures, error = run_post("loop", folder)
+    assert code == 0, error
+    margin = sensor_margin(**dict(make_cases.SENSOR_LOOPS["ip"], cx=make_cases.LOOP_WORST_SENSOR_CX))
+    others = expected_loop_margins()
+    del others["sensor_ip"]
+    assert margin < min(others.values()) - 5
+    assert figures["phase_margin_sensor_ip_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_least_phase_margin_when_the_last_loop_read_is_worst(tmp_path):
+    from tests.test_bench_figures import expected_loop_margins, two_pole_margin
+    folder = loop_run_with(tmp_path, CASES / "loop_worst" / "replica" / "loop_replica.txt")
+    code, figures, error = run_post("loop", folder)
+    assert code == 0, error
+    margin = two_pole_margin(**make_cases.LOOP_WORST_REPLICA)[0]
+    others = expected_loop_margins()
+    del others["replica"]
+    assert margin < min(others.values()) - 5
+    assert figures["phase_margin_replica_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+
+
+# start-up worst at either end of the post's order
+
+def startup_times(lines_by_case):
+    """Settling into 2 % of I0 of each line, in us, from its start."""
+    return {f"startup_{case}_{line}_us": tau * np.log(abs(deviation) / 0.02) * 1e6
+            for case, lines in lines_by_case.items() for line, (_, deviation, tau) in lines.items()}
+
+
+@pytest.mark.parametrize("ramp_worst", [False, True])
+def test_startup_keeps_the_slowest_line_in_either_order(tmp_path, ramp_worst):
+    folder = tmp_path / "startup_run"
+    shutil.copytree(CASES / "startup_run", folder)
+    lines = {case: dict(values) for case, values in make_cases.STARTUP.items()}
+    if ramp_worst:
+        shutil.copy(CASES / "startup_ramp_worst" / "startup_ramp.txt", folder / "startup_ramp.txt")
+        lines["ramp"]["vbp"] = make_cases.STARTUP_RAMP_WORST_VBP
+    code, figures, error = run_post("startup", folder)
+    assert code == 0, error
+    expected = startup_times(lines)
+    slowest = max(expected, key=expected.get)
+    assert slowest == ("startup_ramp_vbp_us" if ramp_worst else "startup_pd_vcasc_us")
+    assert expected[slowest] > sorted(expected.values())[-2] + 0.04
+    for name, microseconds in expected.items():
+        assert figures[name] == pytest.approx(microseconds, abs=0.004), name
+    assert figures["startup_us"] == pytest.approx(expected[slowest], abs=0.004)
+
+
+@pytest.mark.parametrize("values", [{"tt": float("nan"), "ss_cold": 27.5}, {"tt": 27.5, "ss_cold": float("nan")}])
+def test_worst_corner_refuses_a_nan_in_either_place(values):
+    for sense in ("min", "max"):
+        with pytest.raises(MeasureError, match="finite"):
+            corners.worst(values, sense)

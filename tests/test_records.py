@@ -1,3 +1,5 @@
+import csv
+import json
 import shutil
 
 import pytest
@@ -73,3 +75,63 @@ def test_block_figures_refuse_a_broken_log(tmp_path, text, match):
 def test_block_figures_of_a_finished_log(tmp_path):
     (tmp_path / "run.log").write_text("x_min = 0.236\nleast_margin_device = xcopy_qp\n" + FINISHED)
     assert records.block_figures(tmp_path / "run.log") == {"x_min": 0.236}
+
+
+# trim record
+
+def trim_record_runs(root, corners=tuple(made.TRIM_RECORD), table_names=None):
+    """(model run, trim table run) pairs of the trim record case, with trim_run as every table."""
+    pairs = []
+    for corner, table_name in zip(corners, table_names or corners):
+        model_folder = root / f"model_{corner}" / "spec" / "model" / corner
+        model_folder.mkdir(parents=True)
+        shutil.copy(CASES / "trim_record" / f"model_{corner}.json", model_folder / "model.json")
+        table_folder = root / f"table_{corner}" / "spec" / "trim_table" / table_name
+        table_folder.mkdir(parents=True)
+        for code in range(16):
+            shutil.copy(CASES / "trim_run" / f"positive_{code}.txt", table_folder)
+        pairs.append((root / f"model_{corner}", root / f"table_{corner}"))
+    return pairs
+
+
+def test_trim_record_gives_each_code_its_error_and_the_worst(tmp_path):
+    records.trim(tmp_path / "out", trim_record_runs(tmp_path))
+
+    # trim_run's code 6 sits nearest 2 MHz
+    rows = list(csv.DictReader((tmp_path / "out" / "trim.csv").read_text().splitlines()))
+    assert len(rows) == 16 * len(made.TRIM_RECORD)
+    for row in rows:
+        values = made.TRIM_RECORD[row["corner"]]
+        code = int(row["code"])
+        error = values["worst"][1] if code == values["worst"][0] else values["error_pct"]
+        table_fc = 2 * (0.80 + 0.03 * code) / 0.99
+        assert float(row["error_pct"]) == pytest.approx(error, abs=0.03), row
+        assert float(row["transistor_fc_mhz"]) == pytest.approx(table_fc, rel=3e-4), row
+        assert float(row["model_fc_mhz"]) == pytest.approx(table_fc * (1 + error / 100), rel=3e-4), row
+        assert row["trimmed"] == ("1" if code == 6 else "0"), row
+
+    # the worst over codes is at a low code in one corner and a high code in the other
+    lines = (tmp_path / "out" / "summary.md").read_text().splitlines()
+    assert len(lines) == 2 + len(made.TRIM_RECORD)
+    expected = {"ff_hot": (-0.5, 3.0), "tt": (1.0, 4.0)}
+    for line, corner in zip(lines[2:], sorted(expected)):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        record = json.loads((CASES / "trim_record" / f"model_{corner}.json").read_text())
+        assert cells[:3] == [corner, str(record["code"]), "6"]
+        assert float(cells[3]) == pytest.approx(expected[corner][0], abs=0.03)
+        assert float(cells[4]) == pytest.approx(expected[corner][1], abs=0.03)
+
+
+def test_trim_record_refuses_a_model_run_without_its_table(tmp_path):
+    pairs = trim_record_runs(tmp_path, table_names=("tt", "ss_cold"))
+    with pytest.raises(MeasureError, match="ff_hot: no ac run beside"):
+        records.trim(tmp_path / "out", pairs)
+
+
+def test_trim_record_refuses_a_garbled_model_record(tmp_path):
+    pairs = trim_record_runs(tmp_path)
+    record = tmp_path / "model_tt" / "spec" / "model" / "tt" / "model.json"
+    record.write_text(record.read_text()[:2000])
+    with pytest.raises(ValueError):
+        records.trim(tmp_path / "out", pairs)
+    assert not (tmp_path / "out" / "summary.md").exists()
