@@ -822,9 +822,10 @@ switch of W = 4, L = 0.5 took the pin to 0.855 V at ss_cold but leaked 94 nA at
 ff_hot in power-down, and W = 8, L = 1 reads 0.873 V at ss_cold with 9.6 nA of
 leakage (same scratch deck), so the cell now has that. The supply bench with the
 extracted pair reads `iref_headroom_v` of 0.747 V at ss_cold and at the crossing
-ss_cold_low, and a power-down current of 0.041 uA at ff_hot
-(`signoff sim signoff/dhavala_iq.toml supply` and `signoff sim runs/crossings.toml
-supply`). nref is not touched, so the trim reference and every code keep their
+ss_cold_low, and a power-down current of 0.042 uA at ff_hot with the pins counted,
+against 0.032 uA before (`signoff sim signoff/dhavala_iq.toml supply` and
+`signoff sim runs/crossings.toml supply`). The datasheet's crossing table gives the
+headroom at every crossing. nref is not touched, so the trim reference and every code keep their
 currents.
 
 ### The supply row left out the input pins
