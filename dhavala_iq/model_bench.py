@@ -21,6 +21,8 @@ from .response import MeasureError
 
 SWEEP = np.linspace(0.5e6, 3.5e6, 301)
 NOISE_BAND = (1.5e6, 2.5e6)
+# the block runs go in this many ngspice processes at once, one group of codes each
+GROUPS = 4
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -47,10 +49,17 @@ def _environment():
     return folder, header, netlist
 
 
-def _deck(title, header, netlist, body, controls):
+def _run_folder(folder, root):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
+    return folder
+
+
+def _deck(title, header, netlist, body, controls=()):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += body
-    lines += [".control"] + controls + [".endc"]
+    if controls:
+        lines += [".control"] + list(controls) + [".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -66,33 +75,85 @@ def _codes(codes):
     return f"set codes = ( {' '.join(str(code) for code in codes)} )"
 
 
-def simulate(folder, name, text):
-    """Write and run one deck; any ngspice error fails the bench."""
+def code_groups(codes, count=GROUPS):
+    """Consecutive codes in count groups as even as they go, e.g. 16 codes in 4 groups of 4."""
+    codes = list(codes)
+    if not codes:
+        raise BenchError("no codes to run")
+    edges = np.linspace(0, len(codes), min(count, len(codes)) + 1).round().astype(int)
+    return [codes[start:end] for start, end in zip(edges, edges[1:])]
+
+
+def _start(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    log = open(folder / f"{name}.log", "w")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+    except OSError as error:
+        log.close()
+        raise BenchError(f"{folder.name}/{name}: ngspice did not start ({error})") from None
+    return process, log
+
+
+def _failure(folder, name, returncode):
     lines = (folder / f"{name}.log").read_text(errors="replace").splitlines()
     errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
+    if returncode != 0 or errors:
+        return f"{folder.name}/{name}: ngspice failed ({returncode}): {' | '.join(errors[:3])}"
+    # Without its .nodeset lines every later solve starts from scratch again, slowly and silently.
+    point = folder / "point.spice"
+    if (folder / "point.sp").is_file():
+        starts = point.read_text(errors="replace").splitlines() if point.is_file() else []
+        if not any(line.startswith(".nodeset ") for line in starts) or any(line.startswith(".ic ") for line in starts):
+            return f"{folder.name}/{name}: point.spice holds no .nodeset lines, so the starting points were lost"
+    return None
 
 
-def block_runs(folder, header, netlist, root, codes, noise=False):
+def simulate(decks):
+    """Run every (folder, name, text) deck at once, each in its own folder; any ngspice
+    error in any of them fails the bench."""
+    running = []
+    try:
+        for folder, name, text in decks:
+            running.append((folder, name, *_start(folder, name, text)))
+        failures = []
+        for folder, name, process, log in running:
+            returncode = process.wait()
+            log.close()
+            failure = _failure(folder, name, returncode)
+            if failure:
+                failures.append(failure)
+        if failures:
+            raise BenchError("; ".join(failures))
+    finally:
+        for _, _, process, log in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
+
+def block_deck(folder, header, netlist, root, codes, with_noise=False):
+    """The block runs of some codes, and the copy of their circuit that each later
+    operating point is loaded into with its starting point."""
     body = _trim_sources(0) + [f".include {root}/benches/model/blocks.spice"]
-    if not noise:
+    if not with_noise:
         body.append(f".include {root}/benches/model/quiet.spice")
-    controls = [_codes(codes)] + (["set with_noise"] if noise else [])
+    point = _deck("model block runs from a starting point", header, netlist, body + [".include point.spice"])
+    (folder / "point.sp").write_text(point + ".end\n")
+    (folder / "point.spice").unlink(missing_ok=True)
+    controls = [_codes(codes)] + (["set with_noise"] if with_noise else [])
     text = _deck("model block runs", header, netlist, body, controls)
-    text = text.replace(".endc\n", f".endc\n.include {root}/benches/model/runs.spice\n.end\n")
-    simulate(folder, "noise" if noise else "blocks", text)
+    text += f".include {root}/benches/model/runs.spice\n.end\n"
+    return folder, "noise" if with_noise else "blocks", text
 
 
-def filter_run(folder, header, netlist, root, code):
+def filter_deck(folder, header, netlist, root, code):
     body = [f".include {root}/benches/fixture.spice"]
     text = _deck("whole filter ac at the model's code", header, netlist, body, [_codes([code])])
-    text = text.replace(".endc\n", f".endc\n.include {root}/benches/trim_table.spice\n.end\n")
-    simulate(folder, "filter", text)
+    text += f".include {root}/benches/trim_table.spice\n.end\n"
+    return folder, "filter", text
 
 
 def passband(freq, vi, vq):
@@ -142,18 +203,26 @@ def _print(name, value):
 def run():
     folder, header, netlist = _environment()
     root = Path.cwd().resolve()
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
 
-    block_runs(folder, header, netlist, root, CODES)
-    fits = {code: fit.fit_code(folder, code) for code in CODES}
+    # block runs, a group of codes to each ngspice
+    decks, places = [], {}
+    for group in code_groups(CODES):
+        place = _run_folder(folder / f"codes_{group[0]}_{group[-1]}", root)
+        decks.append(block_deck(place, header, netlist, root, group))
+        places.update({code: place for code in group})
+    simulate(decks)
+    fits = {code: fit.fit_code(places[code], code) for code in CODES}
     centres, code = pick(fits)
 
-    block_runs(folder, header, netlist, root, [code], noise=True)
-    chosen = fit.add_noise(fits[code], folder, code, np.linspace(*NOISE_BAND, 21))
-    filter_run(folder, header, netlist, root, code)
+    # noise runs and the whole filter at the chosen code, side by side
+    noise_folder = _run_folder(folder / "noise", root)
+    filter_folder = _run_folder(folder / "filter", root)
+    simulate([block_deck(noise_folder, header, netlist, root, [code], with_noise=True),
+              filter_deck(filter_folder, header, netlist, root, code)])
+    chosen = fit.add_noise(fits[code], noise_folder, code, np.linspace(*NOISE_BAND, 21))
 
     model_fc, model_width, model_image = model_figures(chosen.filter)
-    fc, width, image = transistor_figures(folder, code)
+    fc, width, image = transistor_figures(filter_folder, code)
     model_range, model_noise = dynamic_range_db(chosen.filter)
 
     _print("model_trim_code", code)

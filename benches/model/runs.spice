@@ -1,6 +1,14 @@
 * model block runs at each code of $codes: operating point, I and Q drives, and
 * with $with_noise set, the block noise densities
 
+* At ss_cold a solve from scratch takes gmin stepping and up to thousands of Newton
+* iterations, and every ac and noise run solves its operating point again. So only each
+* code's first point is solved from scratch, and every later one starts from a .nodeset
+* of the point before it, in a copy of the circuit that point.sp loads with point.spice.
+* wrnodev writes .ic lines, which an op ignores, so sed turns them into .nodeset lines.
+* The deck's own circuit keeps its G sources at 0.7 V, so a code's first point does not
+* depend on the codes run before it.
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -14,12 +22,16 @@ foreach code $codes
   let level1 = bit1 * supply
   let level2 = bit2 * supply
   let level3 = bit3 * supply
-  alter vtrim0 dc = $&level0
-  alter vtrim1 dc = $&level1
-  alter vtrim2 dc = $&level2
-  alter vtrim3 dc = $&level3
+  set trim0 = "$&level0"
+  set trim1 = "$&level1"
+  set trim2 = "$&level2"
+  set trim3 = "$&level3"
+  alter vtrim0 dc = $trim0
+  alter vtrim1 dc = $trim1
+  alter vtrim2 dc = $trim2
+  alter vtrim3 dc = $trim3
 
-  * sources at the G levels they stand for
+  * G levels, from scratch
   op
   let level_a_ip = v(a_ip)
   let level_a_in = v(a_in)
@@ -29,23 +41,41 @@ foreach code $codes
   let level_b_in = v(b_in)
   let level_b_qp = v(b_qp)
   let level_b_qn = v(b_qn)
-  alter vm_ip dc = $&level_a_ip
-  alter vm_in dc = $&level_a_in
-  alter vm_qp dc = $&level_a_qp
-  alter vm_qn dc = $&level_a_qn
-  alter vlfb_ip dc = $&level_a_ip
-  alter vlfb_in dc = $&level_a_in
-  alter vlfb_qp dc = $&level_a_qp
-  alter vlfb_qn dc = $&level_a_qn
-  alter vo_ip dc = $&level_b_ip
-  alter vo_in dc = $&level_b_in
-  alter vo_qp dc = $&level_b_qp
-  alter vo_qn dc = $&level_b_qn
+  set g_a_ip = "$&level_a_ip"
+  set g_a_in = "$&level_a_in"
+  set g_a_qp = "$&level_a_qp"
+  set g_a_qn = "$&level_a_qn"
+  set g_b_ip = "$&level_b_ip"
+  set g_b_in = "$&level_b_in"
+  set g_b_qp = "$&level_b_qp"
+  set g_b_qn = "$&level_b_qn"
+
+  * sources at the G levels they stand for, from the first point
+  wrnodev point.ic
+  shell cp point.ic point.spice
+  shell sed -i -e s/^.ic/.nodeset/ point.spice
+  source point.sp
+  alter vtrim0 dc = $trim0
+  alter vtrim1 dc = $trim1
+  alter vtrim2 dc = $trim2
+  alter vtrim3 dc = $trim3
+  alter vm_ip dc = $g_a_ip
+  alter vm_in dc = $g_a_in
+  alter vm_qp dc = $g_a_qp
+  alter vm_qn dc = $g_a_qn
+  alter vlfb_ip dc = $g_a_ip
+  alter vlfb_in dc = $g_a_in
+  alter vlfb_qp dc = $g_a_qp
+  alter vlfb_qn dc = $g_a_qn
+  alter vo_ip dc = $g_b_ip
+  alter vo_in dc = $g_b_in
+  alter vo_qp dc = $g_b_qp
+  alter vo_qn dc = $g_b_qn
   * the first integrator's leapfrog lands crossed on the second's G
-  alter vlfa_ip dc = $&level_b_in
-  alter vlfa_in dc = $&level_b_ip
-  alter vlfa_qp dc = $&level_b_qn
-  alter vlfa_qn dc = $&level_b_qp
+  alter vlfa_ip dc = $g_b_in
+  alter vlfa_in dc = $g_b_ip
+  alter vlfa_qp dc = $g_b_qn
+  alter vlfa_qn dc = $g_b_qp
 
   * shunt probes
   op
@@ -66,6 +96,33 @@ foreach code $codes
   let gm_b_qn = @m.xprobe_b_qn.msky130_fd_pr__nfet_01v8[gm]
   let id_b_qn = @m.xprobe_b_qn.msky130_fd_pr__nfet_01v8[id]
   wrdata op_{$code}.txt gm_a_ip id_a_ip gm_a_in id_a_in gm_a_qp id_a_qp gm_a_qn id_a_qn gm_b_ip id_b_ip gm_b_in id_b_in gm_b_qp id_b_qp gm_b_qn id_b_qn
+
+  * the ac and noise runs, from the second point
+  wrnodev point.ic
+  shell cp point.ic point.spice
+  shell sed -i -e s/^.ic/.nodeset/ point.spice
+  source point.sp
+  alter vtrim0 dc = $trim0
+  alter vtrim1 dc = $trim1
+  alter vtrim2 dc = $trim2
+  alter vtrim3 dc = $trim3
+  alter vm_ip dc = $g_a_ip
+  alter vm_in dc = $g_a_in
+  alter vm_qp dc = $g_a_qp
+  alter vm_qn dc = $g_a_qn
+  alter vlfb_ip dc = $g_a_ip
+  alter vlfb_in dc = $g_a_in
+  alter vlfb_qp dc = $g_a_qp
+  alter vlfb_qn dc = $g_a_qn
+  alter vo_ip dc = $g_b_ip
+  alter vo_in dc = $g_b_in
+  alter vo_qp dc = $g_b_qp
+  alter vo_qn dc = $g_b_qn
+  * the first integrator's leapfrog lands crossed on the second's G
+  alter vlfa_ip dc = $g_b_in
+  alter vlfa_in dc = $g_b_ip
+  alter vlfa_qp dc = $g_b_qn
+  alter vlfa_qn dc = $g_b_qp
 
   * each block driven on its own, I then Q
   * One block at a time, because under mismatch a drive leaks into the shared bias
@@ -147,6 +204,9 @@ foreach code $codes
     let noise_output_q = onoise_spectrum
     wrdata noise_output_q_{$code}.txt noise_output_q
   end
+  * drop both copies
+  remcirc
+  remcirc
   destroy all
 end
 .endc
