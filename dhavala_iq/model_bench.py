@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, response, wrdata
+from . import corners, fit, noise, response, wrdata
 from .post import CENTRE_TARGET_HZ, CODES
 from .response import MeasureError
 
@@ -23,6 +23,7 @@ SWEEP = np.linspace(0.5e6, 3.5e6, 301)
 NOISE_BAND = (1.5e6, 2.5e6)
 # the block runs go in this many ngspice processes at once, one group of codes each
 GROUPS = 4
+POINT_TOLERANCE_HZ = 1.0
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -168,22 +169,46 @@ def model_figures(model):
 
 
 def transistor_figures(folder, code):
+    """Centre, bandwidth and 2 MHz image rejection of the whole filter's tables at a code."""
     positive = wrdata.read(folder / f"positive_{code}.txt")
     image = wrdata.read(folder / f"image_{code}.txt")
-    fc, width, _, _ = passband(positive["frequency"], positive["vi"], positive["vq"])
-    at = np.argmin(abs(positive["frequency"] - CENTRE_TARGET_HZ))
+    frequency = positive["frequency"]
+    at = np.argmin(abs(frequency - CENTRE_TARGET_HZ))
+    if abs(frequency[at] - CENTRE_TARGET_HZ) > POINT_TOLERANCE_HZ:
+        raise MeasureError(f"positive_{code}: the sweep has no 2 MHz point")
+    if len(image["frequency"]) != 1 or abs(image["frequency"][0] - CENTRE_TARGET_HZ) > POINT_TOLERANCE_HZ:
+        raise MeasureError(f"image_{code}: not one point at 2 MHz")
+    fc, width, _, _ = passband(frequency, positive["vi"], positive["vq"])
     power_positive = response.output_power(positive["vi"][at], positive["vq"][at])
     power_image = response.output_power(image["vi"][0], image["vq"][0])
     return fc, width, response.image_rejection_db(power_positive, power_image)
 
 
-def dynamic_range_db(model):
+def channel_ranges(model):
+    """Dynamic range (dB) and output noise (V rms) of the I and Q channels, each against
+    its own share of the tone that swings the most driven shunt by half its I0."""
     band = np.linspace(*NOISE_BAND, 101)
-    density = model.noise_density(band, channel=0)
-    noise_rms = np.sqrt(np.trapezoid(density, band))
     amplitude = model.tone_amplitude(CENTRE_TARGET_HZ)
-    tone_rms = amplitude * abs(model.outputs([CENTRE_TARGET_HZ])[0][0]) / np.sqrt(2)
-    return 20 * np.log10(tone_rms / noise_rms), noise_rms
+    tone = model.outputs([CENTRE_TARGET_HZ])
+    ranges = {}
+    for channel, name in enumerate(("i", "q")):
+        noise_rms = np.sqrt(np.trapezoid(model.noise_density(band, channel=channel), band))
+        tone_rms = amplitude * abs(tone[channel][0]) / np.sqrt(2)
+        ranges[name] = (noise.dynamic_range_db(tone_rms, noise_rms), noise_rms)
+    return ranges
+
+
+def dynamic_range_db(model):
+    """The worse channel's dynamic range and that channel's noise, as the noise bench takes it."""
+    ranges = channel_ranges(model)
+    channel, worst = corners.worst({name: values[0] for name, values in ranges.items()}, "min")
+    return worst, ranges[channel][1]
+
+
+def fc_error_pct(model_fc, transistor_fc):
+    if model_fc <= 0 or transistor_fc <= 0:
+        raise MeasureError("fc error needs two centre frequencies above zero")
+    return 100 * abs(model_fc - transistor_fc) / transistor_fc
 
 
 def pick(fits):
@@ -196,8 +221,22 @@ def pick(fits):
     return centres, response.pick_trim(centres, CENTRE_TARGET_HZ)
 
 
-def _print(name, value):
-    print(f"{name} = {value:.6g}")
+def bench_figures(code, chosen, fits, filter_folder):
+    """Every printed figure: the chosen model against the whole filter's tables at its code."""
+    model_fc, model_width, model_image = model_figures(chosen)
+    fc, width, image = transistor_figures(filter_folder, code)
+    model_range, model_noise = dynamic_range_db(chosen)
+    return {"model_trim_code": code,
+            "fc_error_pct": fc_error_pct(model_fc, fc),
+            "model_fc_mhz": model_fc / 1e6,
+            "transistor_fc_mhz": fc / 1e6,
+            "model_bandwidth_mhz": model_width / 1e6,
+            "transistor_bandwidth_mhz": width / 1e6,
+            "model_image_rejection_db": model_image,
+            "transistor_image_rejection_db": image,
+            "model_noise_rms_uv": model_noise * 1e6,
+            "model_dynamic_range_db": model_range,
+            "model_fit_residual_pct": 100 * max(result.residual for result in fits.values())}
 
 
 def run():
@@ -221,21 +260,8 @@ def run():
               filter_deck(filter_folder, header, netlist, root, code)])
     chosen = fit.add_noise(fits[code], noise_folder, code, np.linspace(*NOISE_BAND, 21))
 
-    model_fc, model_width, model_image = model_figures(chosen.filter)
-    fc, width, image = transistor_figures(filter_folder, code)
-    model_range, model_noise = dynamic_range_db(chosen.filter)
-
-    _print("model_trim_code", code)
-    _print("fc_error_pct", 100 * abs(model_fc - fc) / fc)
-    _print("model_fc_mhz", model_fc / 1e6)
-    _print("transistor_fc_mhz", fc / 1e6)
-    _print("model_bandwidth_mhz", model_width / 1e6)
-    _print("transistor_bandwidth_mhz", width / 1e6)
-    _print("model_image_rejection_db", model_image)
-    _print("transistor_image_rejection_db", image)
-    _print("model_noise_rms_uv", model_noise * 1e6)
-    _print("model_dynamic_range_db", model_range)
-    _print("model_fit_residual_pct", 100 * max(result.residual for result in fits.values()))
+    for name, value in bench_figures(code, chosen.filter, fits, filter_folder).items():
+        print(f"{name} = {value:.6g}")
 
     record = {"code": code,
               "centres_hz": {str(key): value for key, value in centres.items()},

@@ -596,6 +596,43 @@ def model_garbled(folder):
         wrdata.write(path, table, NOTE)
 
 
+# the whole filter's tables at one code for the model bench: the Butterworth prototype
+# centred at 2.04 MHz, so fc 2.04 MHz, bandwidth 1.02 MHz and the closed form's image
+# rejection at 2 MHz, on the filter deck's sweep of 0.5 to 3.5 MHz in 10 kHz steps
+MODEL_BENCH_CODE = 6
+MODEL_BENCH_CENTRE_HZ = 2.04e6
+MODEL_BENCH_SWEEP = np.linspace(0.5e6, 3.5e6, 301)
+MODEL_BENCH_GARBLED = {"image_off_centre": 1, "positive_cut": 2, "image_missing": 3, "sweep_moved": 4}
+
+
+def filter_tables(folder, code, filt, sweep=MODEL_BENCH_SWEEP, image_hz=TONE_HZ):
+    vi, vq = filt.outputs(sweep)
+    wrdata.write(folder / f"positive_{code}.txt", {"frequency": sweep, "vi": vi, "vq": vq}, NOTE)
+    vi, vq = filt.outputs([image_hz], image=True)
+    wrdata.write(folder / f"image_{code}.txt", {"frequency": np.array([image_hz]), "vi": vi, "vq": vq}, NOTE)
+
+
+def model_bench_run(folder):
+    folder.mkdir(exist_ok=True)
+    filter_tables(folder, MODEL_BENCH_CODE, model.architecture_filter(centre=MODEL_BENCH_CENTRE_HZ))
+
+
+def model_bench_garbled(folder):
+    """The same tables with one fault a code: the image at 2.1 MHz, the positive sweep cut
+    inside a line, no image table, and the sweep moved 5 kHz so that 2 MHz is not a point."""
+    folder.mkdir(exist_ok=True)
+    filt = model.architecture_filter(centre=MODEL_BENCH_CENTRE_HZ)
+    faults = MODEL_BENCH_GARBLED
+    filter_tables(folder, faults["image_off_centre"], filt, image_hz=2.1e6)
+    filter_tables(folder, faults["positive_cut"], filt)
+    cut = folder / f"positive_{faults['positive_cut']}.txt"
+    lines = cut.read_text().splitlines()
+    cut.write_text("\n".join(lines[:150] + [lines[150][:35]]) + "\n")
+    filter_tables(folder, faults["image_missing"], filt)
+    (folder / f"image_{faults['image_missing']}.txt").unlink()
+    filter_tables(folder, faults["sweep_moved"], filt, sweep=MODEL_BENCH_SWEEP + 5e3)
+
+
 if __name__ == "__main__":
     trim_run(HERE / "trim_run")
     trim_run(HERE / "trim_run_flipped", flip=True)
@@ -625,3 +662,5 @@ if __name__ == "__main__":
     trim_tie(HERE / "trim_tie.txt")
     garbled_values(HERE / "garbled")
     model_garbled(HERE / "garbled")
+    model_bench_run(HERE / "model_bench_run")
+    model_bench_garbled(HERE / "model_bench_garbled")
