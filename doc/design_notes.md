@@ -808,3 +808,39 @@ limit, and the filter takes their harmonics down before the output, so THD is a 
 measure of overload here. The bench now steps the tone in ten equal steps of dB up to
 the level at which the pins reach vss or vdd, reports THD at each level and takes the
 input level at 1 dB of gain compression as the compression point.
+
+## Model bench run time
+
+### Every block-run operating point solved from scratch
+
+The model bench's block run solves 160 operating points at each corner (two ops and
+eight ac sweeps for each of the 16 codes), and each started from scratch. At ss_cold
+every one of them took dynamic gmin stepping and 50 fell back to true gmin stepping.
+The unchanged bench (`signoff sim signoff/dhavala_iq.toml model --corner ss_cold
+--samples 0 --out build/model_before_ss_cold`, commit 0dd47e4, extracted pair) took
+8 min 26 s of wall time and 507 CPU-s, 8 min of it in the block run. Codes 1, 6, 7, 11
+and 12 took 54 to 76 s each there and the others 12 to 19 s.
+
+Fix: each code's first point is still solved from scratch, and every later one starts
+from a .nodeset of the point before it (`benches/model/runs.spice`). The block run is
+split into four groups of four codes, each its own ngspice in its own folder, and the
+noise runs go beside the whole filter's ac. Two hazards showed up on the way. wrnodev
+writes .ic lines, which an op ignores, so sed turns them into .nodeset lines. ngspice
+takes a `>` after `shell` as its own redirection and leaves the file empty, so the
+deck copies the file and edits it in place. Starting a code's first point from the
+code before it was slower in a scratch deck (8.4 s for code 13 from code 12's point,
+1.4 s from scratch), and seeding the ac runs from the first point instead of the
+second moved code 12's fitted output pole by 4e-5, so neither is done.
+
+The same command on the new bench (`--out build/model_after_ss_cold`) took 1 min 49 s
+and 315 CPU-s, and at tt (`build/model_before_tt` and `build/model_after_tt`) 1 min
+14 s against 3 min 23 s. Times are from /usr/bin/time around signoff sim on the shared
+8-core machine. Every printed figure is the same to six digits at both corners except
+the model's noise and dynamic range, which now take the worse channel as the noise
+bench does. That is Q at both corners (53.2314 dB and 92.8735 uV at ss_cold against
+53.2322 dB and 92.8984 uV on I), and the before run's chosen filter gives the same Q
+figures. Over every coefficient in model.json the largest difference is 8.1e-7 of the
+value (the output stage's pole at code 1, ss_cold). The integrator and input converter
+coefficients are within 8.3e-8 and the model fc at every code within 0.007 Hz.
+A repeat on the committed bench (`--out build/model_final_ss_cold`) took 1 min 44 s
+and wrote the same model.json to the last digit.
