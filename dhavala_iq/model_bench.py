@@ -15,12 +15,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, response, wrdata
+from . import corners, fit, noise, response, wrdata
 from .post import CENTRE_TARGET_HZ, CODES
 from .response import MeasureError
 
 SWEEP = np.linspace(0.5e6, 3.5e6, 301)
 NOISE_BAND = (1.5e6, 2.5e6)
+# the block runs go in this many ngspice processes at once, one group of codes each
+GROUPS = 4
+POINT_TOLERANCE_HZ = 1.0
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -47,10 +50,17 @@ def _environment():
     return folder, header, netlist
 
 
-def _deck(title, header, netlist, body, controls):
+def _run_folder(folder, root):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
+    return folder
+
+
+def _deck(title, header, netlist, body, controls=()):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += body
-    lines += [".control"] + controls + [".endc"]
+    if controls:
+        lines += [".control"] + list(controls) + [".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -66,33 +76,85 @@ def _codes(codes):
     return f"set codes = ( {' '.join(str(code) for code in codes)} )"
 
 
-def simulate(folder, name, text):
-    """Write and run one deck; any ngspice error fails the bench."""
+def code_groups(codes, count=GROUPS):
+    """Consecutive codes in count groups as even as they go, e.g. 16 codes in 4 groups of 4."""
+    codes = list(codes)
+    if not codes:
+        raise BenchError("no codes to run")
+    edges = np.linspace(0, len(codes), min(count, len(codes)) + 1).round().astype(int)
+    return [codes[start:end] for start, end in zip(edges, edges[1:])]
+
+
+def _start(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    log = open(folder / f"{name}.log", "w")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+    except OSError as error:
+        log.close()
+        raise BenchError(f"{folder.name}/{name}: ngspice did not start ({error})") from None
+    return process, log
+
+
+def _failure(folder, name, returncode):
     lines = (folder / f"{name}.log").read_text(errors="replace").splitlines()
     errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
+    if returncode != 0 or errors:
+        return f"{folder.name}/{name}: ngspice failed ({returncode}): {' | '.join(errors[:3])}"
+    # Without its .nodeset lines every later solve starts from scratch again, slowly and silently.
+    point = folder / "point.spice"
+    if (folder / "point.sp").is_file():
+        starts = point.read_text(errors="replace").splitlines() if point.is_file() else []
+        if not any(line.startswith(".nodeset ") for line in starts) or any(line.startswith(".ic ") for line in starts):
+            return f"{folder.name}/{name}: point.spice holds no .nodeset lines, so the starting points were lost"
+    return None
 
 
-def block_runs(folder, header, netlist, root, codes, noise=False):
+def simulate(decks):
+    """Run every (folder, name, text) deck at once, each in its own folder; any ngspice
+    error in any of them fails the bench."""
+    running = []
+    try:
+        for folder, name, text in decks:
+            running.append((folder, name, *_start(folder, name, text)))
+        failures = []
+        for folder, name, process, log in running:
+            returncode = process.wait()
+            log.close()
+            failure = _failure(folder, name, returncode)
+            if failure:
+                failures.append(failure)
+        if failures:
+            raise BenchError("; ".join(failures))
+    finally:
+        for _, _, process, log in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
+
+def block_deck(folder, header, netlist, root, codes, with_noise=False):
+    """The block runs of some codes, and the copy of their circuit that each later
+    operating point is loaded into with its starting point."""
     body = _trim_sources(0) + [f".include {root}/benches/model/blocks.spice"]
-    if not noise:
+    if not with_noise:
         body.append(f".include {root}/benches/model/quiet.spice")
-    controls = [_codes(codes)] + (["set with_noise"] if noise else [])
+    point = _deck("model block runs from a starting point", header, netlist, body + [".include point.spice"])
+    (folder / "point.sp").write_text(point + ".end\n")
+    (folder / "point.spice").unlink(missing_ok=True)
+    controls = [_codes(codes)] + (["set with_noise"] if with_noise else [])
     text = _deck("model block runs", header, netlist, body, controls)
-    text = text.replace(".endc\n", f".endc\n.include {root}/benches/model/runs.spice\n.end\n")
-    simulate(folder, "noise" if noise else "blocks", text)
+    text += f".include {root}/benches/model/runs.spice\n.end\n"
+    return folder, "noise" if with_noise else "blocks", text
 
 
-def filter_run(folder, header, netlist, root, code):
+def filter_deck(folder, header, netlist, root, code):
     body = [f".include {root}/benches/fixture.spice"]
     text = _deck("whole filter ac at the model's code", header, netlist, body, [_codes([code])])
-    text = text.replace(".endc\n", f".endc\n.include {root}/benches/trim_table.spice\n.end\n")
-    simulate(folder, "filter", text)
+    text += f".include {root}/benches/trim_table.spice\n.end\n"
+    return folder, "filter", text
 
 
 def passband(freq, vi, vq):
@@ -107,22 +169,46 @@ def model_figures(model):
 
 
 def transistor_figures(folder, code):
+    """Centre, bandwidth and 2 MHz image rejection of the whole filter's tables at a code."""
     positive = wrdata.read(folder / f"positive_{code}.txt")
     image = wrdata.read(folder / f"image_{code}.txt")
-    fc, width, _, _ = passband(positive["frequency"], positive["vi"], positive["vq"])
-    at = np.argmin(abs(positive["frequency"] - CENTRE_TARGET_HZ))
+    frequency = positive["frequency"]
+    at = np.argmin(abs(frequency - CENTRE_TARGET_HZ))
+    if abs(frequency[at] - CENTRE_TARGET_HZ) > POINT_TOLERANCE_HZ:
+        raise MeasureError(f"positive_{code}: the sweep has no 2 MHz point")
+    if len(image["frequency"]) != 1 or abs(image["frequency"][0] - CENTRE_TARGET_HZ) > POINT_TOLERANCE_HZ:
+        raise MeasureError(f"image_{code}: not one point at 2 MHz")
+    fc, width, _, _ = passband(frequency, positive["vi"], positive["vq"])
     power_positive = response.output_power(positive["vi"][at], positive["vq"][at])
     power_image = response.output_power(image["vi"][0], image["vq"][0])
     return fc, width, response.image_rejection_db(power_positive, power_image)
 
 
-def dynamic_range_db(model):
+def channel_ranges(model):
+    """Dynamic range (dB) and output noise (V rms) of the I and Q channels, each against
+    its own share of the tone that swings the most driven shunt by half its I0."""
     band = np.linspace(*NOISE_BAND, 101)
-    density = model.noise_density(band, channel=0)
-    noise_rms = np.sqrt(np.trapezoid(density, band))
     amplitude = model.tone_amplitude(CENTRE_TARGET_HZ)
-    tone_rms = amplitude * abs(model.outputs([CENTRE_TARGET_HZ])[0][0]) / np.sqrt(2)
-    return 20 * np.log10(tone_rms / noise_rms), noise_rms
+    tone = model.outputs([CENTRE_TARGET_HZ])
+    ranges = {}
+    for channel, name in enumerate(("i", "q")):
+        noise_rms = np.sqrt(np.trapezoid(model.noise_density(band, channel=channel), band))
+        tone_rms = amplitude * abs(tone[channel][0]) / np.sqrt(2)
+        ranges[name] = (noise.dynamic_range_db(tone_rms, noise_rms), noise_rms)
+    return ranges
+
+
+def dynamic_range_db(model):
+    """The worse channel's dynamic range and that channel's noise, as the noise bench takes it."""
+    ranges = channel_ranges(model)
+    channel, worst = corners.worst({name: values[0] for name, values in ranges.items()}, "min")
+    return worst, ranges[channel][1]
+
+
+def fc_error_pct(model_fc, transistor_fc):
+    if model_fc <= 0 or transistor_fc <= 0:
+        raise MeasureError("fc error needs two centre frequencies above zero")
+    return 100 * abs(model_fc - transistor_fc) / transistor_fc
 
 
 def pick(fits):
@@ -135,38 +221,47 @@ def pick(fits):
     return centres, response.pick_trim(centres, CENTRE_TARGET_HZ)
 
 
-def _print(name, value):
-    print(f"{name} = {value:.6g}")
+def bench_figures(code, chosen, fits, filter_folder):
+    """Every printed figure: the chosen model against the whole filter's tables at its code."""
+    model_fc, model_width, model_image = model_figures(chosen)
+    fc, width, image = transistor_figures(filter_folder, code)
+    model_range, model_noise = dynamic_range_db(chosen)
+    return {"model_trim_code": code,
+            "fc_error_pct": fc_error_pct(model_fc, fc),
+            "model_fc_mhz": model_fc / 1e6,
+            "transistor_fc_mhz": fc / 1e6,
+            "model_bandwidth_mhz": model_width / 1e6,
+            "transistor_bandwidth_mhz": width / 1e6,
+            "model_image_rejection_db": model_image,
+            "transistor_image_rejection_db": image,
+            "model_noise_rms_uv": model_noise * 1e6,
+            "model_dynamic_range_db": model_range,
+            "model_fit_residual_pct": 100 * max(result.residual for result in fits.values())}
 
 
 def run():
     folder, header, netlist = _environment()
     root = Path.cwd().resolve()
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
 
-    block_runs(folder, header, netlist, root, CODES)
-    fits = {code: fit.fit_code(folder, code) for code in CODES}
+    # block runs, a group of codes to each ngspice
+    decks, places = [], {}
+    for group in code_groups(CODES):
+        place = _run_folder(folder / f"codes_{group[0]}_{group[-1]}", root)
+        decks.append(block_deck(place, header, netlist, root, group))
+        places.update({code: place for code in group})
+    simulate(decks)
+    fits = {code: fit.fit_code(places[code], code) for code in CODES}
     centres, code = pick(fits)
 
-    block_runs(folder, header, netlist, root, [code], noise=True)
-    chosen = fit.add_noise(fits[code], folder, code, np.linspace(*NOISE_BAND, 21))
-    filter_run(folder, header, netlist, root, code)
+    # noise runs and the whole filter at the chosen code, side by side
+    noise_folder = _run_folder(folder / "noise", root)
+    filter_folder = _run_folder(folder / "filter", root)
+    simulate([block_deck(noise_folder, header, netlist, root, [code], with_noise=True),
+              filter_deck(filter_folder, header, netlist, root, code)])
+    chosen = fit.add_noise(fits[code], noise_folder, code, np.linspace(*NOISE_BAND, 21))
 
-    model_fc, model_width, model_image = model_figures(chosen.filter)
-    fc, width, image = transistor_figures(folder, code)
-    model_range, model_noise = dynamic_range_db(chosen.filter)
-
-    _print("model_trim_code", code)
-    _print("fc_error_pct", 100 * abs(model_fc - fc) / fc)
-    _print("model_fc_mhz", model_fc / 1e6)
-    _print("transistor_fc_mhz", fc / 1e6)
-    _print("model_bandwidth_mhz", model_width / 1e6)
-    _print("transistor_bandwidth_mhz", width / 1e6)
-    _print("model_image_rejection_db", model_image)
-    _print("transistor_image_rejection_db", image)
-    _print("model_noise_rms_uv", model_noise * 1e6)
-    _print("model_dynamic_range_db", model_range)
-    _print("model_fit_residual_pct", 100 * max(result.residual for result in fits.values()))
+    for name, value in bench_figures(code, chosen.filter, fits, filter_folder).items():
+        print(f"{name} = {value:.6g}")
 
     record = {"code": code,
               "centres_hz": {str(key): value for key, value in centres.items()},
