@@ -136,7 +136,8 @@ reference: layout
 # make mismatch, the model's draws and the sign-off run's loop bench, which this target
 # does not run. The layout is drawn by make crossings before any simulation starts.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
-DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level
+DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level \
+  output_load input_noise selectivity trim_levels supply_split
 # the ends of vdd/2 +- 0.1 V over the supply range
 DATASHEET_INPUT_CM := 0.71,1.09
 DATASHEET_JOBS ?= 2

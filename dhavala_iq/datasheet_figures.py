@@ -458,6 +458,398 @@ def thd_level_figures(folder):
     return result
 
 
+# output load
+
+LOADS_PF = (0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 7, 10)
+TRIM_LOAD_PF = 1.0
+# the specification's rows that the response judges, each as (least, greatest)
+RESPONSE_LIMITS = {"fc_mhz": (1.9, 2.1), "bandwidth_mhz": (0.9, 1.1), "image_rejection_db": (25.0, np.inf)}
+# the pin's resistance is read at the impedance sweep's first point, which must be this low
+RESISTANCE_AT_HZ = 1e4
+
+
+def load_name(load):
+    """0.5 pF as 0p5, for figure names."""
+    return f"{load:g}".replace(".", "p")
+
+
+def loaded_response(positive, image, load):
+    """fc, bandwidth, image rejection and gain at 2 MHz of the sweeps taken with one load."""
+    for table in (positive, image):
+        if abs(_constant(table, "load_pf") - load) > SAME_STEP * load:
+            raise MeasureError(f"the table for {load:g} pF was taken with another load")
+    freq = _grid(positive["frequency"], image["frequency"])
+    positive_power = response.output_power(positive["vi"], positive["vq"])
+    image_power = response.output_power(image["vi"], image["vq"])
+    fc, bandwidth, _, _ = response.passband(freq, positive_power)
+    gain = differential_gain(positive["vi"], positive["vq"])
+    return {
+        "fc_mhz": fc / 1e6,
+        "bandwidth_mhz": bandwidth / 1e6,
+        "image_rejection_db": image_rejection_profile([value_at(freq, positive_power, CENTRE_HZ)],
+                                                      [value_at(freq, image_power, CENTRE_HZ)])[0],
+        "gain_2mhz_db": 20 * np.log10(value_at(freq, gain, CENTRE_HZ)),
+        "peak_mhz": freq[int(np.argmax(gain))] / 1e6,
+    }
+
+
+def rows_missed(taken, limits=RESPONSE_LIMITS):
+    """The names of the response rows that one set of figures misses."""
+    return [name for name, (least, greatest) in limits.items() if not least <= taken[name] <= greatest]
+
+
+def largest_load(steps, trim_load=TRIM_LOAD_PF):
+    """The largest load up to which every step from the trim load holds the response rows, and the
+    first step that misses one, with the rows it misses.
+
+    steps is {load: figures}. The largest load is None when the trim load itself misses a row,
+    and the failing step is None when every step holds.
+    """
+    if trim_load not in steps:
+        raise MeasureError(f"no step at the trim load of {trim_load:g} pF")
+    largest = None
+    for load in sorted(load for load in steps if load >= trim_load):
+        missed = rows_missed(steps[load])
+        if missed:
+            return largest, (load, missed)
+        largest = load
+    return largest, None
+
+
+def output_impedance(table):
+    """Resistance (ohm) and capacitance at 2 MHz (F) of an output pin, from the impedance at the
+    pin with the fixture's load on it, whose own admittance is taken away."""
+    freq = np.asarray(table["frequency"], dtype=float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the impedance sweep needs two or more rising frequencies")
+    if freq[0] > RESISTANCE_AT_HZ:
+        raise MeasureError(f"the impedance sweep starts at {freq[0]:g} Hz, above {RESISTANCE_AT_HZ:g} Hz")
+    load_ohm = _constant(table, "load_ohm")
+    load_farad = _constant(table, "load_farad")
+    impedance = np.asarray(table["zpin"])
+    if load_ohm <= 0 or load_farad < 0 or np.any(impedance == 0):
+        raise MeasureError("the impedance table needs a nonzero impedance and a positive load")
+    admittance = 1 / impedance - 1 / load_ohm - 2j * np.pi * freq * load_farad
+    resistance = 1 / admittance[0].real
+    capacitance = value_at(freq, admittance.imag / (2 * np.pi * freq), CENTRE_HZ)
+    if resistance <= 0 or capacitance <= 0:
+        raise MeasureError("the pin's own admittance is no positive resistance and capacitance")
+    return resistance, capacitance
+
+
+def output_pole_hz(resistance, capacitance, load_ohm, load_farad):
+    """The pole of an output pin with its load, from its resistance and capacitance."""
+    return 1 / (2 * np.pi * (resistance * load_ohm / (resistance + load_ohm)) * (capacitance + load_farad))
+
+
+def load_steps(folder):
+    folder = Path(folder)
+    return {load: loaded_response(wrdata.read(folder / f"positive_load{load:g}.txt"),
+                                  wrdata.read(folder / f"image_load{load:g}.txt"), load) for load in LOADS_PF}
+
+
+def load_figures(folder):
+    """Figures at every load of an output_load run, the pin's impedance and DC level, and the
+    largest load that holds the response rows."""
+    folder = Path(folder)
+    steps = load_steps(folder)
+    result = {}
+    for load, taken in steps.items():
+        for name, value in taken.items():
+            base, unit = name.rsplit("_", 1)
+            result[f"{base}_load{load_name(load)}_{unit}"] = value
+    table = wrdata.read(folder / "output_impedance.txt")
+    resistance, capacitance = output_impedance(table)
+    result["output_resistance_kohm"] = resistance / 1e3
+    result["output_capacitance_ff"] = capacitance * 1e15
+    result["output_pole_mhz"] = output_pole_hz(resistance, capacitance, _constant(table, "load_ohm"),
+                                               _constant(table, "load_farad")) / 1e6
+    result["output_cm_mv"] = _scalar(wrdata.read(folder / "output_level.txt"), "output_cm_mv")
+    largest, failing = largest_load(steps)
+    if largest is not None:
+        result["largest_load_pf"] = largest
+    if failing is not None:
+        result["first_failing_load_pf"] = failing[0]
+    return result
+
+
+# input-referred noise
+
+BOLTZMANN = 1.380649e-23
+# the noise figure's standard source temperature
+REFERENCE_KELVIN = 290.0
+# the fixture's 1 kohm resistor between each mixer source and its pin
+SOURCE_OHM = 1e3
+SOURCE_RESISTORS = ("rsource_ip", "rsource_in", "rsource_qp", "rsource_qn")
+# each channel's run refers its input noise to that channel's p source
+NAMED_SOURCE = {"i": "rsource_ip", "q": "rsource_qp"}
+# thermal noise is flat, so a named resistor's density may not vary more than this
+SAME_SOURCE = 0.01
+
+
+def input_noise(table, named, source_ohm=SOURCE_OHM):
+    """Input-referred noise density (V/rtHz) of one channel, differential, at each frequency of a
+    .noise run, and the temperature (K) that the source resistors' noise gives.
+
+    The named resistor's share of the output noise over the gain from its source (onoise over
+    inoise) is its own density, sqrt(4kTR). The channel's differential source is its two pin
+    sources in series, and the filter's own noise is that source's noise times sqrt(F - 1), where
+    the noise factor F is the output noise over the four source resistors' share of it.
+    """
+    total = np.asarray(table["onoise_spectrum"], dtype=float)
+    referred = np.asarray(table["inoise_spectrum"], dtype=float)
+    shares = {name: np.asarray(table[f"onoise_{name}"], dtype=float) for name in SOURCE_RESISTORS}
+    if np.any(total <= 0) or np.any(referred <= 0) or any(np.any(share <= 0) for share in shares.values()):
+        raise MeasureError("every noise density must be above zero")
+    pin = shares[named] * referred / total
+    if np.ptp(pin) > SAME_SOURCE * pin.mean():
+        raise MeasureError(f"{named}'s own density varies with frequency, so it is not the named source's")
+    factor = total ** 2 / sum(share ** 2 for share in shares.values())
+    if np.any(factor <= 1):
+        raise MeasureError("the output noise is no more than the source resistors' share of it")
+    density = np.sqrt(2) * pin.mean() * np.sqrt(factor - 1)
+    return density, pin.mean() ** 2 / (4 * BOLTZMANN * source_ohm)
+
+
+def noise_figure_db(density, source_ohm=SOURCE_OHM):
+    """Noise figure (dB) of an input-referred differential density against the channel's two pin
+    sources in series at the standard temperature."""
+    return 10 * np.log10(1 + np.asarray(density) ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * 2 * source_ohm))
+
+
+def channel_noise(freq, density, low=CHANNEL_HZ[0], high=CHANNEL_HZ[1]):
+    """The r.m.s. density over the channel, and its least and greatest."""
+    freq = np.asarray(freq, dtype=float)
+    mean = noise.integrated_rms(freq, density, low, high) / np.sqrt(high - low)
+    band = (freq >= low) & (freq <= high)
+    level = np.interp(np.concatenate(([low], freq[band], [high])), freq, density)
+    return mean, level.min(), level.max()
+
+
+def input_noise_figures(folder):
+    """Input-referred density and noise figure of each channel of an input_noise run, and of the
+    worse channel (the higher r.m.s. density over the channel)."""
+    folder = Path(folder)
+    result = {}
+    for channel in ("i", "q"):
+        table = wrdata.read(folder / f"input_noise_{channel}.txt")
+        density, kelvin = input_noise(table, NAMED_SOURCE[channel])
+        mean, least, greatest = channel_noise(table["frequency"], density)
+        result[f"input_noise_{channel}_nv"] = mean * 1e9
+        result[f"input_noise_least_{channel}_nv"] = least * 1e9
+        result[f"input_noise_greatest_{channel}_nv"] = greatest * 1e9
+        result[f"input_noise_2mhz_{channel}_nv"] = value_at(table["frequency"], density, CENTRE_HZ) * 1e9
+        result[f"noise_figure_{channel}_db"] = float(noise_figure_db(mean))
+        result[f"noise_figure_2mhz_{channel}_db"] = float(noise_figure_db(result[f"input_noise_2mhz_{channel}_nv"]
+                                                                          / 1e9))
+        result[f"source_temperature_{channel}_c"] = kelvin - 273.15
+    worse = "i" if result["input_noise_i_nv"] >= result["input_noise_q_nv"] else "q"
+    for name in ("input_noise", "input_noise_least", "input_noise_greatest", "input_noise_2mhz"):
+        result[f"{name}_nv"] = result[f"{name}_{worse}_nv"]
+    for name in ("noise_figure", "noise_figure_2mhz"):
+        result[f"{name}_db"] = result[f"{name}_{worse}_db"]
+    return result
+
+
+# selectivity
+
+# channel centres, the wanted one left out; negative ones are on the image side
+SELECTIVITY_CHANNELS_MHZ = (-4, -3, -2, -1, 0, 1, 3, 4)
+CHANNEL_WIDTH_HZ = 1e6
+
+
+def signed_response(positive, image):
+    """Frequency from the image sweep's top, negative, to the positive sweep's top, and the
+    differential gain there. Both sweeps start at DC, where they must agree."""
+    freq = _grid(positive["frequency"], image["frequency"])
+    if freq[0] != 0:
+        raise MeasureError("the selectivity sweeps must start at DC")
+    positive_gain = differential_gain(positive["vi"], positive["vq"])
+    image_gain = differential_gain(image["vi"], image["vq"])
+    if abs(positive_gain[0] - image_gain[0]) > SAME_STEP * positive_gain[0]:
+        raise MeasureError("the positive and image sweeps differ at DC")
+    return np.concatenate((-freq[:0:-1], freq)), np.concatenate((image_gain[:0:-1], positive_gain))
+
+
+def channel_rejection(freq, gain, centre, width=CHANNEL_WIDTH_HZ, reference=CENTRE_HZ):
+    """Rejection (dB) of the channel of that width about centre against the gain at reference:
+    the least attenuation over the channel, where it falls, and the attenuation at its centre."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if len(freq) != len(gain) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("selectivity needs a rising frequency and a gain at each")
+    if np.any(gain <= 0):
+        raise MeasureError("selectivity needs a gain above zero")
+    low, high = centre - width / 2, centre + width / 2
+    if freq[0] > low or freq[-1] < high or not freq[0] <= reference <= freq[-1]:
+        raise MeasureError(f"the sweep does not cover {low:g} to {high:g} Hz and {reference:g} Hz")
+    band = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[band], [high]))
+    level = np.interp(grid, freq, gain)
+    loudest = int(np.argmax(level))
+    wanted = np.interp(reference, freq, gain)
+    return (20 * np.log10(wanted / level[loudest]), float(grid[loudest]),
+            20 * np.log10(wanted / np.interp(centre, freq, gain)))
+
+
+def channel_name(centre_mhz):
+    return f"m{-centre_mhz:g}" if centre_mhz < 0 else f"p{centre_mhz:g}" if centre_mhz > 0 else "0"
+
+
+def selectivity_figures(folder):
+    """Rejection of every channel beside the wanted one in a selectivity run."""
+    folder = Path(folder)
+    freq, gain = signed_response(wrdata.read(folder / "selectivity_positive.txt"),
+                                 wrdata.read(folder / "selectivity_image.txt"))
+    result = {"gain_2mhz_db": 20 * np.log10(np.interp(CENTRE_HZ, freq, gain))}
+    for centre in SELECTIVITY_CHANNELS_MHZ:
+        least, at, middle = channel_rejection(freq, gain, centre * 1e6)
+        name = channel_name(centre)
+        result[f"rejection_{name}_db"] = least
+        result[f"rejection_{name}_at_mhz"] = at / 1e6
+        result[f"rejection_centre_{name}_db"] = middle
+    return result
+
+
+# trim pin levels
+
+TRIM_PINS = (0, 1, 2, 3)
+UNITY_GAIN = -1.0
+# A bit counts as fully on once its DAC gate line is within this of its level with the pin at vdd.
+GATE_SETTLED_V = 1e-3
+
+
+def switching_levels(vin, vout):
+    """VIL, switching point and VIH of an inverter's transfer curve: the inputs where its gain
+    first and last passes -1, and the input at which the output equals it."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(vin) < 5 or len(vin) != len(vout) or np.any(np.diff(vin) <= 0):
+        raise MeasureError("a transfer curve needs five or more rising input levels and an output at each")
+    if not vout[0] > vout[-1]:
+        raise MeasureError("the output rises with the input, so the curve is no inverter's")
+    if vout[0] < 0.9 * vin[-1] or vout[-1] > 0.1 * vin[-1]:
+        raise MeasureError("the output does not swing from rail to rail over the sweep")
+    slope = np.gradient(vout, vin)
+    steep = np.nonzero(slope < UNITY_GAIN)[0]
+    if len(steep) == 0:
+        raise MeasureError("the gain never reaches -1")
+    first, last = steep[0], steep[-1]
+    if first == 0 or last == len(vin) - 1:
+        raise MeasureError("a unity-gain point lies at an end of the sweep")
+    low = vin[first - 1] + (UNITY_GAIN - slope[first - 1]) / (slope[first] - slope[first - 1]) \
+        * (vin[first] - vin[first - 1])
+    high = vin[last] + (UNITY_GAIN - slope[last]) / (slope[last + 1] - slope[last]) * (vin[last + 1] - vin[last])
+    difference = vout - vin
+    crossing = np.nonzero((difference[:-1] > 0) & (difference[1:] <= 0))[0]
+    if len(crossing) != 1:
+        raise MeasureError(f"the output meets the input {len(crossing)} times, not once")
+    index = crossing[0]
+    middle = vin[index] + difference[index] / (difference[index] - difference[index + 1]) \
+        * (vin[index + 1] - vin[index])
+    return low, middle, high
+
+
+def gate_on_level(vin, gate, settled=GATE_SETTLED_V):
+    """The least input from which the gate line stays within settled of its level at the top of
+    the sweep."""
+    vin = np.asarray(vin, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if len(vin) < 2 or len(vin) != len(gate) or np.any(np.diff(vin) <= 0):
+        raise MeasureError("a gate line needs rising input levels and a level at each")
+    if gate[0] > gate[-1] / 2:
+        raise MeasureError("the gate line is not low with the pin at vss, so the bit does not switch")
+    away = np.nonzero(np.abs(gate - gate[-1]) > settled)[0][-1]
+    error = np.abs(gate[away:away + 2] - gate[-1]) - settled
+    return vin[away] + error[0] / (error[0] - error[1]) * (vin[away + 1] - vin[away])
+
+
+def trim_level_figures(folder):
+    """Levels of every trim pin of a trim_levels run, and the worst of the four: the lowest VIL,
+    the highest VIH and full-on level, the greatest input current at vss or vdd and the greatest
+    capacitance."""
+    folder = Path(folder)
+    result = {}
+    for pin in TRIM_PINS:
+        table = wrdata.read(folder / f"trim_level{pin}.txt")
+        low, middle, high = switching_levels(table["pin_v"], table["inverter_v"])
+        result[f"trim{pin}_vil_v"] = low
+        result[f"trim{pin}_switching_v"] = middle
+        result[f"trim{pin}_vih_v"] = high
+        result[f"trim{pin}_gate_on_v"] = gate_on_level(table["pin_v"], table["gate_v"])
+        # A static pin sits at vss or vdd, so its current is read at the two ends of the sweep.
+        result[f"trim{pin}_current_fa"] = max(abs(table["pin_a"][0]), abs(table["pin_a"][-1])) * 1e15
+        admittance = _single_point(wrdata.read(folder / f"trim_admittance{pin}.txt"), 1e6)
+        capacitance = admittance["pin_y"][0].imag / (2 * np.pi * admittance["frequency"][0])
+        if capacitance <= 0:
+            raise MeasureError(f"trim{pin} shows no input capacitance")
+        result[f"trim{pin}_capacitance_ff"] = capacitance * 1e15
+    for name, pick in (("vil_v", min), ("vih_v", max), ("gate_on_v", max), ("current_fa", max),
+                       ("capacitance_ff", max)):
+        result[f"trim_{name}"] = pick(result[f"trim{pin}_{name}"] for pin in TRIM_PINS)
+    result["trim_switching_least_v"] = min(result[f"trim{pin}_switching_v"] for pin in TRIM_PINS)
+    result["trim_switching_greatest_v"] = max(result[f"trim{pin}_switching_v"] for pin in TRIM_PINS)
+    return result
+
+
+# supply current by block
+
+# the parts, each a column of the deck's table in A: the five blocks' vdd, the iref pin and the
+# four input pins
+SPLIT_PARTS = ("input", "int1", "int2", "output", "bias", "iref", "pins")
+# the deck writes the transient from 0 to 5 us, and the last microsecond is averaged
+SPLIT_WINDOW_S = (4e-6, 5e-6)
+SPLIT_TOLERANCE_PCT = 0.1
+
+
+def supply_split(table, window=SPLIT_WINDOW_S, tolerance=SPLIT_TOLERANCE_PCT):
+    """Time average (uA) of every part over the window, their sum, the whole (vsupply and the
+    mixer's common mode), and the sum's distance from the whole (%), which must be within
+    tolerance."""
+    time = np.asarray(table["time"], dtype=float)
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"the supply record has too few points from {window[0]:g} to {window[1]:g} s")
+    span = time[inside][-1] - time[inside][0]
+    result = {}
+    for name in (*SPLIT_PARTS, "supply"):
+        result[f"{name}_ua"] = np.trapezoid(table[f"{name}_a"][inside], time[inside]) / span * 1e6
+    result["parts_ua"] = sum(result[f"{name}_ua"] for name in SPLIT_PARTS)
+    result["whole_ua"] = result["supply_ua"] + result["pins_ua"]
+    if result["whole_ua"] <= 0:
+        raise MeasureError("the whole supply current is not above zero")
+    result["split_closure_pct"] = (result["parts_ua"] - result["whole_ua"]) / result["whole_ua"] * 100
+    result["split_tolerance_pct"] = tolerance
+    if abs(result["split_closure_pct"]) > tolerance:
+        raise MeasureError(f"the parts sum to {result['parts_ua']:.3f} uA against a whole of "
+                           f"{result['whole_ua']:.3f} uA ({result['split_closure_pct']:+.3f} %)")
+    return result
+
+
+def supply_split_figures(folder):
+    return supply_split(wrdata.read(Path(folder) / "supply_split.txt"))
+
+
+# trim steps
+
+def trim_steps(centres):
+    """The step in fc (%) from each code to the next, over the codes that both have a centre.
+
+    centres is {code: fc}, and a code whose passband left the sweep is missing or None.
+    """
+    steps = {}
+    for code, fc in centres.items():
+        above = centres.get(code + 1)
+        if fc is None or above is None:
+            continue
+        if fc <= 0 or above <= fc:
+            raise MeasureError(f"fc does not rise from code {code} to code {code + 1}")
+        steps[code] = (above / fc - 1) * 100
+    if not steps:
+        raise MeasureError("no two neighbouring codes have a centre")
+    return steps
+
+
 def _print_all(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -483,8 +875,29 @@ def thd_level_run(folder):
     _print_all(thd_level_figures(folder))
 
 
+def load_run(folder):
+    _print_all(load_figures(folder))
+
+
+def input_noise_run(folder):
+    _print_all(input_noise_figures(folder))
+
+
+def selectivity_run(folder):
+    _print_all(selectivity_figures(folder))
+
+
+def trim_levels_run(folder):
+    _print_all(trim_level_figures(folder))
+
+
+def supply_split_run(folder):
+    _print_all(supply_split_figures(folder))
+
+
 COMMANDS = {"response": response_run, "noise": noise_run, "delay": delay_run, "psrr": psrr_run,
-            "thd_level": thd_level_run}
+            "thd_level": thd_level_run, "load": load_run, "input_noise": input_noise_run,
+            "selectivity": selectivity_run, "trim_levels": trim_levels_run, "supply_split": supply_split_run}
 
 
 def main(argv):

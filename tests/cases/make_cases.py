@@ -625,3 +625,152 @@ if __name__ == "__main__":
     trim_tie(HERE / "trim_tie.txt")
     garbled_values(HERE / "garbled")
     model_garbled(HERE / "garbled")
+
+
+# datasheet sections: output load, input noise, selectivity, trim pins and supply split
+
+from dhavala_iq import datasheet_figures  # noqa: E402
+
+# The passband centre falls 20 kHz a picofarad from 1.99 MHz, so fc leaves 1.9 MHz between
+# 4 and 5 pF, and the gain falls as 1 / (1 + load / 5 pF).
+LOAD_SWEEP = np.round(np.linspace(0.5e6, 3.5e6, 151), 3)
+LOAD_CENTRE = {"top": 1.99e6, "per_pf": 0.02e6}
+LOAD_STAGE_GAIN = 0.2
+LOAD_GAIN_PER_PF = 0.2
+OUTPUT_PIN = {"resistance": 18e3, "capacitance": 40e-15, "load_ohm": 100e3, "load_farad": 1e-12}
+OUTPUT_LEVEL_MV = 63.5
+LOAD_TRIM_CODE = 4
+
+
+def load_centre(load, per_pf=LOAD_CENTRE["per_pf"]):
+    return LOAD_CENTRE["top"] - per_pf * load
+
+
+def output_load_run(folder, per_pf=LOAD_CENTRE["per_pf"]):
+    """An output_load run of the shifted prototype, centred at load_centre(load) for each load."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for load in datasheet_figures.LOADS_PF:
+        filt = model.architecture_filter(centre=load_centre(load, per_pf))
+        scale = LOAD_STAGE_GAIN / (1 + LOAD_GAIN_PER_PF * load)
+        column = np.full(len(LOAD_SWEEP), float(load))
+        for name, image in (("positive", False), ("image", True)):
+            vi, vq = filt.outputs(LOAD_SWEEP, image=image)
+            wrdata.write(folder / f"{name}_load{load:g}.txt",
+                         {"frequency": LOAD_SWEEP, "vi": scale * vi, "vq": scale * vq, "load_pf": column}, NOTE)
+    freq = np.logspace(3, 7, 41)
+    s = 2j * np.pi * freq
+    pin = OUTPUT_PIN
+    admittance = 1 / pin["resistance"] + s * pin["capacitance"] + 1 / pin["load_ohm"] + s * pin["load_farad"]
+    wrdata.write(folder / "output_impedance.txt",
+                 {"frequency": freq, "zpin": 1 / admittance, "load_ohm": np.full(len(freq), pin["load_ohm"]),
+                  "load_farad": np.full(len(freq), pin["load_farad"])}, NOTE)
+    wrdata.write(folder / "output_level.txt", {"vdd": np.array([1.8]), "output_cm_mv": np.array([OUTPUT_LEVEL_MV])},
+                 NOTE)
+    (folder / "run.log").write_text(f"* {NOTE}\ntrim_code = {LOAD_TRIM_CODE}\n")
+
+
+# The 1 kohm sources at 27 C, and a filter whose own input density rises from 600 to
+# 900 nV/rtHz over the channel on I, and is q_over_i times that on Q.
+NOISE_SWEEP = np.linspace(1.5e6, 2.5e6, 101)
+INPUT_NOISE = {"kelvin": 300.15, "low": 600e-9, "high": 900e-9, "q_over_i": 1.1}
+# the other channel's sources reach an output as hard as its own at 1.5 MHz and 3 % harder at 2.5 MHz
+CROSS_GAIN_RISE = 0.03
+
+
+def input_density(freq, scale=1.0):
+    return scale * (INPUT_NOISE["low"] + (INPUT_NOISE["high"] - INPUT_NOISE["low"]) * (freq - 1.5e6) / 1e6)
+
+
+def input_noise_run(folder, q_over_i=INPUT_NOISE["q_over_i"]):
+    """input_noise tables whose named source's gain peaks at 0.1 in mid-channel."""
+    folder.mkdir(parents=True, exist_ok=True)
+    freq = NOISE_SWEEP
+    source = np.sqrt(4 * datasheet_figures.BOLTZMANN * INPUT_NOISE["kelvin"] * datasheet_figures.SOURCE_OHM)
+    gain = 0.1 * (1 - 0.25 * ((freq - 2e6) / 0.5e6) ** 2)
+    for channel, scale in (("i", 1.0), ("q", q_over_i)):
+        own = ("rsource_ip", "rsource_in") if channel == "i" else ("rsource_qp", "rsource_qn")
+        cross = 1 + CROSS_GAIN_RISE * (freq - 1.5e6) / 1e6
+        gains = {name: gain * (1 if name in own else cross) for name in datasheet_figures.SOURCE_RESISTORS}
+        source_power = source ** 2 * sum(value ** 2 for value in gains.values())
+        factor = 1 + input_density(freq, scale) ** 2 / (2 * source ** 2)
+        total = np.sqrt(source_power * factor)
+        table = {"frequency": freq, "onoise_spectrum": total, "inoise_spectrum": total / gains[own[0]]}
+        for name, value in gains.items():
+            table[f"onoise_{name}"] = source * value
+        wrdata.write(folder / f"input_noise_{channel}.txt", table, NOTE)
+
+
+# the shifted prototype from DC to 10 MHz, with an output stage of gain 0.2
+SELECTIVITY_SWEEP = np.round(np.linspace(0, 10e6, 1001), 3)
+
+
+def selectivity_run(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    filt = model.architecture_filter(centre=2e6)
+    for name, image in (("positive", False), ("image", True)):
+        vi, vq = filt.outputs(SELECTIVITY_SWEEP, image=image)
+        wrdata.write(folder / f"selectivity_{name}.txt",
+                     {"frequency": SELECTIVITY_SWEEP, "vi": LOAD_STAGE_GAIN * vi, "vq": LOAD_STAGE_GAIN * vq}, NOTE)
+
+
+# Each pin's inverter is (vdd / 2) (1 - tanh((v - switch) / width)), whose gain is -1 at
+# switch -+ width arccosh(sqrt(vdd / (2 width))), and its DAC gate line rises as
+# 0.63 V (1 - exp(-(v - start) / 50 mV)) above start, within 1 mV of full from
+# start + 50 mV ln(630). A pin draws its TRIM_CURRENT_A below vdd / 2 and minus half of it
+# above. The four pins differ, and reversed puts their figures in the other order.
+TRIM_LEVEL_SUPPLY = 1.8
+TRIM_LEVEL_STEP = 0.01
+TRIM_WIDTH_V = 0.05
+TRIM_SWITCH_V = (0.72, 0.74, 0.70, 0.76)
+TRIM_GATE = {"level": 0.63, "tau": 0.05}
+TRIM_GATE_START_V = (0.75, 0.80, 0.77, 0.74)
+TRIM_CURRENT_A = (1e-19, -3e-15, 2e-16, 0.0)
+TRIM_CAPACITANCE_F = (9e-15, 9.5e-15, 11e-15, 10e-15)
+
+
+def trim_levels_run(folder, reversed_pins=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    order = (3, 2, 1, 0) if reversed_pins else (0, 1, 2, 3)
+    level = np.round(np.arange(0, TRIM_LEVEL_SUPPLY + TRIM_LEVEL_STEP / 2, TRIM_LEVEL_STEP), 6)
+    for pin, source in enumerate(order):
+        inverter = TRIM_LEVEL_SUPPLY / 2 * (1 - np.tanh((level - TRIM_SWITCH_V[source]) / TRIM_WIDTH_V))
+        above = np.maximum(level - TRIM_GATE_START_V[source], 0)
+        gate = TRIM_GATE["level"] * (1 - np.exp(-above / TRIM_GATE["tau"]))
+        current = np.where(level < TRIM_LEVEL_SUPPLY / 2, TRIM_CURRENT_A[source], -TRIM_CURRENT_A[source] / 2)
+        wrdata.write(folder / f"trim_level{pin}.txt", {"v-sweep": level, "pin_v": level, "inverter_v": inverter,
+                                                        "gate_v": gate, "pin_a": current}, NOTE)
+        admittance = 1e-12 + 2j * np.pi * 1e6 * TRIM_CAPACITANCE_F[source]
+        wrdata.write(folder / f"trim_admittance{pin}.txt",
+                     {"frequency": np.array([1e6]), "pin_y": np.array([admittance])}, NOTE)
+
+
+# Every part carries a 2 MHz ripple of 0.5 uA, whole cycles over the averaged microsecond, and
+# twice its current before 3 us. vsupply carries the five blocks and iref, off by supply_error_ua.
+SPLIT_UA = {"input": 34.0, "int1": 72.0, "int2": 73.0, "output": 38.0, "bias": 27.0, "iref": 10.0, "pins": 22.5}
+
+
+def supply_split_run(folder, supply_error_ua=0.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.round(np.arange(0, 5e-6 + 1e-12, 10e-9), 12)
+    shape = np.where(time < 3e-6, 2.0, 1.0)
+    ripple = 0.5 * np.sin(2 * np.pi * 2e6 * time)
+    table = {"time": time}
+    for part, value in SPLIT_UA.items():
+        table[f"{part}_a"] = (value * shape + ripple) * 1e-6
+    supply = sum(value for part, value in SPLIT_UA.items() if part != "pins") + supply_error_ua
+    table["supply_a"] = (supply * shape + 6 * ripple) * 1e-6
+    wrdata.write(folder / "supply_split.txt", table, NOTE)
+
+
+def datasheet_section_cases():
+    output_load_run(HERE / "output_load_run")
+    input_noise_run(HERE / "input_noise_run")
+    input_noise_run(HERE / "input_noise_run_i_worse", q_over_i=0.9)
+    selectivity_run(HERE / "selectivity_run")
+    trim_levels_run(HERE / "trim_levels_run")
+    trim_levels_run(HERE / "trim_levels_run_reversed", reversed_pins=True)
+    supply_split_run(HERE / "supply_split_run")
+
+
+if __name__ == "__main__":
+    datasheet_section_cases()
