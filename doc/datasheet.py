@@ -574,7 +574,216 @@ def write_document(table, crossings, mismatch):
         document.replace_block(DATASHEET, name, "doc/datasheet.py", lines)
 
 
-PLOTS = ("document", "table", "response", "trim", "wake", "noise", "spread", "group_delay", "supply_rejection", "thd_level")
+# sections that each come from a bench of their own and are written on their own
+
+def per_corner(values, form):
+    """One cell holding a figure at each corner, as tt / ss_cold / ff_hot."""
+    return " / ".join(form.format(value) for value in values)
+
+
+def trim_step_block():
+    """The sentence on the size of a trim step, from the trim table of the response runs."""
+    steps, beside = {}, []
+    for corner in CORNERS:
+        taken = figures.response_figures(run_folder("response", corner))
+        steps[corner] = figures.trim_steps({code: taken.get(f"fc_code{code}_mhz") for code in range(16)})
+        kept = int(taken["trim_code"])
+        beside += [steps[corner][code] for code in (kept - 1, kept) if code in steps[corner]]
+    if not beside:
+        raise MeasureError("no corner has a step beside the code that it keeps")
+    bottom = max(corner_steps[min(corner_steps)] for corner_steps in steps.values())
+    top = min(corner_steps[max(corner_steps)] for corner_steps in steps.values())
+    return [f"A step moves fc by up to {bottom:.1f} % at the bottom of the table and by {top:.1f} % near its top "
+            f"(run D, all three corners). Beside the code that each corner keeps a step is {min(beside):.1f} to "
+            f"{max(beside):.1f} %, so the trim leaves fc within about half of that, {max(beside) / 2:.1f} %, "
+            "of 2.0 MHz."]
+
+
+ROW_NAMES = {"fc_mhz": "fc", "bandwidth_mhz": "bandwidth", "image_rejection_db": "image rejection"}
+
+
+def load_block():
+    """Response against the load capacitance, the output pin's impedance and level, and the largest
+    load that holds the response rows."""
+    steps, pins = {}, {}
+    for corner in CORNERS:
+        folder = run_folder("output_load", corner)
+        steps[corner] = figures.load_steps(folder)
+        taken = figures.load_figures(folder)
+        pins[corner] = {**taken, **printed(folder, ("trim_code",))}
+
+    rows = []
+    for load in figures.LOADS_PF:
+        missed = [f"{corner} ({', '.join(ROW_NAMES[name] for name in figures.rows_missed(steps[corner][load]))})"
+                  for corner in CORNERS if figures.rows_missed(steps[corner][load])]
+        cells = [per_corner([steps[corner][load][name] for corner in CORNERS], form)
+                 for name, form in (("fc_mhz", "{:.3f}"), ("bandwidth_mhz", "{:.3f}"),
+                                    ("image_rejection_db", "{:.1f}"), ("gain_2mhz_db", "{:.2f}"))]
+        rows.append([f"**{load:g}**" if load == figures.TRIM_LOAD_PF else f"{load:g}", *cells,
+                     "every corner" if not missed else "misses at " + ", ".join(missed)])
+    lines = document.table(["load on each pin (pF)", "fc (MHz)", "-3 dB bandwidth (MHz)",
+                            "image rejection at -2 MHz (dB)", "gain at 2 MHz (dB)", "rows held"], rows)
+
+    largest = [figures.largest_load(steps[corner]) for corner in CORNERS]
+    held = [load for load, _ in largest]
+    failing = [(corner, step) for corner, (_, step) in zip(CORNERS, largest) if step is not None]
+    lines.append("")
+    if None in held:
+        lines.append("At the trim load itself a corner misses a row of the specification, so no load holds them all.")
+    else:
+        text = (f"The rows hold at every corner from the trim load up to {min(held):g} pF on each pin"
+                if min(held) > figures.TRIM_LOAD_PF else "The rows hold at every corner only at the trim load")
+        if failing:
+            first = min(step[0] for _, step in failing)
+            misses = [f"{corner} ({', '.join(f'{ROW_NAMES[name]} {steps[corner][first][name]:.3f}' for name in step[1])})"
+                      for corner, step in failing if step[0] == first]
+            text += f". At {first:g} pF the run misses at {', '.join(misses)}."
+        else:
+            text += ", the largest load of the steps."
+        lines.append(text)
+
+    lines += [""] + document.table(
+        ["output pin", *CORNERS],
+        [["trim code, chosen in 1 pF", *(f"{pins[corner]['trim_code']:.0f}" for corner in CORNERS)],
+         ["output resistance (kohm)", *(f"{pins[corner]['output_resistance_kohm']:.2f}" for corner in CORNERS)],
+         ["output capacitance at 2 MHz (fF)", *(f"{pins[corner]['output_capacitance_ff']:.0f}" for corner in CORNERS)],
+         ["pole with 1 pF and 100 kohm (MHz)", *(f"{pins[corner]['output_pole_mhz']:.2f}" for corner in CORNERS)],
+         ["DC level above vss (mV)", *(f"{pins[corner]['output_cm_mv']:.1f}" for corner in CORNERS)]])
+    return lines
+
+
+SELECTIVITY_KINDS = {-4: "image of the upper alternate", -3: "image of the upper adjacent",
+                     -2: "image of the wanted channel", -1: "image of the lower adjacent",
+                     0: "lower alternate, DC at its centre", 1: "lower adjacent", 3: "upper adjacent",
+                     4: "upper alternate"}
+SELECTIVITY_SPAN_MHZ = 10.0
+
+
+def selectivity_runs():
+    runs = {}
+    for corner in CORNERS:
+        folder = run_folder("selectivity", corner)
+        runs[corner] = (figures.selectivity_figures(folder),
+                        figures.signed_response(wrdata.read(folder / "selectivity_positive.txt"),
+                                                wrdata.read(folder / "selectivity_image.txt")))
+    return runs
+
+
+def plot_selectivity(runs):
+    figure, axes = plt.subplots(figsize=(8, 4))
+    for corner in CORNERS:
+        taken, (freq, gain) = runs[corner]
+        axes.plot(freq / 1e6, 20 * np.log10(gain) - taken["gain_2mhz_db"], color=COLOURS[corner], label=corner)
+    axes.axvspan(1.5, 2.5, color="tab:green", alpha=0.15, label="wanted channel")
+    for centre in figures.SELECTIVITY_CHANNELS_MHZ:
+        axes.axvline(centre - 0.5, color="grey", linewidth=0.5)
+        axes.axvline(centre + 0.5, color="grey", linewidth=0.5)
+    axes.set_xlim(-SELECTIVITY_SPAN_MHZ, SELECTIVITY_SPAN_MHZ)
+    axes.set_xticks(np.arange(-SELECTIVITY_SPAN_MHZ, SELECTIVITY_SPAN_MHZ + 1, 1))
+    axes.set_xlabel("tone frequency (MHz), negative on the image side")
+    axes.set_ylabel("gain against the gain at +2 MHz (dB)")
+    axes.set_title("Selectivity at the trimmed code (grey lines: 1 MHz channels)\n"
+                   "run D, extracted integrator pair, other blocks schematic", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "selectivity.png")
+
+
+def selectivity_block():
+    runs = selectivity_runs()
+    plot_selectivity(runs)
+    rows = []
+    for centre in figures.SELECTIVITY_CHANNELS_MHZ:
+        name = figures.channel_name(centre)
+        rows.append([f"{centre:+g}" if centre else "0", f"{centre - 0.5:g} to {centre + 0.5:g}", SELECTIVITY_KINDS[centre],
+                     per_corner([runs[corner][0][f"rejection_{name}_db"] for corner in CORNERS], "{:.1f}"),
+                     per_corner([runs[corner][0][f"rejection_centre_{name}_db"] for corner in CORNERS], "{:.1f}")])
+    lines = document.table(["centre (MHz)", "channel (MHz)", "which", "least attenuation (dB)",
+                            "attenuation at the centre (dB)"], rows)
+    reference = per_corner([runs[corner][0]["gain_2mhz_db"] for corner in CORNERS], "{:.2f}")
+    return lines + ["", f"Each cell reads tt / ss_cold / ff_hot (run D). The gain at +2 MHz that the attenuation is "
+                        f"taken against is {reference} dB."]
+
+
+def input_noise_block():
+    taken = {corner: figures.input_noise_figures(run_folder("input_noise", corner)) for corner in CORNERS}
+    rows = [
+        ["input noise density at 2 MHz (nV/rtHz)", "input_noise_2mhz_nv", "{:.0f}"],
+        ["r.m.s. input noise density over 1.5 to 2.5 MHz (nV/rtHz)", "input_noise_nv", "{:.0f}"],
+        ["least input noise density over the channel (nV/rtHz)", "input_noise_least_nv", "{:.0f}"],
+        ["greatest input noise density over the channel (nV/rtHz)", "input_noise_greatest_nv", "{:.0f}"],
+        ["noise figure at 2 MHz (dB)", "noise_figure_2mhz_db", "{:.1f}"],
+        ["noise figure over the channel (dB)", "noise_figure_db", "{:.1f}"],
+        ["temperature of the 1 kohm sources from their own noise (C)", "source_temperature_i_c", "{:.1f}"],
+    ]
+    return document.table(["figure, the worse of I and Q", *CORNERS],
+                          [[label, *(form.format(taken[corner][name]) for corner in CORNERS)]
+                           for label, name, form in rows])
+
+
+def span(least, greatest, form):
+    """One value, or a range where the two differ as printed."""
+    least, greatest = form.format(least), form.format(greatest)
+    return least if least == greatest else f"{least} to {greatest}"
+
+
+def pins_block():
+    taken, supply = {}, {}
+    for corner in CORNERS:
+        folder = run_folder("trim_levels", corner)
+        taken[corner] = figures.trim_level_figures(folder)
+        supply[corner] = wrdata.read(folder / "trim_level0.txt")["pin_v"][-1]
+    rows = [
+        ["vdd (V)", *(f"{supply[corner]:.2f}" for corner in CORNERS)],
+        ["VIL, the lowest of the four pins (V)", *(f"{taken[corner]['trim_vil_v']:.3f}" for corner in CORNERS)],
+        ["switching point (V)", *(span(taken[corner]["trim_switching_least_v"],
+                                       taken[corner]["trim_switching_greatest_v"], "{:.3f}") for corner in CORNERS)],
+        ["VIH, the highest of the four pins (V)", *(f"{taken[corner]['trim_vih_v']:.3f}" for corner in CORNERS)],
+        ["DAC gate line within 1 mV of full from (V)", *(f"{taken[corner]['trim_gate_on_v']:.3f}" for corner in CORNERS)],
+        ["input current at vss or vdd, the greater (fA)", *(f"{taken[corner]['trim_current_fa']:.2g}" for corner in CORNERS)],
+        ["input capacitance at 1 MHz (fF)", *(f"{taken[corner]['trim_capacitance_ff']:.1f}" for corner in CORNERS)],
+    ]
+    low = min(taken[corner]["trim_vil_v"] for corner in CORNERS)
+    high = max(max(taken[corner]["trim_vih_v"], taken[corner]["trim_gate_on_v"]) for corner in CORNERS)
+    return document.table(["trim0 to trim3", *CORNERS], rows) + [
+        "", f"At every corner a pin below {low:.2f} V reads as 0, and a pin above {high:.2f} V reads as 1 with its "
+            "DAC bit fully on (run D)."]
+
+
+SPLIT_LABELS = {"input": "vi_input, from vdd", "int1": "iq_integrator, first instance (xint1), from vdd",
+                "int2": "iq_integrator, second instance (xint2), from vdd", "output": "output_stage, from vdd",
+                "bias": "bias, from vdd", "iref": "iref pin, from vdd through the reference",
+                "pins": "four input pins, from the mixer's common mode"}
+
+
+def supply_split_block():
+    taken = {corner: figures.supply_split_figures(run_folder("supply_split", corner)) for corner in CORNERS}
+    typical = taken["tt"]
+    rows = [[SPLIT_LABELS[part], f"{typical[f'{part}_ua']:.1f}", f"{typical[f'{part}_ua'] / typical['whole_ua'] * 100:.1f}"]
+            for part in figures.SPLIT_PARTS]
+    rows += [["sum of the parts", f"{typical['parts_ua']:.1f}", f"{typical['parts_ua'] / typical['whole_ua'] * 100:.1f}"],
+             ["whole, from vsupply and the mixer's common mode", f"{typical['whole_ua']:.1f}", "100.0"]]
+    closure = max(abs(taken[corner]["split_closure_pct"]) for corner in CORNERS)
+    others = " and ".join(f"{taken[corner]['whole_ua']:.1f} uA at {corner}" for corner in CORNERS if corner != "tt")
+    return document.table(["part at tt", "current (uA)", "share of the whole (%)"], rows) + [
+        "", f"Of the whole at tt, vsupply alone delivers {typical['supply_ua']:.1f} uA, the supply current of the "
+            f"characteristics table. The same bench gives a whole of {others}. At all "
+            f"three corners the parts sum to the whole within {closure:.1g} %, and the bench fails a run beyond "
+            f"{typical['split_tolerance_pct']:g} %."]
+
+
+SECTIONS = {"trim_step": ("trim step", trim_step_block), "load": ("output load", load_block),
+            "selectivity": ("selectivity", selectivity_block), "input_noise": ("input noise", input_noise_block),
+            "pins": ("trim pins", pins_block), "supply_split": ("supply split", supply_split_block)}
+
+
+def write_section(name):
+    block, maker = SECTIONS[name]
+    document.replace_block(DATASHEET, block, "doc/datasheet.py", maker())
+
+
+PLOTS = ("document", "table", "response", "trim", "wake", "noise", "spread", "group_delay", "supply_rejection", "thd_level",
+         *SECTIONS)
 
 
 def main(argv):
@@ -616,6 +825,8 @@ def main(argv):
                 plot_supply_rejection()
             elif plot == "thd_level":
                 plot_thd_level()
+            elif plot in SECTIONS:
+                write_section(plot)
             else:
                 if not arguments.model_draws.is_file():
                     raise MeasureError(f"{arguments.model_draws}: no model draws, so the spread plot is not drawn")
