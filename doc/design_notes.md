@@ -808,3 +808,57 @@ limit, and the filter takes their harmonics down before the output, so THD is a 
 measure of overload here. The bench now steps the tone in ten equal steps of dB up to
 the level at which the pins reach vss or vdd, reports THD at each level and takes the
 input level at 1 dB of gain compression as the compression point.
+
+## Datasheet sections from benches of their own
+
+### The trim pin sweep lost its vectors to the dc plot
+
+The first trim_levels deck set its sweep step and each pin's kept level with let in
+the current plot. The dc analysis then made its own plot current, ngspice found
+neither (`&kept: no such variable`), the later sweeps had no step and the run was
+void. Both now go in the constant plot, as the trim search's vectors do.
+
+### A dc sweep of the whole filter runs gmin stepping at every point
+
+Every point of the trim pin sweep starts dynamic gmin stepping, and many fall back to
+true gmin stepping, so a point costs about half a second at tt. The first deck's 361
+points a pin took about 2.5 minutes a pin. The deck now takes 180 steps a pin (9 to
+11 mV), which is fine enough for the inverter's unity-gain points, and the bench
+took 7 minutes at tt, 28 at ss_cold (472 failed dynamic steps) and 5 at ff_hot.
+Two points of the sweeps read tens of nanoamps into the pin (trim2 at 0.71 V at tt,
+45 nA, and trim1 at 1.53 and 1.54 V at ss_cold, -59 nA), while every other point
+reads under 1e-18 A. Nothing at a trim pin can carry that current, since it only
+reaches gates and the kit's models have no gate tunnelling, so we take it for the
+solver's. The pin current is therefore read at the two ends of the sweep, where a
+static pin sits, and the inverter's figures, which are alike on all four pins, did
+not move at those points.
+
+### A trim bit is fully on only well above the inverter's VIH
+
+The trim pin drives the gate of an nfet pass switch that lifts the bit's DAC gate
+line to ntrim (about 0.63 V at tt), so the switch needs the pin a threshold above
+ntrim before the line reaches its full level. At ss_cold the inverter's VIH is
+0.66 V but the gate line is within 1 mV of full only from 1.24 V, 0.38 V below vdd
+(trim levels bench of the datasheet). The datasheet gives the higher level as the
+input high level, and nothing was changed. A CMOS transmission gate in place of the
+pass nfet would take the full level from about the switching point.
+
+### The trim step was typed
+
+The datasheet said that a step moves fc by 5 to 6 % near the middle of the table,
+while its own trim table gave 3.8 % between codes 7 and 8 at tt. That sentence is
+now written by doc/datasheet.py from the response runs' trim table. The README's
+How it works section and the vbp DAC comment in cells/bias.spice still carry the
+typed figure of about 5 % of fc for a step near the middle of the table.
+
+### The output pole pulls fc out above 5 pF
+
+Each output pin is an 18 kohm res_high_po load beside the next stage's capacitance,
+so the load sets a pole that falls towards the channel as the load grows. Held at
+the code chosen in 1 pF, fc at tt falls from 1.964 MHz to 1.910 MHz at 5 pF and to
+1.888 MHz at 7 pF, below the 1.9 MHz row, while the bandwidth barely moves and the
+image rejection does not move at all (output_load bench of the datasheet). tt fails
+first because its trimmed fc is the lowest of the three corners. Nothing was
+changed. The datasheet gives the largest load, and a part that drives more is to be
+trimmed in its own load. A lower load resistance would raise the pole at the cost
+of output swing.
