@@ -28,7 +28,7 @@ test: setup
 	python3 -m pytest -q tests
 
 # the whole filter's ac bench at one corner: fc, bandwidth and image rejection
-ac: setup layout
+ac: setup $(GDS)
 	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
 
 # any one bench at one corner: make bench BENCH=thd CORNER=ss_cold, into a folder of its own
@@ -36,10 +36,10 @@ ac: setup layout
 BENCHES := ac noise thd wake supply loop startup model
 DATASHEET_ONLY = $(filter-out $(BENCHES),$(DATASHEET_BENCHES) trim_table)
 CORNERS := tt ss_cold ff_hot
-bench: bench_names setup layout
+bench: bench_names setup $(GDS)
 	signoff sim $(if $(filter $(BENCH),$(BENCHES)),$(CONFIG),runs/datasheet.toml) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)/$(CORNER)
 
-signoff: setup layout
+signoff: setup $(GDS)
 	signoff run $(CONFIG)
 
 cases: setup
@@ -54,6 +54,12 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/iq_integrator.tcl > magic.log 2>&1
 	grep "^iq_integrator:" build/layout/magic.log
 	test -s build/layout/iq_integrator.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# Benches and records draw the cell only when it is missing or older than its script,
+# so that a second make started beside a running simulation never deletes its GDS.
+GDS := build/layout/iq_integrator.gds
+$(GDS): layout/iq_integrator.tcl
+	$(MAKE) layout
 
 # README and doc/layout.md tables from the last signoff run of each configuration
 .PHONY: results
@@ -71,12 +77,12 @@ CROSSINGS := ss_cold_low,ff_hot_low_supply,ff_cold_low,ss_hot_high,ff_cold_rhigh
 JOBS ?= 4
 
 .PHONY: crossings common_mode
-crossings: setup layout
+crossings: setup $(GDS)
 	for bench in ac noise thd wake supply; do \
 	  signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || exit 1; \
 	done
 
-common_mode: setup layout
+common_mode: setup $(GDS)
 	for level in 0.8 1.0; do for bench in ac thd; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --at input_cm=$$level --out build/common_mode/$$bench.$$level || exit 1; \
 	done; done
@@ -84,10 +90,10 @@ common_mode: setup layout
 # mismatch records at tt: 100 seeds of the ac bench, and the 20 seeds of CI's ac run
 # for the transient benches
 .PHONY: mismatch mismatch_transient
-mismatch: setup layout
+mismatch: setup $(GDS)
 	signoff sim runs/mismatch.toml ac --corner tt --samples 100 -j $(JOBS) --out build/mismatch/ac
 
-mismatch_transient: setup layout
+mismatch_transient: setup $(GDS)
 	for bench in wake thd supply; do \
 	  signoff sim runs/mismatch.toml $$bench --corner tt --samples 20 -j $(JOBS) --out build/mismatch/$$bench || exit 1; \
 	done
@@ -96,19 +102,21 @@ mismatch_transient: setup layout
 # with spreads from 20 transistor seeds, against the 100 seeds of make mismatch; the
 # model's fc at every code against the ac bench at every corner and crossing
 .PHONY: model model_mismatch model_trim
-model: setup layout
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/model/corners
+# each model bench runs its block runs as four ngspice processes of its own
+MODEL_JOBS ?= 2
+model: setup $(GDS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(MODEL_JOBS) --out build/model/corners
 
-model_mismatch: setup layout
+model_mismatch: setup $(GDS)
 	signoff sim runs/mismatch.toml model --corner tt --samples 0 --out build/model/nominal
-	signoff sim runs/mismatch.toml model --corner tt --samples 20 -j $(JOBS) --out build/model/seeds
+	signoff sim runs/mismatch.toml model --corner tt --samples 20 -j $(MODEL_JOBS) --out build/model/seeds
 	python3 -m dhavala_iq.records mismatch build/model/nominal build/model/seeds build/mismatch/ac build/model/mismatch
 
 TRIM := build/model/trim
-model_trim: setup layout
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_model
+model_trim: setup $(GDS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(MODEL_JOBS) --out $(TRIM)/corners_model
 	signoff sim runs/datasheet.toml trim_table --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(TRIM)/corners_table
-	signoff sim runs/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_model
+	signoff sim runs/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(MODEL_JOBS) --out $(TRIM)/crossings_model
 	signoff sim runs/crossings.toml trim_table --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(TRIM)/crossings_table
 	python3 -m dhavala_iq.records trim $(TRIM) $(TRIM)/corners_model $(TRIM)/corners_table $(TRIM)/crossings_model $(TRIM)/crossings_table
 
@@ -128,7 +136,7 @@ blocks: setup
 # fc at the code that each process keeps at 27 C and 1.8 V, over temperature and supply,
 # and the trimmed filter against the reference current, outside CI
 .PHONY: drift reference
-drift: setup layout
+drift: setup $(GDS)
 	signoff sim runs/drift.toml ac --corner tt,ss,ff --samples 0 -j $(JOBS) --out build/drift/chosen
 	for process in tt ss ff; do \
 	  code=$$(python3 -m dhavala_iq.records code build/drift/chosen/spec/ac/$$process) || exit 1; \
@@ -139,7 +147,7 @@ drift: setup layout
 
 # At the ends of the iref range a trim search can find no code, which fails that run
 # and signoff sim. The record then reads each run's log and fails on anything else.
-reference: setup layout
+reference: setup $(GDS)
 	-signoff sim runs/drift.toml ac --corner tt,ss_cold --samples 0 -j $(JOBS) --at iref_ua=7,8,9,10,11,12,13 --out build/reference
 	python3 -m dhavala_iq.records reference build/reference
 
@@ -147,7 +155,7 @@ reference: setup layout
 # the specification's corners, outside CI, then the plots, the generated figure table in
 # doc/datasheet/ and the tables of doc/datasheet.md. The mismatch section also reads
 # make mismatch, the model's draws and the sign-off run's loop bench, which this target
-# does not run. The layout is drawn by make crossings before any simulation starts.
+# does not run.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_rejection thd_level \
   output_load input_noise selectivity trim_levels supply_split
@@ -155,15 +163,19 @@ DATASHEET_BENCHES := response noise_density thd wake supply group_delay supply_r
 DATASHEET_INPUT_CM := 0.71,1.09
 DATASHEET_JOBS ?= 2
 
-.PHONY: datasheet datasheet_plots datasheet_setup
+.PHONY: datasheet datasheet_runs datasheet_plots datasheet_setup
 datasheet: datasheet_setup
 	$(MAKE) crossings JOBS=$(DATASHEET_JOBS)
 	$(MAKE) drift reference JOBS=$(DATASHEET_JOBS)
-	for bench in $(DATASHEET_BENCHES); do \
+	$(MAKE) datasheet_runs
+	python3 doc/datasheet.py
+
+# the datasheet's own benches at the corners; trim_levels, the longest, goes first
+datasheet_runs: datasheet_setup $(GDS)
+	for bench in trim_levels $(filter-out trim_levels,$(DATASHEET_BENCHES)); do \
 	  signoff sim runs/datasheet.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
 	done
 	signoff sim runs/datasheet.toml thd --corner $(DATASHEET_CORNERS) --at input_cm=$(DATASHEET_INPUT_CM) --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/thd_common_mode
-	python3 doc/datasheet.py
 
 datasheet_plots: datasheet_setup
 	python3 doc/datasheet.py
