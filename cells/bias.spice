@@ -119,8 +119,9 @@ cbit3 bit3 vss 10f $ wire estimate
 * simulated law is nearer (16 + 3.1 code) / 24, and the trim search reads fc, not the law.
 * The table has to span the MIM corner and the resistor corner apart, because the
 * Vbe/R share follows the resistor while fc follows the MIM. Over the locked corners
-* and the crossings with the extracted pair the needed I0 spans 2.9 to 1, so steps
-* are 10 % of I0 (about 5 % of fc) near the middle of the table.
+* and the crossings with the extracted pair the needed I0 spans 2.9 to 1, and the
+* table spans 3.9 to 1 at tt, so a step is about 8 % of I0 near its middle (bias block
+* deck) and 3.8 % of fc between codes 7 and 8 (the datasheet's trim table).
 xvbp_base1 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base2 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xvbp_base3 vbp ntrim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -95,7 +95,7 @@ def crossing_figures():
     table = {}
     for crossing in CROSSINGS:
         folders = {}
-        for bench in ("ac", "noise", "thd", "wake"):
+        for bench in ("ac", "noise", "thd", "wake", "supply"):
             folders[bench] = CROSSING_RUNS / bench / "spec" / bench / crossing
             if not folders[bench].is_dir():
                 raise MeasureError(f"{folders[bench]}: no run folder (make crossings runs it)")
@@ -104,6 +104,7 @@ def crossing_figures():
         table[crossing].update(figures.thd_figures(folders["thd"]))
         table[crossing].update(figures.wake_figures(folders["wake"]))
         table[crossing].update(printed(folders["thd"], ("tone_amplitude_v",)))
+        table[crossing].update(printed(folders["supply"], ("iref_headroom_v", "supply_ua", "mixer_cm_ua")))
     return table
 
 
@@ -341,16 +342,18 @@ def write_table(table, crossings):
                  for corner in CORNERS]
         lines.append(f"| {level} | " + " | ".join(f"{value:.1f} dB" for value in cells) + " |")
     lines += ["", "## Crossings (make crossings)", "",
-              "The same figures from the ac, noise, thd and wake benches of `signoff sim runs/crossings.toml`.", "",
+              "The same figures from the ac, noise, thd, wake and supply benches of `signoff sim runs/crossings.toml`.",
+              "",
               "| crossing | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | gain at 2 MHz (dB) | "
               "THD (dB) | reference tone (mV rms) | noise (uV rms) | dynamic range (dB) | wake, worse tone (us) | "
-              "wake after a ramp (us) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "wake after a ramp (us) | supply (uA) | iref pin below vdd (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for crossing, run in crossings.items():
         lines.append(f"| {CROSSINGS[crossing]} | {run['trim_code']} | {run['fc_mhz']:.3f} | "
                      f"{run['bandwidth_mhz']:.3f} | {run['image_rejection_db']:.1f} | {run['gain_2mhz_db']:.2f} | "
                      f"{run['thd_db']:.1f} | {run['tone_output_rms_mv']:.1f} | {run['noise_rms_uv']:.1f} | "
                      f"{run['dynamic_range_db']:.1f} | {run['wake_us']:.2f} | "
-                     f"{run['wake_ramp_us']:.2f} |")
+                     f"{run['wake_ramp_us']:.2f} | {run['supply_ua']:.1f} | {run['iref_headroom_v']:.3f} |")
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "figures.md").write_text("\n".join(lines) + "\n")
 
@@ -390,7 +393,7 @@ CHARACTERISTICS = [
      "{:.3f}", "DX"),
     ("input level at 1 dB gain compression", "peak differential a channel", "level_at_1db_compression_v", "V",
      "{:.2f}", "D"),
-    ("iref pin below vdd", "10 uA, the compliance a reference needs", "iref_headroom_v", "V", "{:.3f}", "D"),
+    ("iref pin below vdd", "10 uA, the compliance a reference needs", "iref_headroom_v", "V", "{:.3f}", "DX"),
     ("Output",),
     ("DC level of each output pin", "", "output_cm_mv", "mV", "{:.1f}", "D"),
     ("reference level at the output", "rms, outp_i to outn_i", "tone_output_rms_mv", "mV", "{:.1f}", "DX"),
@@ -406,8 +409,8 @@ CHARACTERISTICS = [
      "{:.2f}", "DX"),
     ("wake-up after a 1 us supply ramp, pd low", "from vdd reaching 1.62 V", "wake_ramp_us", "us", "{:.2f}", "DX"),
     ("Supply",),
-    ("supply current", "trimmed code, iref included", "supply_ua", "uA", "{:.1f}", "D"),
-    ("power-down current", "pd high, vdd and iref", "powerdown_ua", "uA", "{:.2g}", "D"),
+    ("supply current", "trimmed code, vdd, iref and the four input pins", "supply_ua", "uA", "{:.1f}", "DX"),
+    ("power-down current", "pd high, vdd, iref and the four input pins", "powerdown_ua", "uA", "{:.2g}", "D"),
 ]
 
 
@@ -558,20 +561,38 @@ def mismatch_block(mismatch):
 
 def write_document(table, crossings, mismatch):
     """Every table of figures in doc/datasheet.md, each from its run."""
-    drift, temp_slope, vdd_slope = drift_block()
+    def decay():
+        return [f"The integrators' common mode decays to 1 % of a current step in "
+                f"{min(common_mode_decay()):.2f} to {max(common_mode_decay()):.2f} us "
+                "(loop bench of the sign-off run, tt, ss_cold and ff_hot)."]
+
+    def drift_table():
+        return drift_block()[0]
+
+    def drift_rule():
+        _, temp_slope, vdd_slope = drift_block()
+        return rule_block(table, crossings, temp_slope, vdd_slope)
+
     blocks = {
-        "characteristics": characteristics(table, crossings),
-        "common-mode decay": [f"The integrators' common mode decays to 1 % of a current step in "
-                              f"{min(common_mode_decay()):.2f} to {max(common_mode_decay()):.2f} us "
-                              "(loop bench of the sign-off run, tt, ss_cold and ff_hot)."],
-        "trim table": trim_block(table),
-        "drift": drift,
-        "drift rule": rule_block(table, crossings, temp_slope, vdd_slope),
-        "reference": reference_block(),
-        "mismatch": mismatch_block(mismatch),
+        "characteristics": lambda: characteristics(table, crossings),
+        "common-mode decay": decay,
+        "trim table": lambda: trim_block(table),
+        "drift": drift_table,
+        "drift rule": drift_rule,
+        "reference": reference_block,
+        "mismatch": lambda: mismatch_block(mismatch),
     }
-    for name, lines in blocks.items():
-        document.replace_block(DATASHEET, name, "doc/datasheet.py", lines)
+
+    # A block whose run is missing keeps its old text, and the failure is raised after
+    # the others are written.
+    failures = []
+    for name, make in blocks.items():
+        try:
+            document.replace_block(DATASHEET, name, "doc/datasheet.py", make())
+        except (MeasureError, wrdata.WrdataError, OSError, KeyError) as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise MeasureError("; ".join(failures))
 
 
 # sections that each come from a bench of their own and are written on their own
