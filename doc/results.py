@@ -114,11 +114,13 @@ def readme_requirements():
     current = {corner: found[corner]["mixer_cm_ua"] for corner in CORNERS}
     least = min(headroom, key=headroom.get)
     most = max(current, key=current.get)
+    supply = {corner: found[corner]["supply_ua"] for corner in CORNERS}
     return [f"At the three corners the iref pin sits {min(headroom.values()):.3f} to {max(headroom.values()):.3f} V "
             f"below vdd, least at {least}, so a reference must hold its 10 uA with {headroom[least]:.2f} V across it. "
             f"The four input pins draw {min(current.values()):.1f} to {max(current.values()):.1f} uA from the mixer's "
-            f"common mode, most at {most}, and the mixer must source it (supply bench of the sign-off run, extracted "
-            "pair)."]
+            f"common mode, most at {most}, and the mixer must source it. That current ends in the filter's vss, so "
+            f"the supply row counts it with vdd and iref: {supply['tt']:.1f} uA at tt, of which "
+            f"{current['tt']:.1f} uA comes through the pins (supply bench of the sign-off run, extracted pair)."]
 
 
 def readme_trim_span():
