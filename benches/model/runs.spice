@@ -6,13 +6,18 @@
 * code's first point is solved from scratch, and every later one starts from a .nodeset
 * of the point before it, in a copy of the circuit that point.sp loads with point.spice.
 * wrnodev writes .ic lines, which an op ignores, so sed turns them into .nodeset lines.
-* The deck's own circuit keeps its G sources at 0.7 V, so a code's first point does not
-* depend on the codes run before it.
+* A code's first point is solved in a fresh copy with an empty point.spice, so it does
+* not depend on the codes run before it.
 
 .control
 set wr_singlescale
 set wr_vecnames
 let supply = @vsupply[dc]
+
+* Only one copy of the circuit is held at a time, each about 0.9 GB with the kit's
+* models, so the deck's own goes first. Three copies at once ran three corners' groups
+* out of memory.
+remcirc
 foreach code $codes
   let bit3 = floor($code / 8)
   let bit2 = floor(($code - 8 * bit3) / 4)
@@ -26,12 +31,14 @@ foreach code $codes
   set trim1 = "$&level1"
   set trim2 = "$&level2"
   set trim3 = "$&level3"
+
+  * G levels, from scratch, in a fresh copy with no starting point
+  shell cp /dev/null point.spice
+  source point.sp
   alter vtrim0 dc = $trim0
   alter vtrim1 dc = $trim1
   alter vtrim2 dc = $trim2
   alter vtrim3 dc = $trim3
-
-  * G levels, from scratch
   op
   let level_a_ip = v(a_ip)
   let level_a_in = v(a_in)
@@ -52,6 +59,7 @@ foreach code $codes
 
   * sources at the G levels they stand for, from the first point
   wrnodev point.ic
+  remcirc
   shell cp point.ic point.spice
   shell sed -i -e s/^.ic/.nodeset/ point.spice
   source point.sp
@@ -99,6 +107,7 @@ foreach code $codes
 
   * the ac and noise runs, from the second point
   wrnodev point.ic
+  remcirc
   shell cp point.ic point.spice
   shell sed -i -e s/^.ic/.nodeset/ point.spice
   source point.sp
@@ -204,8 +213,6 @@ foreach code $codes
     let noise_output_q = onoise_spectrum
     wrdata noise_output_q_{$code}.txt noise_output_q
   end
-  * drop both copies
-  remcirc
   remcirc
   destroy all
 end
