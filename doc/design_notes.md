@@ -900,6 +900,21 @@ value (the output stage's pole at code 1, ss_cold). The integrator and input con
 coefficients are within 8.3e-8 and the model fc at every code within 0.007 Hz.
 A repeat on the committed bench (`--out build/model_final_ss_cold`) took 1 min 44 s
 and wrote the same model.json to the last digit.
+
+### Three copies of the circuit ran the sign-off out of memory
+
+The first parallel cut kept the deck's own circuit and two reloaded copies in each
+ngspice process, about 2.8 GB each with the kit's models, and `signoff run` starts the
+model bench at all three corners at once. Twelve such processes beside the other
+benches ran the machine's 24 GB out, and the kernel killed all four groups at tt
+(ngspice exit -9, `signoff run signoff/dhavala_iq.toml`). The deck now drops its own
+circuit first and each copy as soon as its point is written, and each code's first
+point is solved in a fresh copy with an empty nodeset file. One group then peaks at
+1.23 GB (`/usr/bin/time -v` on a copy of the tt group for codes 12 and 13, whose tables
+came out identical to the last digit), and the three corners together took 3 min 2 s
+with at most 14.6 GB in use on the machine (`signoff sim signoff/dhavala_iq.toml model
+--corner tt,ss_cold,ff_hot -j 3`, datasheet runs beside it). Against the run before the
+nodesets at ss_cold the largest parameter difference is still 8.1e-7 of its value.
 ## Datasheet sections from benches of their own
 
 ### The trim pin sweep lost its vectors to the dc plot
