@@ -447,3 +447,111 @@ tuning is built.
      - minor
      - Redrawn, and the three curves added to the datasheet's runs.
      - ``make datasheet``, ``make render``
+
+Sixth set: the supply count, the reference's compliance, the model bench and a receiver designer's figures
+-----------------------------------------------------------------------------------------------------------
+
+A design review of the landed filter, an audit of the benches' cost and of the tests,
+and a run made as a new user would found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 32 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - ``supply_ua`` came from the vdd source alone. Each input pin's 100 kohm resistor
+       carries about 6 uA from the mixer's common mode into the filter's vss, 22.7 uA at
+       tt and 28.4 uA at ff_hot, so the row read 9 % low.
+     - major
+     - ``supply_ua`` and ``powerdown_ua`` count vdd, iref and the four pins, and
+       ``mixer_cm_ua`` stays as its own figure. The row reads 277.2 uA at tt against the
+       specification's 300 uA.
+     - supply bench; ``tests/test_decks.py`` runs its measurement lines on a known circuit
+   * - 2
+     - No split of the supply by block, which the third-order budget needs.
+     - moderate
+     - A datasheet bench meters each block's vdd in a copy of the top's wiring and
+       closes the parts on the whole. A test fails if the copy drifts from the top.
+     - ``supply_split`` in ``runs/datasheet.toml``; ``tests/test_datasheet_sections.py``
+   * - 3
+     - The iref series switch, a standard pfet, held the pin at 1.264 V at ss_cold,
+       0.356 V under the supply, where a cascoded PMOS reference needs about 0.5 V.
+     - major
+     - An lvt switch of W = 8, L = 1. The pin sits 0.747 V under the supply at ss_cold
+       and at the worst crossing, and power-down stays 0.042 uA at ff_hot. nref and every
+       code are unchanged.
+     - supply bench at the corners and in ``make crossings``; ``make reference``
+   * - 4
+     - The model bench at ss_cold was CI's long pole, one ngspice process solving 160
+       operating points from scratch with gmin stepping.
+     - moderate
+     - Later points start from a nodeset of the one before, and the codes run as four
+       processes. The fitted parameters move by 8.1e-7 of their value at most. The first
+       cut held three circuits a process and ran the sign-off out of memory, so each
+       process now holds one.
+     - model bench; the runs in ``doc/design_notes.md``
+   * - 5
+     - ``model_bench.py`` had no test: ``50 *`` for ``100 *`` in ``fc_error_pct`` and
+       exchanged positive and image powers passed, and its dynamic range read channel 0
+       only.
+     - moderate
+     - The figure arithmetic is a set of functions with known-answer cases, and the
+       dynamic range takes the worse of I and Q.
+     - ``tests/test_model_bench.py``
+   * - 6
+     - ``psrr_least_db`` was tested with Q worse only, a replica bias tolerance of 0.4
+       passed, ``records.trim`` had no test, ``corners.worst`` was called nowhere, and
+       the decks' own arithmetic (tone rms, the supply's sign and scale) had none.
+     - moderate
+     - Cases with the worst at either end, tolerance cases either side of 5 %, a trim
+       record case, every worst pick through ``corners.worst``, and the decks'
+       measurement lines in include files that tests run in plain ngspice.
+     - ``tests/test_measure.py``, ``tests/test_records.py``, ``tests/test_datasheet.py``,
+       ``tests/test_decks.py``
+   * - 7
+     - With 5 pF on each output pin the passband peak moved from 2.10 to 1.79 MHz,
+       and the datasheet gave only the fixture's load.
+     - moderate
+     - The datasheet gives the output resistance, the response against 0.5 to 10 pF at
+       the code trimmed in 1 pF, the largest load at which every row holds, and the
+       output common mode that the next stage must take.
+     - ``output_load`` in ``runs/datasheet.toml``
+   * - 8
+     - No input-referred noise or noise figure, no selectivity beyond the channel, and
+       no logic levels for the trim pins.
+     - minor
+     - Datasheet sections from benches of their own. The trim pins' bit line is fully on
+       only from 1.24 V at ss_cold, above 0.7 vdd, and the datasheet gives that level.
+     - ``input_noise``, ``selectivity``, ``trim_levels`` in ``runs/datasheet.toml``
+   * - 9
+     - ``make setup`` failed on a distribution's python3 ("externally-managed-environment").
+     - major
+     - The packages go into ``build/venv``, which every make target and CI put first on
+       PATH, and CI installs the venv module where it is missing.
+     - ``make test`` under a plain PATH with the distribution's python3
+   * - 10
+     - The README placed only the schematic pair, its recipe left tables in the
+       project's root, and ``make bench BENCH=response`` was refused.
+     - minor
+     - The README places the extracted pair and runs the recipe from ``build/plain``,
+       and ``make bench`` takes the datasheet's benches.
+     - the README's recipe, run in plain ngspice
+   * - 11
+     - Two typed figures were wrong: the trim table's span (2.9 to 1 where the bias deck
+       gives 3.9 to 1) and the step in fc (5 to 6 % where the table gives 3.8 %).
+     - minor
+     - Both sentences are written from their runs, by ``doc/results.py`` from the bias
+       block deck and by ``doc/datasheet.py`` from the trim table.
+     - ``make results``, ``make datasheet``
+   * - 12
+     - Found while running the records: two make targets started together each redrew
+       the layout, and one deleted the GDS under the other's simulations.
+     - minor
+     - Benches and records depend on the GDS file, which is drawn only when it is
+       missing or older than its script. ``make layout`` still always redraws it.
+     - the Makefile
