@@ -828,6 +828,15 @@ against 0.032 uA before (`signoff sim signoff/dhavala_iq.toml supply` and
 headroom at every crossing. nref is not touched, so the trim reference and every code keep their
 currents.
 
+### Two records started together redrew the layout under each other
+
+`make crossings` and `make drift reference` were started beside a `signoff run`, and
+each target's `layout` prerequisite deleted and redrew `build/layout/iq_integrator.gds`.
+Every run that looked for the GDS in that moment failed with "there is no file", the
+whole crossing record and the sign-off's own benches among them. The records and
+benches now depend on the GDS as a file, drawn only when it is missing or older than
+`layout/iq_integrator.tcl`, while `make layout` and the faults' builds still redraw it.
+
 ### The supply row left out the input pins
 
 The supply bench took `supply_ua` from vsupply alone, which feeds vdd and the
