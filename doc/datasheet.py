@@ -787,8 +787,8 @@ def supply_split_block():
     closure = max(abs(taken[corner]["split_closure_pct"]) for corner in CORNERS)
     others = " and ".join(f"{taken[corner]['whole_ua']:.1f} uA at {corner}" for corner in CORNERS if corner != "tt")
     return document.table(["part at tt", "current (uA)", "share of the whole (%)"], rows) + [
-        "", f"Of the whole at tt, vsupply alone delivers {typical['supply_ua']:.1f} uA, the supply current of the "
-            f"characteristics table. The same bench gives a whole of {others}. At all "
+        "", f"Of the whole at tt, vsupply alone delivers {typical['supply_ua']:.1f} uA. The whole is the supply "
+            f"current of the characteristics table, which counts the pins too. The same bench gives a whole of {others}. At all "
             f"three corners the parts sum to the whole within {closure:.1g} %, and the bench fails a run beyond "
             f"{typical['split_tolerance_pct']:g} %."]
 

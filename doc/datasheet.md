@@ -291,8 +291,10 @@ the channel, and at 2 MHz the lead capacitor takes it down by a few percent. In
 power-down the resistor's path is opened, and a pin draws leakage only.
 
 The reference must hold 10 uA with the iref pin as far below vdd as the table's
-"iref pin below vdd" gives at its least, which is at ss_cold. A PMOS mirror in the
-radio's bias block meets that with its output device in saturation.
+"iref pin below vdd" gives at its least, which is at ss_cold and the cold crossing
+with low supply. The pin sits a diode's Vgs above vss behind an lvt switch, so a
+cascoded PMOS mirror in the radio's bias block, which needs about 0.5 V, keeps both
+its devices in saturation.
 
 Pair 1 only sees the difference of the p and n sensors, so the input common mode
 does not reach the signal path. The response was run with the common mode 0.1 and
@@ -536,8 +538,8 @@ no area is given for them or for the whole filter.
 ## Open items
 
 - The figures that only run D gives (image rejection across the channel, input
-  impedance and pin current, output level, the common-mode shifts, supply and
-  power-down current, group delay, supply rejection, THD against level) were run at
+  impedance and pin current, output level, the common-mode shifts, power-down
+  current, group delay, supply rejection, THD against level) were run at
   the three corners only, because `runs/datasheet.toml` holds the specification's
   corners. They are not known at the crossings.
 - The fixed-code drift was run at tt, ss and ff with the slow and fast passive
