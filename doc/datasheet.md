@@ -124,7 +124,7 @@ sign-off rows, and their figures are in the README's results table.
 | input pin current in power-down | pd high, worst pin | 0.0073 | 0.0089 | 0.049 | nA | D |
 | reference level at the input | half-quiescent tone, peak differential a channel | 0.176 | 0.312 | 0.550 | V | D, X |
 | input level at 1 dB gain compression | peak differential a channel | 0.63 | 0.63 | 0.73 | V | D |
-| iref pin below vdd | 10 uA, the compliance a reference needs | 0.356 | 0.653 | 0.942 | V | D |
+| iref pin below vdd | 10 uA, the compliance a reference needs | 0.747 | 1.038 | 1.287 | V | D, X |
 | **Output** |  |  |  |  |  |  |
 | DC level of each output pin |  | 62.8 | 63.9 | 67.4 | mV | D |
 | reference level at the output | rms, outp_i to outn_i | 23.8 | 42.3 | 71.5 | mV | D, X |
@@ -136,10 +136,10 @@ sign-off rows, and their figures are in the README's results table.
 | supply rejection at 2 MHz | worse channel, referred to the 2 MHz gain | 38.4 | 39.5 | 40.1 | dB | D |
 | **Timing** |  |  |  |  |  |  |
 | wake-up after pd falls | envelope within 1 %, worse of a 50 mV and the reference tone | 3.43 | 3.91 | 4.29 | us | D, X |
-| wake-up after a 1 us supply ramp, pd low | from vdd reaching 1.62 V | 3.05 | 3.60 | 3.97 | us | D, X |
+| wake-up after a 1 us supply ramp, pd low | from vdd reaching 1.62 V | 3.06 | 3.60 | 4.02 | us | D, X |
 | **Supply** |  |  |  |  |  |  |
-| supply current | trimmed code, iref included | 247.3 | 254.5 | 277.2 | uA | D |
-| power-down current | pd high, vdd and iref | 0.00066 | 0.0013 | 0.032 | uA | D |
+| supply current | trimmed code, vdd, iref and the four input pins | 207.9 | 277.2 | 386.8 | uA | D, X |
+| power-down current | pd high, vdd, iref and the four input pins | 0.00068 | 0.0013 | 0.042 | uA | D |
 <!-- end of characteristics -->
 
 The specification's 300 uA supply limit applies at tt. The other corners are given
@@ -322,11 +322,11 @@ vdd. A 1 must be driven above the higher of that level and VIH.
 | VIL, the lowest of the four pins (V) | 0.682 | 0.612 | 0.727 |
 | switching point (V) | 0.737 | 0.637 | 0.833 |
 | VIH, the highest of the four pins (V) | 0.782 | 0.660 | 0.917 |
-| DAC gate line within 1 mV of full from (V) | 1.034 | 1.240 | 0.948 |
+| DAC gate line within 1 mV of full from (V) | 1.024 | 1.222 | 0.948 |
 | input current at vss or vdd, the greater (fA) | 0 | 0 | 0 |
 | input capacitance at 1 MHz (fF) | 5.7 | 5.8 | 5.6 |
 
-At every corner a pin below 0.61 V reads as 0, and a pin above 1.24 V reads as 1 with its DAC bit fully on (run D).
+At every corner a pin below 0.61 V reads as 0, and a pin above 1.22 V reads as 1 with its DAC bit fully on (run D).
 <!-- end of trim pins -->
 
 A pin draws gate current only, and the kit's models carry no gate tunnelling
@@ -487,7 +487,7 @@ other two corners.
 | sum of the parts | 277.2 | 100.0 |
 | whole, from vsupply and the mixer's common mode | 277.2 | 100.0 |
 
-Of the whole at tt, vsupply alone delivers 254.5 uA, the supply current of the characteristics table. The same bench gives a whole of 266.3 uA at ss_cold and 305.5 uA at ff_hot. At all three corners the parts sum to the whole within 9e-10 %, and the bench fails a run beyond 0.1 %.
+Of the whole at tt, vsupply alone delivers 254.5 uA. The whole is the supply current of the characteristics table, which counts the pins too. The same bench gives a whole of 266.3 uA at ss_cold and 305.5 uA at ff_hot. At all three corners the parts sum to the whole within 1e-09 %, and the bench fails a run beyond 0.1 %.
 <!-- end of supply split -->
 
 ## Wake-up and power-down

@@ -56,7 +56,7 @@ the other blocks are schematic.
 | gain_2mhz_cm_high200_db | -14.35 | -14.83 | -14.03 |
 | gain_peak_cm_high200_db | -14.3 | -14.76 | -13.86 |
 | pin_current_active_na | 5685 | 4753 | 7091 |
-| pin_current_powerdown_na | 0.008875 | 0.007292 | 0.04923 |
+| pin_current_powerdown_na | 0.008875 | 0.007292 | 0.04924 |
 | tone_output_rms_mv | 42.34 | 42.49 | 41.7 |
 | noise_rms_uv | 96.34 | 92.78 | 98.13 |
 | dynamic_range_db | 52.86 | 53.21 | 52.56 |
@@ -64,10 +64,10 @@ the other blocks are schematic.
 | thd_i_db | -58.01 | -59.56 | -56.02 |
 | thd_q_db | -57.85 | -59.47 | -55.86 |
 | thd_db | -57.85 | -59.47 | -55.86 |
-| wake_small_us | 3.74 | 3.62 | 3.13 |
-| wake_half_us | 3.91 | 3.85 | 3.43 |
-| wake_us | 3.91 | 3.85 | 3.43 |
-| wake_ramp_us | 3.6 | 3.611 | 3.052 |
+| wake_small_us | 3.75 | 3.63 | 3.13 |
+| wake_half_us | 3.91 | 3.86 | 3.43 |
+| wake_us | 3.91 | 3.86 | 3.43 |
+| wake_ramp_us | 3.6 | 3.621 | 3.062 |
 | group_delay_2mhz_us | 0.4805 | 0.4632 | 0.4525 |
 | group_delay_least_us | 0.443 | 0.4377 | 0.4374 |
 | group_delay_greatest_us | 0.5908 | 0.5548 | 0.584 |
@@ -83,11 +83,11 @@ the other blocks are schematic.
 | level_top_v | 1.8 | 1.62 | 1.98 |
 | level_at_1db_compression_v | 0.6267 | 0.7337 | 0.6829 |
 | level_at_1db_compression_over_reference_db | 6.071 | 6.924 | 7.329 |
-| supply_ua | 254.5 | 247.3 | 277.2 |
-| powerdown_ua | 0.001297 | 0.0006558 | 0.03188 |
+| supply_ua | 277.2 | 266.3 | 305.5 |
+| powerdown_ua | 0.001344 | 0.0006848 | 0.04166 |
 | mixer_cm_ua | 22.74 | 19.01 | 28.37 |
-| iref_headroom_v | 0.6534 | 0.3564 | 0.9417 |
-| iref_pin_v | 1.147 | 1.264 | 1.038 |
+| iref_headroom_v | 1.038 | 0.7468 | 1.287 |
+| iref_pin_v | 0.7619 | 0.8732 | 0.6931 |
 | tone_amplitude_v | 0.3116 | 0.3306 | 0.2937 |
 
 ## THD at the ends of the input common mode
@@ -101,15 +101,15 @@ The thd bench with `--at input_cm`, each run trimmed at its own common mode.
 
 ## Crossings (make crossings)
 
-The same figures from the ac, noise, thd and wake benches of `signoff sim runs/crossings.toml`.
+The same figures from the ac, noise, thd, wake and supply benches of `signoff sim runs/crossings.toml`.
 
-| crossing | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | gain at 2 MHz (dB) | THD (dB) | reference tone (mV rms) | noise (uV rms) | dynamic range (dB) | wake, worse tone (us) | wake after a ramp (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -14.36 | -55.1 | 23.8 | 67.4 | 50.9 | 4.29 | 3.97 |
-| ff, 1.62 V, 85 C, res and cap high | 7 | 1.986 | 1.012 | 36.0 | -14.44 | -51.3 | 70.8 | 128.8 | 54.8 | 3.60 | 3.20 |
-| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -14.00 | -53.7 | 26.1 | 73.5 | 51.0 | 4.10 | 3.74 |
-| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -14.72 | -52.7 | 71.5 | 124.1 | 55.2 | 3.49 | 3.12 |
-| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -14.33 | -54.2 | 33.3 | 91.2 | 51.2 | 4.06 | 3.71 |
-| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -14.38 | -52.3 | 56.4 | 99.2 | 55.1 | 3.51 | 3.15 |
-| tt, 1.8 V, 27 C, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -14.50 | -56.2 | 41.4 | 102.9 | 52.1 | 3.84 | 3.53 |
-| tt, 1.8 V, 27 C, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -14.21 | -57.2 | 44.6 | 89.3 | 54.0 | 3.78 | 3.46 |
+| crossing | code | fc (MHz) | bandwidth (MHz) | image rejection (dB) | gain at 2 MHz (dB) | THD (dB) | reference tone (mV rms) | noise (uV rms) | dynamic range (dB) | wake, worse tone (us) | wake after a ramp (us) | supply (uA) | iref pin below vdd (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap low | 5 | 1.986 | 0.982 | 35.9 | -14.36 | -55.1 | 23.8 | 67.4 | 50.9 | 4.29 | 4.02 | 207.9 | 0.747 |
+| ff, 1.62 V, 85 C, res and cap high | 7 | 1.986 | 1.012 | 36.0 | -14.44 | -51.3 | 70.8 | 128.8 | 54.8 | 3.61 | 3.18 | 374.0 | 0.927 |
+| ff, 1.98 V, -40 C, res and cap low | 4 | 2.041 | 1.021 | 35.8 | -14.00 | -53.7 | 26.1 | 73.5 | 51.0 | 4.10 | 3.76 | 231.7 | 1.212 |
+| ss, 1.62 V, 85 C, res and cap high | 7 | 2.000 | 1.011 | 35.8 | -14.72 | -52.7 | 71.5 | 124.1 | 55.2 | 3.51 | 3.11 | 381.0 | 0.856 |
+| ff, 1.98 V, -40 C, res high, cap low | 1 | 2.049 | 1.025 | 35.8 | -14.33 | -54.2 | 33.3 | 91.2 | 51.2 | 4.05 | 3.72 | 219.0 | 1.212 |
+| ss, 1.62 V, 85 C, res low, cap high | 9 | 1.997 | 1.010 | 35.8 | -14.38 | -52.3 | 56.4 | 99.2 | 55.1 | 3.51 | 3.15 | 386.8 | 0.856 |
+| tt, 1.8 V, 27 C, res high, cap low | 2 | 2.014 | 1.012 | 35.9 | -14.50 | -56.2 | 41.4 | 102.9 | 52.1 | 3.85 | 3.52 | 245.0 | 1.038 |
+| tt, 1.8 V, 27 C, res low, cap high | 8 | 1.979 | 0.999 | 35.9 | -14.21 | -57.2 | 44.6 | 89.3 | 54.0 | 3.78 | 3.49 | 329.8 | 1.038 |
