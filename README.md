@@ -313,7 +313,9 @@ and writes its tables and plots (its mismatch section reads the records of `make
 writes this file's tables from the last sign-off runs, and `make render` redraws the
 layout picture.
 
-CI (`.ci/run`) runs the tests, draws the layout, prints `signoff/pending` and runs
-`signoff run` on every configuration in `signoff/`. On a clean clone with an empty
-HOME it took 32 minutes on 8 cores here, most of it the model bench at ss_cold, whose
-block runs are one ngspice process of about 25 minutes.
+CI (`.ci/run`) sets up `build/venv`, runs the tests, draws the layout, prints
+`signoff/pending` and runs `signoff run` on every configuration in `signoff/`. The two
+sign-off runs took 8 minutes together on 8 cores here, with the model bench's block
+runs as four processes at each corner, where one ngspice process at ss_cold had been
+the long pole. Each of those processes holds about 1.2 GB, so the three corners need
+about 15 GB of the machine's memory at once.
