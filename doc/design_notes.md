@@ -828,6 +828,27 @@ against 0.032 uA before (`signoff sim signoff/dhavala_iq.toml supply` and
 headroom at every crossing. nref is not touched, so the trim reference and every code keep their
 currents.
 
+### A new device model redraws every later seed
+
+With the lvt iref switch the sign-off's 20 seeds read a worst image rejection of
+23.57 dB (seed 6) where the last release read 29.67 dB, and `make mismatch` (100
+seeds at tt) reads 23.57 dB worst, three seeds under 24 dB and a median of 33.82 dB,
+against 26.79 and 34.06 dB before. The switch carries iref into nref, whose level the
+diodes set, so it cannot move the integrators' matching. The kit's mismatch draws are
+taken in instance order, and an lvt pfet takes a different number of draws than a
+standard one, so every device after it gets another draw at the same seed. Two
+scratch runs of `runs/mismatch.toml` (not kept) show it. Moving the new switch to the
+end of the bias cell, so that the count of draws before the integrators is the same,
+moves seeds 1 to 6 by 0.5 dB at most. The old cell with one unconnected lvt pfet
+added beside the old switch, the circuit of the last release with the draws shifted,
+reads 25.70 dB worst over 100 seeds, none under 24 dB, a median of 33.77 dB and seeds
+1 to 6 unlike either of the other runs. So the three sets are three samples of one
+spread whose worst lies anywhere from 23.6 to 26.8 dB in 100, and the tail is thinner
+than the specification's 22 dB needs by less than 2 dB. The record's own 24 dB row in
+`runs/mismatch.toml` is missed by this set. The model's 10,000-draw record was not
+rerun, and the spread plot still shows the last one. Widening this margin is the work
+of the mismatch and headroom changes that follow.
+
 ### Two records started together redrew the layout under each other
 
 `make crossings` and `make drift reference` were started beside a `signoff run`, and
