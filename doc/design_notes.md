@@ -843,8 +843,8 @@ moves seeds 1 to 6 by 0.5 dB at most. The old cell with one unconnected lvt pfet
 added beside the old switch, the circuit of the last release with the draws shifted,
 reads 25.70 dB worst over 100 seeds, none under 24 dB, a median of 33.77 dB and seeds
 1 to 6 unlike either of the other runs. So the three sets are three samples of one
-spread whose worst lies anywhere from 23.6 to 26.8 dB in 100, and the tail is thinner
-than the specification's 22 dB needs by less than 2 dB. The record's own 24 dB row in
+spread whose worst lies anywhere from 23.6 to 26.8 dB in 100, which is less than
+2 dB above the specification's 22 dB at its worst. The record's own 24 dB row in
 `runs/mismatch.toml` is missed by this set. The model's 10,000-draw record was not
 rerun, and the spread plot still shows the last one. Widening this margin is the work
 of the mismatch and headroom changes that follow.
