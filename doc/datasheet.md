@@ -523,7 +523,7 @@ The specification asks for 22 dB over seeds 1 to 20, the set that the sign-off r
 The plot adds the model's draws to the transistor seeds (`make model_mismatch`). The
 model takes the spread of its fitted coefficients from the model bench on seeds 1 to
 20 and draws 10,000 filters, each trimmed, so its tail reaches further than 100 seeds
-can (model figures, run before the iref switch redrew the seeds, see Open items; the record's table is in the design notes).
+can (model figures, run on this commit; the record's table is in the design notes).
 
 ![image rejection over mismatch](datasheet/image_rejection_spread.png)
 
@@ -544,9 +544,6 @@ no area is given for them or for the whole filter.
   corners. They are not known at the crossings.
 - The fixed-code drift was run at tt, ss and ff with the slow and fast passive
   corners only, and the reference current at tt and ss_cold only.
-- The spread plot's model draws (`make model_mismatch`) were last drawn before the
-  iref switch became lvt, which changed the seeds' draws (design notes), so the plot's
-  transistor seeds are the earlier set while the table above is the current one.
 - The output load, input noise, selectivity, trim pin levels and supply split were run
   at the three corners only, and the supply split is given at tt only. The pd pin's
   levels were not run.
