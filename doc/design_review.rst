@@ -555,3 +555,13 @@ and a run made as a new user would found the cases below.
      - Benches and records depend on the GDS file, which is drawn only when it is
        missing or older than its script. ``make layout`` still always redraws it.
      - the Makefile
+   * - 13
+     - Found after the reference switch: a new device model in bias redraws every
+       later device's mismatch at the same seed. The new draws read 23.57 dB worst over
+       the 20 sign-off seeds and over 100 seeds, and the model's 10,000 draws put 6
+       under 22 dB.
+     - moderate
+     - None here. The switch cannot move the integrators' matching, and the old cell
+       with its draws shifted reads 25.70 dB worst over 100 seeds, so the margin itself
+       is thin. It is widened with the mismatch and headroom work that follows.
+     - ``make mismatch``, ``make model_mismatch``
