@@ -11,9 +11,10 @@ cpdb pdb vss 20f $ wire estimate
 * The series switch is a pfet in its own well, tied to the pin. An nfet with its
 * source on nref runs out of gate drive at ss_cold, and a well on vdd would be
 * forward biased when the pin floats up to a bench rail above vdd in power-down.
-* It is lvt so that the pin sits only a few tens of mV above nref. A standard pfet
-* needs its own Vsg at 10 uA and held the pin at 1.26 V at ss_cold, which left a
-* cascoded reference less than 0.5 V. L = 1 keeps its power-down leakage near 10 nA hot.
+* It is lvt so that the pin sits about 0.15 V above nref at ss_cold. A standard pfet
+* needs its own Vsg at 10 uA and held the pin at 1.26 V at ss_cold, which left less
+* than the 0.5 V that a cascoded reference needs. L = 1 keeps its power-down leakage
+* near 10 nA hot.
 xiref_switch nref pd iref iref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pin about 0.87 V at ss_cold
 xnref_clamp nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 16 DAC units at 0.625 uA, moderate inversion for matching

@@ -314,8 +314,8 @@ writes this file's tables from the last sign-off runs, and `make render` redraws
 layout picture.
 
 CI (`.ci/run`) sets up `build/venv`, runs the tests, draws the layout, prints
-`signoff/pending` and runs `signoff run` on every configuration in `signoff/`. The two
-sign-off runs took 8 minutes together on 8 cores here, with the model bench's block
-runs as four processes at each corner, where one ngspice process at ss_cold had been
-the long pole. Each of those processes holds about 1.2 GB, so the three corners need
+`signoff/pending` and runs `signoff run` on every configuration in `signoff/`. On a
+clean clone with an empty HOME it took 7 minutes on 8 cores here, with the model
+bench's block runs as four processes at each corner, where one ngspice process at
+ss_cold had been the long pole. Each of those processes holds about 1.2 GB, so the three corners need
 about 15 GB of the machine's memory at once.

@@ -828,6 +828,15 @@ against 0.032 uA before (`signoff sim signoff/dhavala_iq.toml supply` and
 headroom at every crossing. nref is not touched, so the trim reference and every code keep their
 currents.
 
+### The datasheet loop stopped at the supply bench
+
+`signoff sim` judges every row at every corner that a bench prints, so with the pins
+counted the supply bench's 305.5 uA at ff_hot failed the supply row there, although
+the sign-off judges that row at tt only. The datasheet target's loop stopped on that
+exit and left the benches after it unrun. The datasheet and crossing loops now go on
+past a failed `signoff sim` with a line saying so, and `doc/datasheet.py` fails on
+any figure that a run did not leave.
+
 ### A new device model redraws every later seed
 
 With the lvt iref switch the sign-off's 20 seeds read a worst image rejection of
